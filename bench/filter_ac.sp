@@ -1,0 +1,37 @@
+GIBRES filter_ac: differential -3 dB corner
+* ----------------------------------------------------------------------------
+* filter_ac.sp
+* Differential frequency response and -3 dB corner
+* ----------------------------------------------------------------------------
+.include ip/gibres.spice
+.include ip/gibres_core.spice
+.include ip/gibres_tune.spice
+.include bench/lib/fixture.spice
+.param code=8
+
+* ---- supply and drive ----------------------------------------------------
+vsup    vdd      0  dc {vdd}
+vdrp    drive_p  0  dc 0.8  ac 0.5
+vdrn    drive_n  0  dc 0.8  ac 0.5 180
+
+* ---- device under test ---------------------------------------------------
+xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n gibres_fixture
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 vcm vcm gibres
+
+.control
+op
+let well_v = v(xdut.well)
+let vg_v = v(xdut.xcore.vg)
+let cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
+echo "well_v = $&well_v"
+echo "vg_v = $&vg_v"
+echo "out_cm_error_mv = $&cm_error_mv"
+
+ac dec 100 10 20k
+let gain_db = db(v(outp) - v(outn))
+let passband_db = gain_db[0]
+let relative_db = gain_db - passband_db
+meas ac fc_hz when relative_db=-3.0103 fall=1
+echo "passband_db = $&passband_db"
+.endc
+.end

@@ -1,0 +1,28 @@
+GIBRES idd: idle supply current after a supply ramp
+* ----------------------------------------------------------------------------
+* idd.sp
+* Idle supply current from a transient
+* ----------------------------------------------------------------------------
+.include ip/gibres.spice
+.include ip/gibres_core.spice
+.include ip/gibres_tune.spice
+.include bench/lib/fixture.spice
+.param code=8
+
+* ---- supply and drive ----------------------------------------------------
+vsup    vdd      0  pwl(0 0 100u {vdd})
+vdrp    drive_p  0  dc 0.8
+vdrn    drive_n  0  dc 0.8
+
+* ---- device under test ---------------------------------------------------
+xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n gibres_fixture
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 vcm vcm gibres
+
+.save i(vsup) v(outp) v(outn)
+.control
+tran 10u 10m
+meas tran supply_avg avg i(vsup) from=8m to=10m
+let idd_ua = -1e6*supply_avg
+echo "idd_ua = $&idd_ua"
+.endc
+.end

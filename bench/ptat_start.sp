@@ -1,0 +1,38 @@
+GIBRES ptat_start: PTAT current after a supply ramp of tramp
+* ----------------------------------------------------------------------------
+* ptat_start.sp
+* PTAT start-up from a supply ramp, against the live point
+* ----------------------------------------------------------------------------
+* The voltage across R_T is I_PTAT R_T, and R_T is fixed within a run, so its
+* settling is that of I_PTAT.
+.include ip/gibres.spice
+.include ip/gibres_core.spice
+.include ip/gibres_tune.spice
+.include bench/lib/fixture.spice
+.param code=8
+
+* ---- supply and drive ----------------------------------------------------
+vsup    vdd      0  dc {vdd}  pwl(0 0 {tramp} {vdd})
+vdrp    drive_p  0  dc 0.8
+vdrn    drive_n  0  dc 0.8
+
+* ---- device under test ---------------------------------------------------
+xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n gibres_fixture
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 vcm vcm gibres
+
+.save v(vdd) v(xdut.xcore.xptat.rt)
+.tran 10u {tramp + 6m}
+.control
+set wr_singlescale
+set wr_vecnames
+
+* live point at full supply, solved apart from the ramp
+op
+let live = v(xdut.xcore.xptat.rt)
+wrdata ptat_live.txt live
+
+run
+let value = v(xdut.xcore.xptat.rt)
+wrdata ptat_record.txt value
+.endc
+.end

@@ -1,0 +1,36 @@
+GIBRES thd: 20 mV peak differential at 200 Hz
+* ----------------------------------------------------------------------------
+* thd.sp
+* Output spectrum over four settled periods
+* ----------------------------------------------------------------------------
+.include ip/gibres.spice
+.include ip/gibres_core.spice
+.include ip/gibres_tune.spice
+.include bench/lib/fixture.spice
+.param code=8
+
+* ---- supply and drive ----------------------------------------------------
+vsup    vdd      0  dc {vdd}
+vdrp    drive_p  0  dc 0.8  sin(0.8  0.01 200)
+vdrn    drive_n  0  dc 0.8  sin(0.8 -0.01 200)
+
+* ---- device under test ---------------------------------------------------
+xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n gibres_fixture
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 vcm vcm gibres
+
+.save v(outp) v(outn)
+.control
+set wr_singlescale
+set wr_vecnames
+set specwindow=none
+
+* Two periods let the filter settle from the operating point, then four
+* periods make exact 50 Hz bins for spec.
+tran 5u 30m 10m 20u
+let outd = v(outp) - v(outn)
+linearize outd
+spec 50 4000 50 outd
+let magnitude = mag(outd)
+wrdata thd_spectrum.txt magnitude
+.endc
+.end

@@ -1,0 +1,151 @@
+# ----------------------------------------------------------------------------
+# measure.py
+# Loop gain, phase margin, THD and settling figures
+# ----------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A figure could not be decided from the data."""
+
+
+# ---- ngspice tables --------------------------------------------------------
+
+def read_table(path, columns, min_rows=2):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) by column names.
+
+    A complex vector takes two columns of the same name, real then imaginary.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 1 + min_rows:
+        raise MeasureError(f"{path}: fewer than {min_rows} data rows")
+    header, rows = lines[0], lines[1:]
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path}: rows do not match the header")
+    try:
+        data = np.array([[float(value) for value in row] for row in rows])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+
+    result = {}
+    for name in columns:
+        index = [k for k, label in enumerate(header) if label.lower() == name.lower()]
+        if len(index) == 1:
+            result[name] = data[:, index[0]]
+        elif len(index) == 2:
+            result[name] = data[:, index[0]] + 1j * data[:, index[1]]
+        else:
+            raise MeasureError(f"{path}: no column {name}")
+    return result
+
+
+# ---- loop gain -------------------------------------------------------------
+
+def tian_loop_gain(v1, i1, v2, i2):
+    """Return ratio from a double-injection probe.
+
+    The probe is a voltage source between the driver node x and the load
+    node y, v(y) - v(x) = Vac, and a current source into x. Run 1 has the
+    voltage source at 1 and the current source at 0, run 2 the reverse.
+    v is v(x) and i the current flowing from x to y through the probe.
+    """
+    v1, i1, v2, i2 = (np.asarray(value, dtype=complex) for value in (v1, i1, v2, i2))
+    cross = v1 * i2 - i1 * v2
+    return (2 * cross - v1 + i2) / (-2 * cross + v1 - i2 + 1)
+
+
+def phase_margin(freq, gain):
+    """Unity-gain frequency and phase margin of a negative-feedback loop."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.size < 2 or freq.size != gain.size:
+        raise MeasureError("loop gain needs matching frequency and gain of two points or more")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies are not increasing")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {freq[0]:.3g} Hz is not above 1")
+    if gain[0].real <= 0:
+        raise MeasureError("loop gain is not positive at the lowest frequency, so the loop is not negative feedback")
+
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls below 1")
+    k = below[0]
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    weight = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    log_f = math.log(freq[k - 1]) + weight * (math.log(freq[k]) - math.log(freq[k - 1]))
+    crossing_phase = phase[k - 1] + weight * (phase[k] - phase[k - 1])
+    return math.exp(log_f), 180.0 + crossing_phase
+
+
+# ---- distortion ------------------------------------------------------------
+
+def thd_db(freq, magnitude, fundamental, harmonics=9):
+    """THD in dB from a magnitude spectrum whose bins fall on the harmonics."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(magnitude))
+    if freq.size < 4 or freq.size != magnitude.size:
+        raise MeasureError("spectrum needs matching frequency and magnitude")
+    step = freq[1] - freq[0]
+    if step <= 0 or fundamental <= 0:
+        raise MeasureError("spectrum frequencies are not increasing")
+
+    def bin_of(target):
+        k = int(round((target - freq[0]) / step))
+        if k >= freq.size or abs(freq[k] - target) > 0.01 * fundamental:
+            raise MeasureError(f"no spectrum bin at {target:.4g} Hz")
+        return k
+
+    first = magnitude[bin_of(fundamental)]
+    if first <= 0:
+        raise MeasureError("no signal at the fundamental")
+    if magnitude.max() > first * (1 + 1e-9):
+        raise MeasureError("the fundamental is not the largest line")
+    power = sum(magnitude[bin_of(n * fundamental)] ** 2
+                for n in range(2, harmonics + 1) if n * fundamental <= freq[-1])
+    if power <= 0:
+        raise MeasureError("no harmonic bins inside the spectrum")
+    return 10 * math.log10(power / first ** 2)
+
+
+# ---- settling --------------------------------------------------------------
+
+def settle_time(time, value, start, band=0.01):
+    """Time after start at which value enters its band around the final value for good."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size:
+        raise MeasureError("settling needs matching time and value")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the record")
+    final = value[-1]
+    if final == 0:
+        raise MeasureError("final value is zero")
+    outside = np.nonzero(np.abs(value - final) > band * abs(final))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+
+    # A record still moving over its last tenth has no final value yet.
+    if last >= time.size - max(2, math.ceil(0.1 * time.size)):
+        raise MeasureError("value is outside its band at the end of the record")
+    return max(0.0, time[last + 1] - start)
+
+
+def check_live(final, live, tolerance=0.05):
+    """Reject a record whose final value is not the live operating point."""
+    if not (math.isfinite(live) and live != 0):
+        raise MeasureError(f"live operating point {live:g} is zero or not finite")
+    if abs(final - live) > tolerance * abs(live):
+        raise MeasureError(f"final value {final:g} is not within {tolerance:.0%} of the live point {live:g}")

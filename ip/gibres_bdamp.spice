@@ -1,0 +1,41 @@
+* ----------------------------------------------------------------------------
+* gibres_bdamp.spice  Two-stage Miller op-amp around external pair
+* ----------------------------------------------------------------------------
+
+.subckt gibres_bdamp vdd vss dm dp s g out ibias
+
+* ---- pMOS bias, tail and second-stage load ---------------------------------
+xpd    ibias ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58
+xpt    s     ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58
+xpl1   out   ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58
+xpl2   out   ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58
+xpl3   out   ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58
+
+* ---- nMOS mirror load ------------------------------------------------------
+* Four tiles a side in ABBA order. The mirror Vt mismatch reaches the input
+* about four times larger through the weak bulk gain, so the tiles are large.
+xnm1   dm dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
+xnp1   dp dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
+xnp2   dp dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
+xnm2   dm dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
+xnm3   dm dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
+xnp3   dp dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
+xnp4   dp dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
+xnm4   dm dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
+
+* ---- second stage ----------------------------------------------------------
+* Sized so that dp matches dm at the stage-2 current. Any difference appears
+* as an input offset, which is added in OA1 and subtracted in OA2 and so moves
+* the master off vcms.
+xn2    out dp vss vss  sky130_fd_pr__nfet_01v8  w=210 l=2.5 ad=60.90 as=60.90 pd=210.58 ps=210.58
+
+* ---- Miller capacitor ------------------------------------------------------
+xcc1   dp out  sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+xcc2   dp out  sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+
+* ---- pair gate tie ---------------------------------------------------------
+* The pair gate sits at vss through this always-on device, which keeps g a
+* separate net for layout while drawing no current.
+xng    g vdd vss vss  sky130_fd_pr__nfet_01v8  w=1  l=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+.ends gibres_bdamp

@@ -1,0 +1,50 @@
+* ----------------------------------------------------------------------------
+* gibres_core.spice
+* GIBRES filter and tuning loop, loops open
+* ----------------------------------------------------------------------------
+* Every feedback loop leaves this cell through a port pair that gibres joins:
+* wo/well (OA1 to the array well), bo/mb (OA2 to master end B), oap/outp and
+* oan/outn (filter amplifier outputs), cmo/cmi (CMFB). The stability benches
+* insert their probes between the two ports of a pair.
+
+.subckt gibres_core vdd vss inp inn outp outn vcm trim3 trim2 trim1 trim0
++ mon_p mon_n wo well bo mb oap oan cmo cmi
+
+* ---- reference and bias --------------------------------------------------
+xptat   vdd vss trim3 trim2 trim1 trim0 iref            gibres_ptat
+xbias   vdd vss iref ma irep ioa1 ioa2 ifd               gibres_bias
+
+* ---- tuning loop ---------------------------------------------------------
+xtune   vdd vss vcm vcms irep ioa1 ioa2 ma mb vg wo bo   gibres_tune
+
+* ---- resistor array ------------------------------------------------------
+* r1 input to x, r2 x to the opposite output, r3 x to the amplifier input
+xarray  well vg ma mb
++       inp xp  xp outn  xp vip
++       inn xn  xn outp  xn vin
++       mon_p mon_n                                      gibres_array
+
+* ---- filter amplifier and capacitors -------------------------------------
+xfd     vdd vss vip vin oap oan vcm vcms ifd cmo cmi     gibres_fdamp
+xbq     xp xn vip vin outp outn                          gibres_biquad
+
+* ---- estimated wire loads ------------------------------------------------
+* Routing between the drawn array and the rest of the chip; values from a
+* 300 um run of met2 at about 0.1 fF/um, the well from its own strap.
+cw_well  well  vss  40f
+cw_vg    vg    vss  30f
+cw_ma    ma    vss  30f
+cw_mb    mb    vss  30f
+cw_vcms  vcms  vss  30f
+cw_xp    xp    vss  20f
+cw_xn    xn    vss  20f
+cw_vip   vip   vss  20f
+cw_vin   vin   vss  20f
+cw_outp  outp  vss  20f
+cw_outn  outn  vss  20f
+cw_inp   inp   vss  20f
+cw_inn   inn   vss  20f
+cw_monp  mon_p vss  20f
+cw_monn  mon_n vss  20f
+
+.ends gibres_core

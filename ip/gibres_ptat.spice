@@ -1,0 +1,86 @@
+*==============================================================================
+* gibres_ptat.spice
+* Trimmed subthreshold PTAT current reference
+*==============================================================================
+
+.subckt gibres_ptat vdd vss trim3 trim2 trim1 trim0 iref
+
+* pMOS mirror
+* The lvt pfet is used because the standard pfet needs about 1 V of gate drive at 50 nA.
+xmp3     vbp     vbp     vdd     vdd   sky130_fd_pr__pfet_01v8_lvt  w=4     l=20    ad=1.16    as=1.16    pd=4.58    ps=4.58    $ L=20 for supply rejection
+xmp4     vbn     vbp     vdd     vdd   sky130_fd_pr__pfet_01v8_lvt  w=4     l=20    ad=1.16    as=1.16    pd=4.58    ps=4.58    $ same as xmp3
+xmp5     iref    vbp     vdd     vdd   sky130_fd_pr__pfet_01v8_lvt  w=4     l=20    ad=1.16    as=1.16    pd=4.58    ps=4.58    $ same as xmp3
+
+* nMOS pair, K = 8
+xmn1     vbn     vbn     vss     vss   sky130_fd_pr__nfet_01v8      w=8     l=4     ad=2.32    as=2.32    pd=8.58    ps=8.58    $ W/L=2 keeps 50 nA in weak inversion, 32 um2 for offset
+xmn2_0   vbp     vbn     rt      vss   sky130_fd_pr__nfet_01v8      w=8     l=4     ad=2.32    as=2.32    pd=8.58    ps=8.58    $ K unit, same as xmn1
+xmn2_1   vbp     vbn     rt      vss   sky130_fd_pr__nfet_01v8      w=8     l=4     ad=2.32    as=2.32    pd=8.58    ps=8.58    $ K unit, same as xmn1
+xmn2_2   vbp     vbn     rt      vss   sky130_fd_pr__nfet_01v8      w=8     l=4     ad=2.32    as=2.32    pd=8.58    ps=8.58    $ K unit, same as xmn1
+xmn2_3   vbp     vbn     rt      vss   sky130_fd_pr__nfet_01v8      w=8     l=4     ad=2.32    as=2.32    pd=8.58    ps=8.58    $ K unit, same as xmn1
+xmn2_4   vbp     vbn     rt      vss   sky130_fd_pr__nfet_01v8      w=8     l=4     ad=2.32    as=2.32    pd=8.58    ps=8.58    $ K unit, same as xmn1
+xmn2_5   vbp     vbn     rt      vss   sky130_fd_pr__nfet_01v8      w=8     l=4     ad=2.32    as=2.32    pd=8.58    ps=8.58    $ K unit, same as xmn1
+xmn2_6   vbp     vbn     rt      vss   sky130_fd_pr__nfet_01v8      w=8     l=4     ad=2.32    as=2.32    pd=8.58    ps=8.58    $ K unit, same as xmn1
+xmn2_7   vbp     vbn     rt      vss   sky130_fd_pr__nfet_01v8      w=8     l=4     ad=2.32    as=2.32    pd=8.58    ps=8.58    $ K unit, same as xmn1
+
+* R_T fixed part
+xrb0     rt      rb1     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb1     rb1     rb2     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb2     rb2     rb3     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb3     rb3     rb4     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb4     rb4     rb5     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb5     rb5     rb6     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb6     rb6     rb7     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb7     rb7     rb8     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb8     rb8     rb9     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb9     rb9     rb10    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb10    rb10    rb11    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb11    rb11    rb12    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb12    rb12    rb13    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb13    rb13    rb14    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb14    rb14    rb15    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb15    rb15    rb16    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+xrb16    rb16    t0      vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+
+* R_T trim segments
+* The segments sit next to vss, so every switch has the full gate drive. A switch is on
+* when its bit is low, which makes R_T rise with the code.
+xrs0_0   t0      t1      vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
+xms0     t0      trimb0  t1      vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=4.58    ps=4.58    $ Ron 0.3 kohm to 0.45 kohm, under 1 % of the LSB
+xrs1_0   t1      s1_1    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
+xrs1_1   s1_1    t2      vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
+xms1     t1      trimb1  t2      vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=4.58    ps=4.58    $ Ron 0.3 kohm to 0.45 kohm, under 1 % of the LSB
+xrs2_0   t2      s2_1    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
+xrs2_1   s2_1    s2_2    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
+xrs2_2   s2_2    s2_3    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
+xrs2_3   s2_3    t3      vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
+xms2     t2      trimb2  t3      vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=4.58    ps=4.58    $ Ron 0.3 kohm to 0.45 kohm, under 1 % of the LSB
+xrs3_0   t3      s3_1    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
+xrs3_1   s3_1    s3_2    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
+xrs3_2   s3_2    s3_3    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
+xrs3_3   s3_3    s3_4    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
+xrs3_4   s3_4    s3_5    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
+xrs3_5   s3_5    s3_6    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
+xrs3_6   s3_6    s3_7    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
+xrs3_7   s3_7    vss     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
+xms3     t3      trimb3  vss     vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=4.58    ps=4.58    $ Ron 0.3 kohm to 0.45 kohm, under 1 % of the LSB
+
+* trim inverters
+xmip0    trimb0  trim0   vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1       ps=1       $ minimum, standard Vt for low leakage
+xmin0    trimb0  trim0   vss     vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1       ps=1       $ minimum
+xmip1    trimb1  trim1   vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1       ps=1       $ minimum, standard Vt for low leakage
+xmin1    trimb1  trim1   vss     vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1       ps=1       $ minimum
+xmip2    trimb2  trim2   vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1       ps=1       $ minimum, standard Vt for low leakage
+xmin2    trimb2  trim2   vss     vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1       ps=1       $ minimum
+xmip3    trimb3  trim3   vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1       ps=1       $ minimum, standard Vt for low leakage
+xmin3    trimb3  trim3   vss     vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1       ps=1       $ minimum
+
+* start-up
+* kick is pulled up while vbn is low and turns xmsj on, which pulls vbp down.
+xmsu0    pull1   vbn     vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=20    ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=20 in series, at most 2 nA while running
+xmsu1    pull2   vbn     pull1   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=20    ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=20 in series, at most 2 nA while running
+xmsu2    pull3   vbn     pull2   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=20    ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=20 in series, at most 2 nA while running
+xmsu3    kick    vbn     pull3   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=20    ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=20 in series, at most 2 nA while running
+xmss     kick    vbn     vss     vss   sky130_fd_pr__nfet_01v8      w=2     l=1     ad=0.58    as=0.58    pd=2.58    ps=2.58    $ W/L=2 outruns the pull-up once vbn is up
+xmsj     vbp     kick    vss     vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1       ps=1       $ L=1 limits the start-up kick
+
+.ends gibres_ptat

@@ -1,0 +1,38 @@
+* ----------------------------------------------------------------------------
+* gibres_tune.spice  Well and B loop op-amps with vg replica
+* ----------------------------------------------------------------------------
+
+.subckt gibres_tune vdd vss vcm vcms irep ioa1 ioa2 ma mb vg wo bo
+
+* ---- OA1, well driver -------------------------------------------------------
+* The larger half senses ma and feeds the mirror diode, so ma is the inverting
+* input and the loop settles at ma = vcms + Vos.
+xpair1  ma    vcms  g1  s1  d1m  d1p   gibres_bdpair
+xamp1   vdd   vss   d1m d1p s1   g1    wo   ioa1  gibres_bdamp
+
+* ---- OA2, B follower --------------------------------------------------------
+* Here the larger half senses vcms and feeds the stage-1 output, which flips
+* the offset. With bo joined to mb, mb = vcms - Vos and OA2 sinks I_R.
+xpair2  vcms  mb    g2  s2  d2p  d2m   gibres_bdpair
+xamp2   vdd   vss   d2m d2p s2   g2    bo   ioa2  gibres_bdamp
+
+* ---- vg replica -------------------------------------------------------------
+* W is 3/4 of an array device, so with the well at vcm a slave would read
+* about 8 Mohm and the well settles about 35 mV above vcm.
+xrep    vg    vg    vcm vcm  sky130_fd_pr__pfet_01v8  w=30 l=1.5  ad=8.70 as=8.70 pd=30.58 ps=30.58
+
+* The sink on irep reaches vg through this always-on device, which keeps irep
+* its own net for layout. Its drop is below 1 uV.
+xpass   vg    vdd   irep vss sky130_fd_pr__nfet_01v8  w=1  l=1    ad=0.29 as=0.29 pd=1.58  ps=1.58
+
+* ---- wire loads, pair to amplifier ------------------------------------------
+cw1m    d1m   vss   20f
+cw1p    d1p   vss   20f
+cw1s    s1    vss   20f
+cw1g    g1    vss   10f
+cw2m    d2m   vss   20f
+cw2p    d2p   vss   20f
+cw2s    s2    vss   20f
+cw2g    g2    vss   10f
+
+.ends gibres_tune
