@@ -7,6 +7,7 @@ GIBRES filter_ac: differential -3 dB corner
 .include ip/gibres_core.spice
 .include ip/gibres_tune.spice
 .include bench/lib/fixture.spice
+.include bench/lib/trim_search.spice
 .param code=8
 
 * ---- supply and drive ----------------------------------------------------
@@ -15,8 +16,9 @@ vdrp    drive_p  0  dc 0.8  ac 0.5
 vdrn    drive_n  0  dc 0.8  ac 0.5 180
 
 * ---- device under test ---------------------------------------------------
-xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n gibres_fixture
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 vcm vcm gibres
+xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n
++       mon_p mon_n gibres_fixture
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
 
 .control
 op

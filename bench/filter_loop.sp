@@ -6,6 +6,7 @@ GIBRES filter_loop: differential and common-mode loop phase margins
 .include ip/gibres_core.spice
 .include ip/gibres_tune.spice
 .include bench/lib/fixture.spice
+.include bench/lib/trim_search.spice
 .param code=8
 
 * ---- supply and drive ----------------------------------------------------
@@ -14,8 +15,9 @@ vdrp    drive_p  0  dc 0.8
 vdrn    drive_n  0  dc 0.8
 
 * ---- device under test, filter loops at their probes --------------------
-xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n gibres_fixture
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 vcm vcm
+xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n
++       mon_p mon_n gibres_fixture
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n
 +       well well mb mb oap oan cmo cmi gibres_core
 
 * ---- probes: voltage from driver to load, current into the driver -------
@@ -32,37 +34,38 @@ set wr_singlescale
 set wr_vecnames
 op
 
+* Each injection run goes to its own file, because plot names shift with
+* the analyses that ran before.
+
 * differential loop, half-circuit quantities
 alter @vpp[acmag] = 1
 alter @vpn[acmag] = 1
 ac dec 40 1 100meg
-let v1 = (v(oap) - v(oan))/2
-let i1 = (i(vpn) - i(vpp))/2
+let probe_v = (v(oap) - v(oan))/2
+let probe_i = (i(vpn) - i(vpp))/2
+wrdata loop_dm_voltage.txt probe_v probe_i
 alter @vpp[acmag] = 0
 alter @vpn[acmag] = 0
 alter @ipp[acmag] = 1
 alter @ipn[acmag] = 1
 ac dec 40 1 100meg
-let v2 = (v(oap) - v(oan))/2
-let i2 = (i(vpn) - i(vpp))/2
-let v1 = ac1.v1
-let i1 = ac1.i1
-wrdata loop_dm.txt v1 i1 v2 i2
+let probe_v = (v(oap) - v(oan))/2
+let probe_i = (i(vpn) - i(vpp))/2
+wrdata loop_dm_current.txt probe_v probe_i
 alter @ipp[acmag] = 0
 alter @ipn[acmag] = 0
 
 * common-mode loop
 alter @vpcm[acmag] = 1
 ac dec 40 1 100meg
-let v1 = v(cmo)
-let i1 = -i(vpcm)
+let probe_v = v(cmo)
+let probe_i = -i(vpcm)
+wrdata loop_cm_voltage.txt probe_v probe_i
 alter @vpcm[acmag] = 0
 alter @ipcm[acmag] = 1
 ac dec 40 1 100meg
-let v2 = v(cmo)
-let i2 = -i(vpcm)
-let v1 = ac3.v1
-let i1 = ac3.i1
-wrdata loop_cm.txt v1 i1 v2 i2
+let probe_v = v(cmo)
+let probe_i = -i(vpcm)
+wrdata loop_cm_current.txt probe_v probe_i
 .endc
 .end

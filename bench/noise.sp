@@ -7,6 +7,7 @@ GIBRES noise: integrated differential output noise, 1 Hz to 1 kHz
 .include ip/gibres_core.spice
 .include ip/gibres_tune.spice
 .include bench/lib/fixture.spice
+.include bench/lib/trim_search.spice
 .param code=8
 
 * ---- supply and drive ----------------------------------------------------
@@ -15,13 +16,14 @@ vdrp    drive_p  0  dc 0.8  ac 1
 vdrn    drive_n  0  dc 0.8
 
 * ---- device under test ---------------------------------------------------
-xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n gibres_fixture
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 vcm vcm gibres
+xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n
++       mon_p mon_n gibres_fixture
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
 
 .control
 op
 noise v(outp, outn) vdrp dec 40 1 1k
-setplot noise2
+* the integrated-noise plot is the current one after noise
 let vn_uv = 1e6*onoise_total
 echo "vn_uv = $&vn_uv"
 .endc

@@ -9,6 +9,7 @@ GIBRES ptat_start: PTAT current after a supply ramp of tramp
 .include ip/gibres_core.spice
 .include ip/gibres_tune.spice
 .include bench/lib/fixture.spice
+.include bench/lib/trim_search.spice
 .param code=8
 
 * ---- supply and drive ----------------------------------------------------
@@ -17,10 +18,11 @@ vdrp    drive_p  0  dc 0.8
 vdrn    drive_n  0  dc 0.8
 
 * ---- device under test ---------------------------------------------------
-xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n gibres_fixture
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 vcm vcm gibres
+xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n
++       mon_p mon_n gibres_fixture
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
 
-.save v(vdd) v(xdut.xcore.xptat.rt)
+.save v(vdd) v(xdut.xcore.xptat.rt) i(v.xio.vmonp) v(xio.code) v(trim_temp) v(trim_vdd)
 .tran 10u {tramp + 6m}
 .control
 set wr_singlescale

@@ -7,32 +7,34 @@ GIBRES startup: monitor resistance after a 100 us supply ramp
 .include ip/gibres_core.spice
 .include ip/gibres_tune.spice
 .include bench/lib/fixture.spice
+.include bench/lib/trim_search.spice
 .param code=8
 
-* ---- supply, drive and monitor -------------------------------------------
+* ---- supply and drive -------------------------------------------
 vsup    vdd      0      dc {vdd}  pwl(0 0 100u {vdd})
 vdrp    drive_p  0      dc 0.8
 vdrn    drive_n  0      dc 0.8
-vmonp   mon_p    vcm    dc  5m
-vmonn   mon_n    vcm    dc -5m
 
 * ---- device under test ---------------------------------------------------
-xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n gibres_fixture
+xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n
++       mon_p mon_n gibres_fixture
 xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
 
-.save v(vdd) i(vmonp)
+.save v(vdd) i(v.xio.vmonp) v(xio.code) v(trim_temp) v(trim_vdd)
 .control
 set wr_singlescale
 set wr_vecnames
 
-* live point at full supply, solved apart from the ramp
+* monitor at vcm +/- 5 mV, live point solved apart from the ramp
+alter v.xio.vmonp dc = 5m
+alter v.xio.vmonn dc = -5m
 op
-let live = 0.01/abs(i(vmonp))
+let live = 0.01/abs(i(v.xio.vmonp))
 wrdata startup_live.txt live
 
 * The small offset keeps the resistance finite while the supply is off.
 tran 10u 8m
-let value = 0.01/(abs(i(vmonp)) + 1e-18)
+let value = 0.01/(abs(i(v.xio.vmonp)) + 1e-18)
 wrdata startup_monitor.txt value
 .endc
 .end

@@ -7,6 +7,7 @@ GIBRES thd: 20 mV peak differential at 200 Hz
 .include ip/gibres_core.spice
 .include ip/gibres_tune.spice
 .include bench/lib/fixture.spice
+.include bench/lib/trim_search.spice
 .param code=8
 
 * ---- supply and drive ----------------------------------------------------
@@ -15,10 +16,11 @@ vdrp    drive_p  0  dc 0.8  sin(0.8  0.01 200)
 vdrn    drive_n  0  dc 0.8  sin(0.8 -0.01 200)
 
 * ---- device under test ---------------------------------------------------
-xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n gibres_fixture
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 vcm vcm gibres
+xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n
++       mon_p mon_n gibres_fixture
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) i(v.xio.vmonp) v(xio.code) v(trim_temp) v(trim_vdd)
 .control
 set wr_singlescale
 set wr_vecnames

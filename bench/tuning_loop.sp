@@ -6,6 +6,7 @@ GIBRES tuning_loop: phase margins of the well loop and the B loop
 .include ip/gibres_core.spice
 .include ip/gibres_tune.spice
 .include bench/lib/fixture.spice
+.include bench/lib/trim_search.spice
 .param code=8
 
 * ---- supply and drive ----------------------------------------------------
@@ -14,8 +15,9 @@ vdrp    drive_p  0  dc 0.8
 vdrn    drive_n  0  dc 0.8
 
 * ---- device under test, tuning loops at their probes --------------------
-xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n gibres_fixture
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 vcm vcm
+xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n
++       mon_p mon_n gibres_fixture
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n
 +       wo well bo mb outp outn cmi cmi gibres_core
 
 * ---- probes: voltage from driver to load, current into the driver -------
@@ -29,33 +31,34 @@ set wr_singlescale
 set wr_vecnames
 op
 
+* Each injection run goes to its own file, because plot names shift with
+* the analyses that ran before.
+
 * well loop
 alter @vpwell[acmag] = 1
 ac dec 40 0.1 10meg
-let v1 = v(wo)
-let i1 = -i(vpwell)
+let probe_v = v(wo)
+let probe_i = -i(vpwell)
+wrdata loop_well_voltage.txt probe_v probe_i
 alter @vpwell[acmag] = 0
 alter @ipwell[acmag] = 1
 ac dec 40 0.1 10meg
-let v2 = v(wo)
-let i2 = -i(vpwell)
-let v1 = ac1.v1
-let i1 = ac1.i1
-wrdata loop_well.txt v1 i1 v2 i2
+let probe_v = v(wo)
+let probe_i = -i(vpwell)
+wrdata loop_well_current.txt probe_v probe_i
 alter @ipwell[acmag] = 0
 
 * B loop
 alter @vpb[acmag] = 1
 ac dec 40 0.1 10meg
-let v1 = v(bo)
-let i1 = -i(vpb)
+let probe_v = v(bo)
+let probe_i = -i(vpb)
+wrdata loop_b_voltage.txt probe_v probe_i
 alter @vpb[acmag] = 0
 alter @ipb[acmag] = 1
 ac dec 40 0.1 10meg
-let v2 = v(bo)
-let i2 = -i(vpb)
-let v1 = ac3.v1
-let i1 = ac3.i1
-wrdata loop_b.txt v1 i1 v2 i2
+let probe_v = v(bo)
+let probe_i = -i(vpb)
+wrdata loop_b_current.txt probe_v probe_i
 .endc
 .end

@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from gibres.measure import (MeasureError, check_live, phase_margin, read_table,
                             settle_time, thd_db, tian_loop_gain)
 
@@ -17,15 +19,20 @@ def run_folder():
 
 
 def loop_figures(pairs):
-    """name=file pairs, each file holding a double-injection probe record."""
+    """NAME=PROBE pairs; PROBE_voltage.txt and PROBE_current.txt hold the two injection runs."""
     lines = []
     for pair in pairs:
-        name, _, file_name = pair.partition("=")
-        if not name or not file_name:
-            raise MeasureError(f"expected name=file, got {pair!r}")
-        table = read_table(run_folder() / file_name, ["frequency", "v1", "i1", "v2", "i2"])
-        gain = tian_loop_gain(table["v1"], table["i1"], table["v2"], table["i2"])
-        unity, margin = phase_margin(table["frequency"].real, gain)
+        name, _, probe = pair.partition("=")
+        if not name or not probe:
+            raise MeasureError(f"expected name=probe, got {pair!r}")
+        voltage_run = read_table(run_folder() / f"{probe}_voltage.txt", ["frequency", "probe_v", "probe_i"])
+        current_run = read_table(run_folder() / f"{probe}_current.txt", ["frequency", "probe_v", "probe_i"])
+        freq = voltage_run["frequency"].real
+        if freq.size != current_run["frequency"].size or np.any(freq != current_run["frequency"].real):
+            raise MeasureError(f"{probe}: the two injection runs have different frequencies")
+        gain = tian_loop_gain(voltage_run["probe_v"], voltage_run["probe_i"],
+                              current_run["probe_v"], current_run["probe_i"])
+        unity, margin = phase_margin(freq, gain)
         lines.append(f"{name} = {margin:.3f}")
         lines.append(f"{name.replace('pm_deg', 'ugf_hz')} = {unity:.6g}")
     return lines
@@ -51,7 +58,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gibres.post")
     commands = parser.add_subparsers(dest="command", required=True)
     loop = commands.add_parser("loop", help="phase margins from probe records")
-    loop.add_argument("pairs", nargs="+", metavar="NAME=FILE")
+    loop.add_argument("pairs", nargs="+", metavar="NAME=PROBE")
     distortion = commands.add_parser("thd", help="THD from an fft record")
     distortion.add_argument("file")
     distortion.add_argument("fundamental", type=float)

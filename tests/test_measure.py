@@ -267,9 +267,9 @@ def test_read_table_rejects_bad_files(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         read_table(tmp_path / "missing.txt", ["frequency"])
     with pytest.raises(MeasureError, match="unparsed"):
-        read_table(CASES / "probe_garbled.txt", ["frequency", "v1"])
+        read_table(CASES / "probe_garbled.txt", ["frequency", "probe_v"])
     with pytest.raises(MeasureError, match="do not match"):
-        read_table(CASES / "probe_short_row.txt", ["frequency", "v1"])
+        read_table(CASES / "probe_short_row.txt", ["frequency", "probe_v"])
     table_file = tmp_path / "table.txt"
     table_file.write_text(" time value\n 0 1\n 1 1\n")
     with pytest.raises(MeasureError, match="no column"):
@@ -285,17 +285,20 @@ def test_post_loop_prints_margin(tmp_path, monkeypatch, capsys):
     for f, g in zip(freq, gain):
         v1, i1, v2, i2 = probe_readings(g * (zi + zo) / zi, zo, zi)
         rows.append([f, v1.real, v1.imag, i1.real, i1.imag, v2.real, v2.imag, i2.real, i2.imag])
-    lines = [" frequency v1 v1 i1 i1 v2 v2 i2 i2"] + [" ".join(f"{x:.12e}" for x in row) for row in rows]
-    (tmp_path / "well.txt").write_text("\n".join(lines) + "\n")
+    for run, columns in (("voltage", slice(1, 5)), ("current", slice(5, 9))):
+        lines = [" frequency probe_v probe_v probe_i probe_i"]
+        lines += [" ".join(f"{x:.12e}" for x in [row[0]] + row[columns]) for row in rows]
+        (tmp_path / f"well_{run}.txt").write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["loop", "pm_deg=well.txt"]) == 0
+    assert post.main(["loop", "pm_deg=well"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
     assert float(printed["pm_deg"]) == pytest.approx(exact_margin(1e3, 10.0, 1e4)[1], abs=0.5)
 
 
 def test_post_fails_on_garbled_input(tmp_path, monkeypatch):
-    shutil.copy(CASES / "probe_garbled.txt", tmp_path / "well.txt")
+    shutil.copy(CASES / "probe_garbled.txt", tmp_path / "well_voltage.txt")
+    shutil.copy(CASES / "probe_garbled.txt", tmp_path / "well_current.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["loop", "pm_deg=well.txt"]) == 1
-    assert post.main(["loop", "pm_deg=absent.txt"]) == 1
+    assert post.main(["loop", "pm_deg=well"]) == 1
+    assert post.main(["loop", "pm_deg=absent"]) == 1
     assert post.main(["thd", "absent.txt", "200"]) == 1

@@ -1,0 +1,39 @@
+* ----------------------------------------------------------------------------
+* trim_search.spice
+* Production trim at 27 C and 1.2 V, then held
+* ----------------------------------------------------------------------------
+* Included after the fixture in every full-chip deck. It sweeps the code on
+* the monitor at vcm +/- 5 mV, keeps the code nearest 10 Mohm in the shell
+* variable trim_best, and restores the row's temperature and supply. The deck
+* must name its supply source vsup and give it a dc value.
+
+btrimtemp  trim_temp  0  v = temper
+vtrimvdd   trim_vdd   0  dc {vdd}
+
+.control
+op
+let row_temp = v(trim_temp)
+let row_vdd = v(trim_vdd)
+set row_temp = "$&row_temp"
+set row_vdd = "$&row_vdd"
+
+option temp = 27
+alter vsup dc = 1.2
+alter v.xio.vmonp dc = 5m
+alter v.xio.vmonn dc = -5m
+dc v.xio.vcode 0 15 1
+let monitor = 0.01/abs(i(v.xio.vmonp))
+let error = abs(monitor - 10e6)
+let hit = error le vecmin(error)
+let best = vecmax(hit*v(xio.code))
+let best_monitor = vecmax(hit*monitor)
+set trim_best = "$&best"
+set trim_monitor = "$&best_monitor"
+echo "trim_code = $&best"
+
+alter v.xio.vcode dc = $trim_best
+alter v.xio.vmonp dc = 0
+alter v.xio.vmonn dc = 0
+alter vsup dc = $row_vdd
+option temp = $row_temp
+.endc
