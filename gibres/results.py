@@ -20,6 +20,10 @@ def main(benches):
             rows.extend(lines[:2])
         rows.extend(line for line in lines[2:] if line.startswith("|"))
     print("\n".join(rows))
+    silent = [row.split("|")[1].strip() for row in rows[2:] if "not measured" in row]
+    if silent:
+        print(f"no figure for: {', '.join(silent)}", file=sys.stderr)
+        return 1
     if missing:
         print(f"no results from: {', '.join(missing)}", file=sys.stderr)
         return 1
