@@ -1,0 +1,83 @@
+GIBRES design failures
+======================
+
+Each failure met while building the first cut is kept below with its cause and fix. Figures are from block benches outside CI unless a row is named.
+
+1 Early risk figures
+--------------------
+
+The three riskiest figures of the plan were measured first, on the whole circuit at the schematic level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - THD at ss_cold (R10)
+     - -54.7 dB against -40 dB, so the quasi-floating-gate fallback is not needed. ff_hot is the worst corner at -50.8 dB.
+   * - Well at ff_hot and 1.1 V (R2)
+     - 0.84 V, 258.5 mV from vdd, the worst headroom of all corners.
+   * - Tuning-loop phase margins (R6)
+     - Well loop 87° to 88° at every corner, B loop 49.5° at ff_hot to 54.9° at ss_cold.
+
+2 Failures
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - OA1 and OA2 could not both hold their ends with one op-amp.
+     - A follower holds its output at ref - V_os, and OA1 senses A on its inverting input, so one offset sign gives zero volts across the master.
+     - gibres_bdamp takes the pair from outside, and gibres_tune wires the larger half to opposite sides in OA1 and OA2.
+   * - Standard pfet_01v8 mirrors could not run at 1.1 V.
+     - At 50 nA and long L they need 1.0 V to 1.13 V of source-gate voltage.
+     - All PTAT and bias mirror pMOS are pfet_01v8_lvt. The standard device is kept where a high threshold helps (start-up pull-up, trim inverters).
+   * - The bias cascodes could stay at zero current.
+     - The cascode bias came from a branch that was itself cascoded by that bias.
+     - Every nMOS cascode takes its gate from iref, with lvt cascodes for headroom.
+   * - The ir cascode had 70 mV of headroom at 0.82 V and 1.1 V.
+     - The cascode bias diode put the pMOS units 0.21 V below vdd.
+     - One 1 µm x 20 µm diode leaves 0.11 V to 0.125 V, so the cascode keeps 0.17 V.
+   * - Bulk drive was much weaker than n - 1 predicts.
+     - The slope factor of long pfet_01v8 is about 1.7 in this kit, and the bulk coefficient is smaller still.
+     - N_B = 10:9 in place of about 4:3, for 15.3 mV to 17.1 mV of V_os.
+   * - 180 µm² pair tiles gave 0.95 mV sigma of V_os.
+     - The pair and the nMOS mirror contributed about half each, magnified by the weak bulk gain.
+     - Pair tiles of 720 µm² and mirror tiles of 720 µm².
+   * - The larger tiles moved the master 2.8 mV off vcms, about 8 % of R.
+     - The drains of the pair halves sat at different voltages.
+     - Stage 2 of gibres_bdamp resized (W = 210 µm) so that dp sits at dm.
+   * - The large mirror cut the B-loop margin to 32° to 37°.
+     - More capacitance on the first-stage nodes.
+     - Miller capacitance doubled to 3.6 pF and stage 2 raised from 40 nA to 60 nA.
+   * - The FD amplifier's CM loop had -180° at DC.
+     - The filter resistors make the input common mode follow half the output common mode, and a tail current rising with it closed a positive CM loop with gain above one.
+     - Every mirror unit is self-cascoded and the input pair is lvt for headroom. The CM loop now has +81 dB at 0°.
+   * - DM phase margin was 39° with a plain Miller capacitor.
+     - Right half-plane zero at gm2/Cc.
+     - A res_high_po nulling resistor in series with each Miller capacitor, 57° to 64°.
+   * - The CMFB sense pseudo-resistors were 0.3 GΩ to 1.3 GΩ.
+     - Their well was tied to vdd.
+     - Each well on its own output, 17 MΩ to 270 MΩ.
+   * - An nfet with L = 30 µm failed to netlist.
+     - The model bins stop at L = 20 µm.
+     - Mirror tiles use L = 20 µm.
+   * - Transient currents alternated from step to step on steady nodes (startup bench false miss).
+     - Trapezoidal integration rings on the capacitive currents of the slow tuning nodes.
+     - Every simulation uses ``method=gear`` through the [spice] options of signoff/gibres.toml.
+   * - The untrimmed decks missed fc_corners at ff_hot (1292.7 Hz).
+     - Code 8 at ff with low capacitors, while the product is trimmed.
+     - Every full-chip bench first searches the code at 27 °C and 1.2 V on the monitor and holds it (bench/lib/trim_search.spice): 1158.9 Hz.
+   * - The probe benches read no data after the trim search was added.
+     - ngspice numbers its plots across analysis types, so fixed names such as ac1 pointed elsewhere.
+     - Each injection run writes its own file, and the post-processing pairs them.
+   * - The CMFB offset is 1.4 mV sigma against about 1 mV at 3 sigma (open).
+     - The pfet_01v8_lvt diode-to-load mismatch and the ratio of the stage-1 tail to the CMFB tail dominate, not the CMFB pair.
+     - Not fixed yet. Larger pMOS and mirror units, or a CMFB amplifier with gain so that current ratios drop out. Listed under res_trimmed_mc.
+   * - The tuned resistance drifts about -6 % from 0 °C to 70 °C (open).
+     - V_os is not exactly PTAT, because the bulk coefficient changes with temperature.
+     - Not fixed yet. It keeps res_trimmed inside 9 MΩ to 11 MΩ but misses the 5 % stretch row at ff_hot, 0 °C, 1.1 V (10.58 MΩ).
