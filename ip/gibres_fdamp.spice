@@ -10,10 +10,10 @@
 * --------------------------------------------------------------------------
 * Every tail and sink is a whole number of 50 nA units copied from the
 * diode, so ratios hold without m=.
-xbias1a  m_bias1  ifd  vss      vss  sky130_fd_pr__nfet_01v8      w=2  l=20  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ long L for ratio accuracy
-xbias1b  ifd      ifd  m_bias1  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4   ad=1.16  as=1.16  pd=4.58  ps=4.58  $ self-cascode raises output resistance
-xbias2a  m_bias2  ifd  vss      vss  sky130_fd_pr__nfet_01v8      w=2  l=20  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ long L for ratio accuracy
-xbias2b  ifd      ifd  m_bias2  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4   ad=1.16  as=1.16  pd=4.58  ps=4.58  $ self-cascode raises output resistance
+xbias1a  m_bias1  ifd  vss      vss  sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ long L for ratio accuracy
+xbias1b  ifd      ifd  m_bias1  vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=4   ad=4.64  as=4.64  pd=16.58 ps=16.58  $ self-cascode raises output resistance
+xbias2a  m_bias2  ifd  vss      vss  sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ long L for ratio accuracy
+xbias2b  ifd      ifd  m_bias2  vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=4   ad=4.64  as=4.64  pd=16.58 ps=16.58  $ self-cascode raises output resistance
 
 * --------------------------------------------------------------------------
 * First stage
@@ -21,42 +21,42 @@ xbias2b  ifd      ifd  m_bias2  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4   ad=
 * The input common mode follows half the output common mode through the
 * filter resistors, and tail current that rises with it is positive CM
 * feedback. The self-cascoded units keep that loop gain well below one.
-xtail1a  m_tail1  ifd  vss      vss  sky130_fd_pr__nfet_01v8      w=2   l=20  ad=0.58  as=0.58  pd=2.58   ps=2.58   $ 2 units, 100 nA
-xtail1b  tail     ifd  m_tail1  vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=4   ad=1.16  as=1.16  pd=4.58   ps=4.58   $ self-cascode raises output resistance
-xtail2a  m_tail2  ifd  vss      vss  sky130_fd_pr__nfet_01v8      w=2   l=20  ad=0.58  as=0.58  pd=2.58   ps=2.58   $ 2 units, 100 nA
-xtail2b  tail     ifd  m_tail2  vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=4   ad=1.16  as=1.16  pd=4.58   ps=4.58   $ self-cascode raises output resistance
+xtail1a  m_tail1  ifd  vss      vss  sky130_fd_pr__nfet_01v8      w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58   $ 2 units, 100 nA
+xtail1b  tail     ifd  m_tail1  vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=4   ad=4.64  as=4.64  pd=16.58  ps=16.58   $ self-cascode raises output resistance
+xtail2a  m_tail2  ifd  vss      vss  sky130_fd_pr__nfet_01v8      w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58   $ 2 units, 100 nA
+xtail2b  tail     ifd  m_tail2  vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=4   ad=4.64  as=4.64  pd=16.58  ps=16.58   $ self-cascode raises output resistance
 xinp     fp       inp  tail     vss  sky130_fd_pr__nfet_01v8_lvt  w=40  l=8   ad=11.6  as=11.6  pd=40.58  ps=40.58  $ area for flicker, lvt for tail headroom
 xinn     fn       inn  tail     vss  sky130_fd_pr__nfet_01v8_lvt  w=40  l=8   ad=11.6  as=11.6  pd=40.58  ps=40.58  $ area for flicker, lvt for tail headroom
-xloadp1  fp       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58   $ long L keeps gm/I and flicker low
-xloadp2  fp       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58   $ long L keeps gm/I and flicker low
-xloadn1  fn       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58   $ long L keeps gm/I and flicker low
-xloadn2  fn       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58   $ long L keeps gm/I and flicker low
+xloadp1  fp       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=20  ad=4.64  as=4.64  pd=16.58  ps=16.58   $ long L keeps gm/I and flicker low
+xloadp2  fp       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=20  ad=4.64  as=4.64  pd=16.58  ps=16.58   $ long L keeps gm/I and flicker low
+xloadn1  fn       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=20  ad=4.64  as=4.64  pd=16.58  ps=16.58   $ long L keeps gm/I and flicker low
+xloadn2  fn       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=20  ad=4.64  as=4.64  pd=16.58  ps=16.58   $ long L keeps gm/I and flicker low
 
 * --------------------------------------------------------------------------
 * Second stage
 * --------------------------------------------------------------------------
 xdrvp     outp      fp   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=1   ad=2.32  as=2.32  pd=8.58  ps=8.58  $ VSG leaves load headroom at ss
 xdrvn     outn      fn   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=1   ad=2.32  as=2.32  pd=8.58  ps=8.58  $ VSG leaves load headroom at ss
-xsinkp1a  m_sinkp1  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=2  l=20  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ 5 units, 250 nA
-xsinkp1b  outp      ifd  m_sinkp1  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4   ad=1.16  as=1.16  pd=4.58  ps=4.58  $ self-cascode raises output resistance
-xsinkp2a  m_sinkp2  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=2  l=20  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ 5 units, 250 nA
-xsinkp2b  outp      ifd  m_sinkp2  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4   ad=1.16  as=1.16  pd=4.58  ps=4.58  $ self-cascode raises output resistance
-xsinkp3a  m_sinkp3  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=2  l=20  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ 5 units, 250 nA
-xsinkp3b  outp      ifd  m_sinkp3  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4   ad=1.16  as=1.16  pd=4.58  ps=4.58  $ self-cascode raises output resistance
-xsinkp4a  m_sinkp4  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=2  l=20  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ 5 units, 250 nA
-xsinkp4b  outp      ifd  m_sinkp4  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4   ad=1.16  as=1.16  pd=4.58  ps=4.58  $ self-cascode raises output resistance
-xsinkp5a  m_sinkp5  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=2  l=20  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ 5 units, 250 nA
-xsinkp5b  outp      ifd  m_sinkp5  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4   ad=1.16  as=1.16  pd=4.58  ps=4.58  $ self-cascode raises output resistance
-xsinkn1a  m_sinkn1  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=2  l=20  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ 5 units, 250 nA
-xsinkn1b  outn      ifd  m_sinkn1  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4   ad=1.16  as=1.16  pd=4.58  ps=4.58  $ self-cascode raises output resistance
-xsinkn2a  m_sinkn2  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=2  l=20  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ 5 units, 250 nA
-xsinkn2b  outn      ifd  m_sinkn2  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4   ad=1.16  as=1.16  pd=4.58  ps=4.58  $ self-cascode raises output resistance
-xsinkn3a  m_sinkn3  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=2  l=20  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ 5 units, 250 nA
-xsinkn3b  outn      ifd  m_sinkn3  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4   ad=1.16  as=1.16  pd=4.58  ps=4.58  $ self-cascode raises output resistance
-xsinkn4a  m_sinkn4  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=2  l=20  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ 5 units, 250 nA
-xsinkn4b  outn      ifd  m_sinkn4  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4   ad=1.16  as=1.16  pd=4.58  ps=4.58  $ self-cascode raises output resistance
-xsinkn5a  m_sinkn5  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=2  l=20  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ 5 units, 250 nA
-xsinkn5b  outn      ifd  m_sinkn5  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4   ad=1.16  as=1.16  pd=4.58  ps=4.58  $ self-cascode raises output resistance
+xsinkp1a  m_sinkp1  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ 5 units, 250 nA
+xsinkp1b  outp      ifd  m_sinkp1  vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=4   ad=4.64  as=4.64  pd=16.58 ps=16.58  $ self-cascode raises output resistance
+xsinkp2a  m_sinkp2  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ 5 units, 250 nA
+xsinkp2b  outp      ifd  m_sinkp2  vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=4   ad=4.64  as=4.64  pd=16.58 ps=16.58  $ self-cascode raises output resistance
+xsinkp3a  m_sinkp3  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ 5 units, 250 nA
+xsinkp3b  outp      ifd  m_sinkp3  vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=4   ad=4.64  as=4.64  pd=16.58 ps=16.58  $ self-cascode raises output resistance
+xsinkp4a  m_sinkp4  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ 5 units, 250 nA
+xsinkp4b  outp      ifd  m_sinkp4  vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=4   ad=4.64  as=4.64  pd=16.58 ps=16.58  $ self-cascode raises output resistance
+xsinkp5a  m_sinkp5  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ 5 units, 250 nA
+xsinkp5b  outp      ifd  m_sinkp5  vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=4   ad=4.64  as=4.64  pd=16.58 ps=16.58  $ self-cascode raises output resistance
+xsinkn1a  m_sinkn1  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ 5 units, 250 nA
+xsinkn1b  outn      ifd  m_sinkn1  vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=4   ad=4.64  as=4.64  pd=16.58 ps=16.58  $ self-cascode raises output resistance
+xsinkn2a  m_sinkn2  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ 5 units, 250 nA
+xsinkn2b  outn      ifd  m_sinkn2  vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=4   ad=4.64  as=4.64  pd=16.58 ps=16.58  $ self-cascode raises output resistance
+xsinkn3a  m_sinkn3  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ 5 units, 250 nA
+xsinkn3b  outn      ifd  m_sinkn3  vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=4   ad=4.64  as=4.64  pd=16.58 ps=16.58  $ self-cascode raises output resistance
+xsinkn4a  m_sinkn4  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ 5 units, 250 nA
+xsinkn4b  outn      ifd  m_sinkn4  vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=4   ad=4.64  as=4.64  pd=16.58 ps=16.58  $ self-cascode raises output resistance
+xsinkn5a  m_sinkn5  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ 5 units, 250 nA
+xsinkn5b  outn      ifd  m_sinkn5  vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=4   ad=4.64  as=4.64  pd=16.58 ps=16.58  $ self-cascode raises output resistance
 
 * --------------------------------------------------------------------------
 * Miller compensation
@@ -83,20 +83,22 @@ xsensep  outp  vss  vcms  outp  sky130_fd_pr__pfet_01v8  w=1  l=20  ad=0.29  as=
 xsensen  outn  vss  vcms  outn  sky130_fd_pr__pfet_01v8  w=1  l=20  ad=0.29  as=0.29  pd=1.58  ps=1.58  $ tens of Mohm at VSG = 0.8 V
 
 xcsp  vcms  outp  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ divider stays wideband with pF load
+xcsp2 vcms  outp  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ second unit, CM loop phase margin
 xcsn  vcms  outn  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ divider stays wideband with pF load
+xcsn2 vcms  outn  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ second unit, CM loop phase margin
 
 * --------------------------------------------------------------------------
 * Common-mode amplifier
 * --------------------------------------------------------------------------
-xctail1a  m_ctail1  ifd   vss       vss  sky130_fd_pr__nfet_01v8      w=2   l=20  ad=0.58  as=0.58  pd=2.58   ps=2.58   $ 2 units, 100 nA
-xctail1b  ctail     ifd   m_ctail1  vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=4   ad=1.16  as=1.16  pd=4.58   ps=4.58   $ self-cascode raises output resistance
-xctail2a  m_ctail2  ifd   vss       vss  sky130_fd_pr__nfet_01v8      w=2   l=20  ad=0.58  as=0.58  pd=2.58   ps=2.58   $ 2 units, 100 nA
-xctail2b  ctail     ifd   m_ctail2  vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=4   ad=1.16  as=1.16  pd=4.58   ps=4.58   $ self-cascode raises output resistance
+xctail1a  m_ctail1  ifd   vss       vss  sky130_fd_pr__nfet_01v8      w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58   $ 2 units, 100 nA
+xctail1b  ctail     ifd   m_ctail1  vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=4   ad=4.64  as=4.64  pd=16.58  ps=16.58   $ self-cascode raises output resistance
+xctail2a  m_ctail2  ifd   vss       vss  sky130_fd_pr__nfet_01v8      w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58   $ 2 units, 100 nA
+xctail2b  ctail     ifd   m_ctail2  vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=4   ad=4.64  as=4.64  pd=16.58  ps=16.58   $ self-cascode raises output resistance
 xcms      cmo       vcms  ctail     vss  sky130_fd_pr__nfet_01v8      w=20  l=20  ad=5.8   as=5.8   pd=20.58  ps=20.58  $ area for 1 mV offset at 3 sigma
 xcmr      cmd       vcm   ctail     vss  sky130_fd_pr__nfet_01v8      w=20  l=20  ad=5.8   as=5.8   pd=20.58  ps=20.58  $ area for 1 mV offset at 3 sigma
-xcmo1     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58   $ matches the load units
-xcmo2     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58   $ matches the load units
-xcmd1     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58   $ balances the pair drains
-xcmd2     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58   $ balances the pair drains
+xcmo1     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=20  ad=4.64  as=4.64  pd=16.58  ps=16.58   $ matches the load units
+xcmo2     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=20  ad=4.64  as=4.64  pd=16.58  ps=16.58   $ matches the load units
+xcmd1     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=20  ad=4.64  as=4.64  pd=16.58  ps=16.58   $ balances the pair drains
+xcmd2     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=20  ad=4.64  as=4.64  pd=16.58  ps=16.58   $ balances the pair drains
 
 .ends gibres_fdamp
