@@ -19,17 +19,17 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - At vcm = 0.6 V the slaves need W/L in the thousands and OA1 pulls the well into a false lock on junction current.
      - serious
      - vcm is a 0.80 V host reference. The slaves (40 µm x 1.5 µm) reach 10 MΩ at ss, 0 °C, 1.1 V with vg at 0.02 V.
-     - well_headroom and res_trimmed at every corner and at 1.1 V/1.3 V, 0 °C/70 °C: 260.7 mV worst, 9.84 MΩ to 10.51 MΩ.
+     - well_headroom and res_trimmed at every corner and at 1.1 V/1.3 V, 0 °C/70 °C: 262.4 mV worst at tt, 9.73 MΩ to 10.44 MΩ at tt and 9.73 MΩ to 10.76 MΩ over all corners.
    * - R2
      - With a fixed gate the well must move about 8 mV/K and leaves the rails at ff, 70 °C, 1.1 V.
      - serious
      - vg comes from a diode-connected pfet_01v8 replica at vcm, fed by the PTAT current irep. The well stays near 0.84 V at every corner.
-     - well_headroom at ff_hot, 70 °C, 1.1 V: 258.5 mV (the worst of all corners).
+     - well_headroom at ff_hot, 70 °C, 1.1 V: 261.9 mV (the worst of all corners).
    * - R3
      - Conductance moves about 4 %/mV with common mode, so CMFB and input common-mode errors move R.
      - serious
      - OA1 and OA2 reference vcms, the sensed output common mode. The trimmed figure is the in-situ R1.
-     - res_trimmed (in situ), fc_typical 1007.6 Hz, res_input_cm (project row, missed and pending, section 2).
+     - res_trimmed (in situ), fc_typical 1007.7 Hz, res_input_cm (project row, missed and pending, section 2).
    * - R4
      - 20 µm² slave devices give a pair sigma of about 4.2 %.
      - serious
@@ -39,12 +39,12 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - Bulk-driven offset mismatch uses up the whole trim range.
      - serious
      - N_B = 10:9 with 720 µm² tiles in two wells, large mirror tiles, trim range -32 % to +28 % in 4 % steps.
-     - trim_reach (project row), 30 samples: worst monitor error after the search 2.12 % against 2.5 %, codes 4 to 13 used.
+     - trim_reach (project row), 30 samples: worst monitor error after the search 1.88 % against 2.5 %.
    * - R6
      - A sink loop at end B holds two integrators and has almost no phase margin.
      - serious
      - OA2 is a follower with its designed offset and drives B directly.
-     - tuning_pm, both loops at every corner: 87.9° and 52.1° at tt, 49.5° worst (B loop, ff_hot).
+     - tuning_pm, both loops at every corner: 87.9° and 52.2° at tt, 49.5° worst (B loop, ff_hot).
    * - R7
      - The B, differential and CMFB loops close inside one block and cannot be probed.
      - minor
@@ -54,7 +54,7 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - Formulas off by about a factor of two put code 8 near 21 MΩ.
      - minor
      - Corrected formulas, and V_os and R_T set from simulation.
-     - res_untrimmed at tt: 10.25 MΩ to 10.94 MΩ.
+     - res_untrimmed at tt: 10.13 MΩ to 10.86 MΩ.
    * - R9
      - The noise budget was understated.
      - minor
@@ -64,7 +64,7 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - THD margin was estimated at 3 dB, and the nMOS-follower fallback cannot fit.
      - serious
      - Measured early on transistors. No quasi-floating-gate coupling is needed in the first cut.
-     - thd at every corner: -54.1 dB at tt, -54.7 dB at ss_cold, -50.8 dB at ff_hot.
+     - thd at every corner: -62.9 dB at tt, -49.6 dB at ss_cold, -51.9 dB at ff_hot.
 
 During design a further fault of the plan was found. OA1 must hold end A at vcms + V_os and OA2 must hold end B at vcms - V_os, so the two op-amps need offsets of opposite sign, which one fixed op-amp cannot give. gibres_bdamp therefore takes its pair from outside, and gibres_tune wires the larger half of OA1's pair to the inverting side and that of OA2's pair to the non-inverting side. The tuning_loop bench and the res_trimmed rows cover it.
 
@@ -85,8 +85,8 @@ A second reading of the plan found four more cases. Each was simulated on the wh
    * - 1
      - An input common mode of vcm ± 5 mV with the outputs held at vcm puts R1 about 15 % off value.
      - serious
-     - Not built. The CMFB must reference the input common mode. By hand estimate a subthreshold gate-sensing reference adds about 0.7 mV of second-harmonic common-mode ripple at 20 mV peak, and a resistive one loads the inputs and the in-situ measurement, so the choice is still open.
-     - res_input_cm (project row) at every corner: 8.56 MΩ to 12.23 MΩ, missed and pending.
+     - Not built. The CMFB must reference the input common mode. A reference taken from the x nodes through a chain of slave devices was tried and failed (doc/failures.rst). By hand estimate a subthreshold gate-sensing reference adds about 0.7 mV of second-harmonic common-mode ripple at 20 mV peak, and a resistive one loads the inputs and the in-situ measurement, so the choice is still open.
+     - res_input_cm (project row) at every corner: 8.37 MΩ to 12.71 MΩ, missed and pending.
    * - 2
      - Both start-up rows pass when the circuit never starts, because a dead circuit is stable.
      - serious
@@ -95,8 +95,8 @@ A second reading of the plan found four more cases. Each was simulated on the wh
    * - 3
      - Random CMFB offset moves R2 out of limits, and no row sees it.
      - serious
-     - A mismatch row judges in-situ R1 and R2 after the trim. The CMFB offset is 1.4 mV sigma, set mostly by its pMOS loads and tail ratio, so it misses the 1 mV budget. R3 carries no DC current and is not measured in situ.
-     - res_trimmed_mc (project row), 30 samples: 8.78 MΩ to 11.25 MΩ, 3 of 60 values outside, pending.
+     - A mismatch row judges in-situ R1 and R2 after the trim. The CMFB offset was set mostly by its pMOS loads and its tail ratio, so the mirror units of the FD amplifier were made four times larger. R3 carries no DC current and is not measured in situ.
+     - res_trimmed_mc (project row), 30 samples: 9.33 MΩ to 10.87 MΩ, met. Before the fix 8.78 MΩ to 11.25 MΩ.
    * - 4
      - The one-sided rslave_mohm reads about 5 % low, so an 11.5 MΩ slave passes.
      - serious

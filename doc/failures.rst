@@ -14,11 +14,11 @@ The three riskiest figures of the plan were measured first, on the whole circuit
    * - Figure
      - Result
    * - THD at ss_cold (R10)
-     - -54.7 dB against -40 dB, so the quasi-floating-gate fallback is not needed. ff_hot is the worst corner at -50.8 dB.
+     - -49.6 dB against -40 dB, so the quasi-floating-gate fallback is not needed. It is the worst corner.
    * - Well at ff_hot and 1.1 V (R2)
-     - 0.84 V, 258.5 mV from vdd, the worst headroom of all corners.
+     - 0.84 V, 261.9 mV from vdd, the worst headroom of all corners.
    * - Tuning-loop phase margins (R6)
-     - Well loop 87° to 88° at every corner, B loop 49.5° at ff_hot to 54.9° at ss_cold.
+     - Well loop 87° to 88° at every corner, B loop 49.5° at ff_hot to 55.0° at ss_cold.
 
 2 Failures
 ----------
@@ -71,13 +71,19 @@ The three riskiest figures of the plan were measured first, on the whole circuit
      - Every simulation uses ``method=gear`` through the [spice] options of signoff/gibres.toml.
    * - The untrimmed decks missed fc_corners at ff_hot (1292.7 Hz).
      - Code 8 at ff with low capacitors, while the product is trimmed.
-     - Every full-chip bench first searches the code at 27 °C and 1.2 V on the monitor and holds it (bench/lib/trim_search.spice): 1158.9 Hz.
+     - Every full-chip bench first searches the code at 27 °C and 1.2 V on the monitor and holds it (bench/lib/trim_search.spice): 1159.0 Hz.
    * - The probe benches read no data after the trim search was added.
      - ngspice numbers its plots across analysis types, so fixed names such as ac1 pointed elsewhere.
      - Each injection run writes its own file, and the post-processing pairs them.
-   * - The CMFB offset is 1.4 mV sigma against about 1 mV at 3 sigma (open).
-     - The pfet_01v8_lvt diode-to-load mismatch and the ratio of the stage-1 tail to the CMFB tail dominate, not the CMFB pair.
-     - Not fixed yet. Larger pMOS and mirror units, or a CMFB amplifier with gain so that current ratios drop out. Listed under res_trimmed_mc.
+   * - The CMFB offset was 1.4 mV sigma, and in-situ R1 or R2 left 9 MΩ to 11 MΩ in 3 of 60 values (res_trimmed_mc, 8.78 MΩ to 11.25 MΩ).
+     - The pfet_01v8_lvt diode-to-load mismatch and the ratio of the stage-1 tail to the CMFB tail dominate, not the CMFB pair. The monitor sits at vcm while the master follows vcms, so the offset turns into a trim error.
+     - Every nMOS mirror unit and every pMOS load and CMFB diode of gibres_fdamp is four times wider: 9.33 MΩ to 10.87 MΩ.
+   * - The larger pMOS units cut the CM margin to 45.8° at ff_hot.
+     - Four times the gate capacitance on cmo and cmi lowers the pole of the CMFB diode.
+     - A second sense capacitor on each output: CM 53.4°, DM 52.4° at ff_hot.
+   * - First attempt at an input common-mode reference failed (res_input_cm, attempt 1).
+     - The CMFB was referenced to the common mode of the x nodes through a chain of eight slave devices, with C_X and C_F resized for its conductance. The CM probe read -223° and THD fell to -12.6 dB at tt, so the loop was not stable in that form.
+     - Reverted. res_input_cm stays pending until a stable input common-mode reference is found.
    * - The tuned resistance drifts about -6 % from 0 °C to 70 °C (open).
      - V_os is not exactly PTAT, because the bulk coefficient changes with temperature.
-     - Not fixed yet. It keeps res_trimmed inside 9 MΩ to 11 MΩ but misses the 5 % stretch row at ff_hot, 0 °C, 1.1 V (10.58 MΩ).
+     - Not fixed yet. It keeps res_trimmed inside 9 MΩ to 11 MΩ but misses the 5 % stretch row at ss_cold, 0 °C, 1.1 V (10.76 MΩ).

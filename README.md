@@ -1,6 +1,6 @@
 # GIBRES tuned pseudo-resistor low-pass filter
 
-GIBRES is a fully differential second-order 1 kHz Butterworth low-pass filter for the front end of a wearable ECG chip in SKY130. It draws about 1.25 µA from 1.2 V and runs from 1.1 V to 1.3 V and 0 °C to 70 °C. Its six 10 MΩ resistors are subthreshold pfet_01v8 devices in one shared n-well. A master/slave tuning loop holds them to value. Two two-stage Miller op-amps with deliberately unbalanced bulk-driven pMOS input pairs force their designed offset across a master device centred on the filter's output common mode, and OA1 drives the shared n-well until the master conducts a trimmed PTAT current. The tuning circuit follows Vlassis and Khateb, "Automatic tuning circuit for bulk-controlled subthreshold MOS resistors" (Electronics Letters, 2014), as summarised in section 5 of F. Khateb, "New circuit principles for low-voltage low-power analog circuits design".
+GIBRES is a fully differential second-order 1 kHz Butterworth low-pass filter for the front end of a wearable ECG chip in SKY130. It draws about 1.24 µA from 1.2 V and runs from 1.1 V to 1.3 V and 0 °C to 70 °C. Its six 10 MΩ resistors are subthreshold pfet_01v8 devices in one shared n-well. A master/slave tuning loop holds them to value. Two two-stage Miller op-amps with deliberately unbalanced bulk-driven pMOS input pairs force their designed offset across a master device centred on the filter's output common mode, and OA1 drives the shared n-well until the master conducts a trimmed PTAT current. The tuning circuit follows Vlassis and Khateb, "Automatic tuning circuit for bulk-controlled subthreshold MOS resistors" (Electronics Letters, 2014), as summarised in section 5 of F. Khateb, "New circuit principles for low-voltage low-power analog circuits design".
 
 This release is the first cut on transistors. Every block is a hand-written SPICE subcircuit, and no block is drawn yet.
 
@@ -35,25 +35,25 @@ The figures below come from `signoff run signoff/gibres.toml` on this commit. Th
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| -3 dB corner, typical | 950 Hz to 1050 Hz | 1007.6 Hz | | | met |
-| -3 dB corner, every corner | 750 Hz to 1250 Hz | 1007.6 Hz | 896.1 Hz | 1158.9 Hz | met |
-| Slave resistance after trim (1.1 V and 1.3 V, 0 °C and 70 °C) | 9 MΩ to 11 MΩ | 9.84 to 10.51 MΩ | 9.67 to 10.36 MΩ | 10.02 to 10.58 MΩ | met |
-| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | | | 10.58 MΩ worst | missed (stretch) |
-| Slave resistance at code 8 (reported) | none | 10.25 to 10.94 MΩ | 11.47 to 12.25 MΩ | 8.97 to 9.50 MΩ | reported |
-| Well headroom from the nearer rail | at least 100 mV | 260.7 mV | 261.6 mV | 258.5 mV | met |
+| -3 dB corner, typical | 950 Hz to 1050 Hz | 1007.7 Hz | | | met |
+| -3 dB corner, every corner | 750 Hz to 1250 Hz | 1007.7 Hz | 860.0 Hz | 1159.0 Hz | met |
+| Slave resistance after trim (1.1 V and 1.3 V, 0 °C and 70 °C) | 9 MΩ to 11 MΩ | 9.73 to 10.44 MΩ | 10.03 to 10.76 MΩ | 9.78 to 10.50 MΩ | met |
+| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | | 10.76 MΩ worst | | missed (stretch) |
+| Slave resistance at code 8 (reported) | none | 10.13 to 10.86 MΩ | 11.36 to 12.17 MΩ | 8.77 to 9.43 MΩ | reported |
+| Well headroom from the nearer rail | at least 100 mV | 262.4 mV | 263.2 mV | 261.9 mV | met |
 | Slave-to-slave mismatch, sigma of 30 samples | at most 3 % | 1.73 % | | | met |
-| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -54.1 dB | -54.7 dB | -50.8 dB | met |
+| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -62.9 dB | -49.6 dB | -51.9 dB | met |
 | Differential output noise, 1 Hz to 1 kHz | at most 80 µV | 41.2 µV | | | met |
 | Supply current | at most 2 µA | 1.243 µA | | | met |
-| Tuning-loop phase margin, well loop and B loop | at least 45° | 87.9°, 52.1° | 87.0°, 54.9° | 87.2°, 49.5° | met |
-| Resistance settled to 1 % after a 100 µs ramp | at most 5 ms | 4.18 ms | 3.89 ms | 2.98 ms | met |
-| PTAT current settled to 1 % after a 100 µs / 10 ms ramp | at most 5 ms | 0.003 / 0 ms | 0.013 / 0 ms | 0.002 / 0 ms | met |
-| Filter differential loop phase margin | at least 45° | 60.6° | 63.0° | 58.4° | met |
-| Filter common-mode loop phase margin | at least 45° | 75.8° | 81.8° | 54.7° | met |
+| Tuning-loop phase margin, well loop and B loop | at least 45° | 87.9°, 52.2° | 87.1°, 55.0° | 87.2°, 49.5° | met |
+| Resistance settled to 1 % after a 100 µs ramp | at most 5 ms | 3.98 ms | 3.32 ms | 2.97 ms | met |
+| PTAT current settled to 1 % after a 100 µs / 10 ms ramp | at most 5 ms | 0.003 / 0 ms | 0.020 / 0 ms | 0.002 / 0 ms | met |
+| Filter differential loop phase margin | at least 45° | 54.2° | 55.5° | 52.4° | met |
+| Filter common-mode loop phase margin | at least 45° | 62.2° | 65.4° | 53.4° | met |
 | Model -3 dB corner against the transistors | at most 5 % | | | | not built |
-| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 2.12 % worst | | | met |
-| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 8.78 to 11.25 MΩ | | | missed, pending |
-| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 8.56 to 11.84 MΩ | 8.76 to 12.23 MΩ | 8.58 to 11.61 MΩ | missed, pending |
+| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 1.88 % worst | | | met |
+| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 9.33 to 10.87 MΩ | | | met |
+| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 8.49 to 11.75 MΩ | 9.09 to 12.71 MΩ | 8.37 to 11.35 MΩ | missed, pending |
 
 The last three rows are the project's own. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, which cancels the first-order common-mode error of a one-sided reading. The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends. Both start-up benches fail unless the final value lies within 5 % of a live operating point solved separately at the same corner and code.
 
