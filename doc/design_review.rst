@@ -85,7 +85,7 @@ A second reading of the plan found four more cases. Each was simulated on the wh
    * - 1
      - An input common mode of vcm ± 5 mV with the outputs held at vcm puts R1 about 15 % off value.
      - serious
-     - Not built. The CMFB must reference the input common mode. A reference taken from the x nodes through a chain of slave devices was tried and failed (doc/failures.rst). By hand estimate a subthreshold gate-sensing reference adds about 0.7 mV of second-harmonic common-mode ripple at 20 mV peak, and a resistive one loads the inputs and the in-situ measurement, so the choice is still open.
+     - Not built. The CMFB must reference the input common mode. A reference taken from the x nodes through a chain of slave devices was tried twice and left the CM loop unstable (doc/failures.rst). By hand estimate a subthreshold gate-sensing reference adds about 0.7 mV of second-harmonic common-mode ripple at 20 mV peak, and a resistive one loads the inputs and the in-situ measurement, so the choice is still open.
      - res_input_cm (project row) at every corner: 8.37 MΩ to 12.71 MΩ, missed and pending.
    * - 2
      - Both start-up rows pass when the circuit never starts, because a dead circuit is stable.

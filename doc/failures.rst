@@ -83,7 +83,10 @@ The three riskiest figures of the plan were measured first, on the whole circuit
      - A second sense capacitor on each output: CM 53.4°, DM 52.4° at ff_hot.
    * - First attempt at an input common-mode reference failed (res_input_cm, attempt 1).
      - The CMFB was referenced to the common mode of the x nodes through a chain of eight slave devices, with C_X and C_F resized for its conductance. The CM probe read -223° and THD fell to -12.6 dB at tt, so the loop was not stable in that form.
+     - Reverted.
+   * - Second attempt at an input common-mode reference failed (res_input_cm, attempt 2).
+     - The same x-node chain with 3.6 pF from its midpoint to vss, and C_X (19.7 pF) and C_F (6.43 pF) resized for the chain's conductance of half a filter resistor at x. fc returned to 1006 Hz, but the phase of the CM loop gain passed -180° near 200 Hz with a gain near 100, the probe read -271° and THD was -9.6 dB at tt. The low-frequency poles were not traced.
      - Reverted. res_input_cm stays pending until a stable input common-mode reference is found.
-   * - The tuned resistance drifts about -6 % from 0 °C to 70 °C (open).
+   * - The tuned resistance drifts about -7 % from 0 °C to 70 °C (open).
      - V_os is not exactly PTAT, because the bulk coefficient changes with temperature.
      - Not fixed yet. It keeps res_trimmed inside 9 MΩ to 11 MΩ but misses the 5 % stretch row at ss_cold, 0 °C, 1.1 V (10.76 MΩ).
