@@ -71,7 +71,7 @@ During design a further fault of the plan was found. OA1 must hold end A at vcms
 2 Cases from the second review
 ------------------------------
 
-A second reading of the plan found four more cases. Each was simulated on the whole circuit.
+A second reading of the plan found four more cases. Cases 1, 3 and 4 were simulated on the whole circuit. Case 2 is covered by the live-point check of both start-up benches and its tests, and no dead start-up was simulated.
 
 .. list-table::
    :header-rows: 1

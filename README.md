@@ -66,7 +66,7 @@ The top-level subcircuit is `gibres` in ip/gibres.spice. Its pins are listed bel
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.1 V to 1.3 V |
-| inp, inn | input | differential input, common mode at vcm, driven from a source well below 10 MΩ |
+| inp, inn | input | differential input, common mode at vcm (at vcm ± 5 mV R1 leaves its limits, see section 2) |
 | outp, outn | output | differential output, DC gain +1, common mode at vcm, load 2 pF each side |
 | vcm | input | 0.80 V reference from the host, independent of vdd, gate and replica load of a few nA |
 | trim3..trim0 | input | static trim code at vdd/vss levels, R_T rises with the code, code 8 nominal |
