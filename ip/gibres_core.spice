@@ -29,8 +29,8 @@ xfd     vdd vss vip vin oap oan vcm vcms ifd cmo cmi     gibres_fdamp
 xbq     xp xn vip vin outp outn                          gibres_biquad
 
 * ---- estimated wire loads ------------------------------------------------
-* Routing between the drawn array and the rest of the chip; values from a
-* 300 um run of met2 at about 0.1 fF/um, the well from its own strap.
+* Routing between the drawn array and the rest of the chip, estimated as a
+* 300 um run of met2 at about 0.1 fF/um, the well strap a little more.
 cw_well  well  vss  40f
 cw_vg    vg    vss  30f
 cw_ma    ma    vss  30f
