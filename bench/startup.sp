@@ -10,7 +10,7 @@ GIBRES startup: monitor resistance after a 100 us supply ramp
 .include bench/lib/trim_search.spice
 .param code=8
 
-* ---- supply and drive -------------------------------------------
+* ---- supply and drive ----------------------------------------------------
 vsup    vdd      0      dc {vdd}  pwl(0 0 100u {vdd})
 vdrp    drive_p  0      dc 0.8
 vdrn    drive_n  0      dc 0.8

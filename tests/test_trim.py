@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
 # test_trim.py
-# Trim search selection and failure handling
+# Trim bench simulation and failure handling
 # ----------------------------------------------------------------------------
 import pytest
 
 from gibres import trim
 from gibres.trim import TrimError, pick, simulate
+
 
 def test_pick_requires_every_code():
     assert pick({"monitor_0": 1.0, "monitor_1": 2.0}, "monitor", [0, 1]) == {0: 1.0, 1: 2.0}
