@@ -22,7 +22,7 @@ vrest   rest  0  dc {vcm_v}
 xarray  well vg rest rest
 +       ap an  rest rest  rest rest
 +       bp bn  rest rest  rest rest
-+       rest rest                                         gibres_array
++       rest rest 0                                       gibres_array
 
 .control
 op

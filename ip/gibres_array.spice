@@ -3,11 +3,12 @@
 * ----------------------------------------------------------------------------
 
 .subckt gibres_array well vg ma mb r1p_a r1p_b r2p_a r2p_b r3p_a r3p_b
-+ r1n_a r1n_b r2n_a r2n_b r3n_a r3n_b mon_a mon_b
++ r1n_a r1n_b r2n_a r2n_b r3n_a r3n_b mon_a mon_b vss
 
 * Every device is 40 x 1.5 um (60 um2). Two in series give 10 Mohm at tt with
 * the well about 35 mV above vcm, reach 10 Mohm at ss 0 C with vg near vss, and
-* keep vg above vss at ff 70 C.
+* keep vg above vss at ff 70 C. vss is the substrate, reached only by the
+* guard ring and the well junction.
 
 * ---- dummies, left end -----------------------------------------------------
 xdl1   well     well well     well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58

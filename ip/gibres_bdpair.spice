@@ -2,11 +2,12 @@
 * gibres_bdpair.spice  Unbalanced bulk-driven pMOS input pair
 * ----------------------------------------------------------------------------
 
-.subckt gibres_bdpair wa wb g s da db
+.subckt gibres_bdpair wa wb g s da db vss
 
 * Row of 19 tiles, 10 in well wa and 9 in well wb, interleaved so both
 * halves share one centroid. Every tile is 80 x 9 um (720 um2) because the
-* bulk-referred offset is about four times the tile Vt mismatch.
+* bulk-referred offset is about four times the tile Vt mismatch. vss is the
+* substrate, reached only by the guard ring and the well junctions.
 xa1   da g s wa  sky130_fd_pr__pfet_01v8  w=80 l=9  ad=23.20 as=23.20 pd=80.58 ps=80.58
 xb1   db g s wb  sky130_fd_pr__pfet_01v8  w=80 l=9  ad=23.20 as=23.20 pd=80.58 ps=80.58
 xa2   da g s wa  sky130_fd_pr__pfet_01v8  w=80 l=9  ad=23.20 as=23.20 pd=80.58 ps=80.58

@@ -22,7 +22,7 @@ xtune   vdd vss vcm vcms irep ioa1 ioa2 ma mb vg wo bo   gibres_tune
 xarray  well vg ma mb
 +       inp xp  xp outn  xp vip
 +       inn xn  xn outp  xn vin
-+       mon_p mon_n                                      gibres_array
++       mon_p mon_n vss                                  gibres_array
 
 * ---- filter amplifier and capacitors -------------------------------------
 xfd     vdd vss vip vin oap oan vcm vcms ifd cmo cmi     gibres_fdamp
@@ -32,6 +32,7 @@ xbq     xp xn vip vin outp outn                          gibres_biquad
 * Routing between the drawn array and the rest of the chip, estimated as a
 * 300 um run of met2 at about 0.1 fF/um, the well strap a little more.
 cw_well  well  vss  40f
+cnw_well well  vss  0.5p   $ array n-well estimate, about 4,000 um2
 cw_vg    vg    vss  30f
 cw_ma    ma    vss  30f
 cw_mb    mb    vss  30f

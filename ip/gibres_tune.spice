@@ -7,13 +7,13 @@
 * ---- OA1, well driver -------------------------------------------------------
 * The larger half senses ma and feeds the mirror diode, so ma is the inverting
 * input and the loop settles at ma = vcms + Vos.
-xpair1  ma    vcms  g1  s1  d1m  d1p   gibres_bdpair
+xpair1  ma    vcms  g1  s1  d1m  d1p  vss  gibres_bdpair
 xamp1   vdd   vss   d1m d1p s1   g1    wo   ioa1  gibres_bdamp
 
 * ---- OA2, B follower --------------------------------------------------------
 * Here the larger half senses vcms and feeds the stage-1 output, which flips
 * the offset. With bo joined to mb, mb = vcms - Vos and OA2 sinks I_R.
-xpair2  vcms  mb    g2  s2  d2p  d2m   gibres_bdpair
+xpair2  vcms  mb    g2  s2  d2p  d2m  vss  gibres_bdpair
 xamp2   vdd   vss   d2m d2p s2   g2    bo   ioa2  gibres_bdamp
 
 * ---- vg replica -------------------------------------------------------------
@@ -34,5 +34,11 @@ cw2m    d2m   vss   20f
 cw2p    d2p   vss   20f
 cw2s    s2    vss   20f
 cw2g    g2    vss   10f
+
+* ---- n-well estimates of the pairs ----------------------------------------
+* About 8,000 um2 of well a half at 0.12 fF/um2, until the pair is extracted.
+cnw_ma    ma    vss   1.0p
+cnw_mb    mb    vss   0.9p
+cnw_vcms  vcms  vss   1.9p
 
 .ends gibres_tune
