@@ -3,12 +3,7 @@ GIBRES noise: integrated differential output noise, 1 Hz to 1 kHz
 * noise.sp
 * Differential output noise from .noise
 * ----------------------------------------------------------------------------
-.include ip/gibres.spice
-.include ip/gibres_core.spice
-.include ip/gibres_tune.spice
-.include bench/lib/fixture.spice
-.include bench/lib/trim_search.spice
-.param code=8
+.include bench/lib/chip.spice
 
 * ---- supply and drive ----------------------------------------------------
 vsup    vdd      0  dc {vdd}
@@ -16,8 +11,6 @@ vdrp    drive_p  0  dc 0.8  ac 1
 vdrn    drive_n  0  dc 0.8
 
 * ---- device under test ---------------------------------------------------
-xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n
-+       mon_p mon_n gibres_fixture
 xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
 
 .control

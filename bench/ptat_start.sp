@@ -5,12 +5,7 @@ GIBRES ptat_start: PTAT current after a supply ramp of tramp
 * ----------------------------------------------------------------------------
 * The voltage across R_T is I_PTAT R_T, and R_T is fixed within a run, so its
 * settling is that of I_PTAT.
-.include ip/gibres.spice
-.include ip/gibres_core.spice
-.include ip/gibres_tune.spice
-.include bench/lib/fixture.spice
-.include bench/lib/trim_search.spice
-.param code=8
+.include bench/lib/chip.spice
 
 * ---- supply and drive ----------------------------------------------------
 vsup    vdd      0  dc {vdd}  pwl(0 0 {tramp} {vdd})
@@ -18,8 +13,6 @@ vdrp    drive_p  0  dc 0.8
 vdrn    drive_n  0  dc 0.8
 
 * ---- device under test ---------------------------------------------------
-xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n
-+       mon_p mon_n gibres_fixture
 xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
 
 .save v(vdd) v(xdut.xcore.xptat.rt) i(v.xio.vmonp) v(xio.code) v(trim_temp) v(trim_vdd)

@@ -3,12 +3,7 @@ GIBRES startup: monitor resistance after a 100 us supply ramp
 * startup.sp
 * Tuned resistance from a supply ramp, against the live point
 * ----------------------------------------------------------------------------
-.include ip/gibres.spice
-.include ip/gibres_core.spice
-.include ip/gibres_tune.spice
-.include bench/lib/fixture.spice
-.include bench/lib/trim_search.spice
-.param code=8
+.include bench/lib/chip.spice
 
 * ---- supply and drive ----------------------------------------------------
 vsup    vdd      0      dc {vdd}  pwl(0 0 100u {vdd})
@@ -16,8 +11,6 @@ vdrp    drive_p  0      dc 0.8
 vdrn    drive_n  0      dc 0.8
 
 * ---- device under test ---------------------------------------------------
-xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n
-+       mon_p mon_n gibres_fixture
 xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
 
 .save v(vdd) i(v.xio.vmonp) v(xio.code) v(trim_temp) v(trim_vdd)

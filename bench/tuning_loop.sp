@@ -3,11 +3,7 @@ GIBRES tuning_loop: phase margins of the well loop and the B loop
 * tuning_loop.sp
 * Double-injection probes at the two tuning-loop port pairs
 * ----------------------------------------------------------------------------
-.include ip/gibres_core.spice
-.include ip/gibres_tune.spice
-.include bench/lib/fixture.spice
-.include bench/lib/trim_search.spice
-.param code=8
+.include bench/lib/chip.spice
 
 * ---- supply and drive ----------------------------------------------------
 vsup    vdd      0  dc {vdd}
@@ -15,8 +11,6 @@ vdrp    drive_p  0  dc 0.8
 vdrn    drive_n  0  dc 0.8
 
 * ---- device under test, tuning loops at their probes --------------------
-xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n
-+       mon_p mon_n gibres_fixture
 xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n
 +       wo well bo mb outp outn cmi cmi gibres_core
 

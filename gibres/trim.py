@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LEVELS = ["ip/gibres.spice", "ip/gibres_core.spice", "ip/gibres_tune.spice", "bench/lib/fixture.spice"]
+CHIP = ROOT / "bench/lib/chip.spice"
 TARGET_OHM = 10e6
 NOMINAL_CODE = 8
 VCM = 0.8
@@ -28,19 +28,14 @@ class TrimError(RuntimeError):
 # ---- decks -----------------------------------------------------------------
 
 def circuit(netlist):
-    levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     return f"""
 .include {netlist}
-{levels}
-.include {ROOT / "bench/lib/trim_search.spice"}
-.param code={NOMINAL_CODE}
+.include {CHIP}
 
 vsup    vdd      0      dc {{vdd}}
 vdrp    drive_p  0      dc {VCM}
 vdrn    drive_n  0      dc {VCM}
 
-xio     vdd inp inn outp outn vcm trim3 trim2 trim1 trim0 drive_p drive_n
-+       mon_p mon_n gibres_fixture
 xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
 """
 
