@@ -19,7 +19,7 @@ DECK = """trim search known answer
 .include {root}/bench/lib/fixture.spice
 .include {root}/bench/lib/trim_search.spice
 vsup    vdd  0  dc {{vdd}}
-vdrp    dp   0  dc 0.8
+vdrp    dp   0  dc {drive}
 vdrn    dn   0  dc 0.8
 xio     vdd inp inn outp outn vcm t3 t2 t1 t0 dp dn mon_p mon_n gibres_fixture
 bmon    mon_p mon_n  i = (v(mon_p) - v(mon_n))/(({start} + {step}*v(xio.code))*1e6)
@@ -44,11 +44,15 @@ echo "held_monitor = $trim_monitor"
 """
 
 
-def run_search(folder, start, step):
+def run_deck(folder, start, step, drive):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
-    (folder / "search.sp").write_text(DECK.format(root=ROOT, start=start, step=step))
-    done = subprocess.run([ngspice, "-b", "search.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    (folder / "search.sp").write_text(DECK.format(root=ROOT, start=start, step=step, drive=drive))
+    return subprocess.run([ngspice, "-b", "search.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+
+
+def run_search(folder, start, step, drive=0.8):
+    done = run_deck(folder, start, step, drive)
     values = {}
     for line in done.stdout.splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
@@ -70,3 +74,27 @@ def test_search_picks_nearest_and_holds_it(tmp_path, start, step, code, monitor)
     assert values["held_monitor"] == pytest.approx(monitor * 1e6, rel=1e-4)
     assert values["held_temp"] == pytest.approx(0.0, abs=1e-9)
     assert values["held_vdd"] == pytest.approx(1.1, abs=1e-9)
+
+
+# ---- runs that must stop ---------------------------------------------------
+
+@pytest.mark.parametrize("start, step", [
+    (1e9, 0.0),     # dead monitor, no current at any code
+    (0.5, 0.05),    # latched, well under a running resistance
+])
+def test_search_stops_on_a_monitor_that_is_not_running(tmp_path, start, step):
+    done = run_deck(tmp_path, start, step, 0.8)
+    assert done.returncode != 0
+    assert "not a running chip" in done.stdout
+    assert "held_code" not in done.stdout
+
+
+@pytest.mark.parametrize("drive", [0.8003, 0.7997])
+def test_search_stops_when_an_input_leaves_vcm(tmp_path, drive):
+    done = run_deck(tmp_path, 5.7, 0.6, drive)
+    assert done.returncode != 0
+    assert "from vcm" in done.stdout
+
+
+def test_search_runs_with_an_input_just_inside_vcm(tmp_path):
+    assert run_search(tmp_path, 5.7, 0.6, 0.8002)["trim_code"] == 7

@@ -3,9 +3,13 @@
 * Production trim at 27 C and 1.2 V, then held
 * ----------------------------------------------------------------------------
 * Included after the fixture in every full-chip deck. It sweeps the code on
-* the monitor at vcm +/- 5 mV, keeps the code nearest 10 Mohm in the shell
-* variable trim_best, and restores the row's temperature and supply. The deck
-* must name its supply source vsup and give it a dc value.
+* the monitor at vcm +/- 5 mV with the inputs at vcm, keeps the code nearest
+* 10 Mohm in the shell variable trim_best, and restores the row's temperature
+* and supply. The deck must name its supply source vsup and give it a dc
+* value. The master follows the input common mode while the monitor sits at
+* vcm, so an input more than 0.25 mV from vcm during the sweep stops the run
+* with an error, and so does a monitor outside 2 Mohm to 50 Mohm at the kept
+* code, which is a dead or latched chip.
 
 btrimtemp  trim_temp  0  v = temper
 vtrimvdd   trim_vdd   0  dc {vdd}
@@ -23,6 +27,12 @@ alter v.xio.vmonp dc = 5m
 alter v.xio.vmonn dc = -5m
 dc v.xio.vcode 0 15 1
 let monitor = 0.01/abs(i(v.xio.vmonp))
+let input_p_error = vecmax(abs(v(inp) - v(vcm)))
+let input_n_error = vecmax(abs(v(inn) - v(vcm)))
+if input_p_error > 0.25m or input_n_error > 0.25m
+  echo "error: trim search: inputs sit $&input_p_error V and $&input_n_error V from vcm"
+  quit 1
+end
 let error = abs(monitor - 10e6)
 let hit = error le vecmin(error)
 let best = vecmax(hit*v(xio.code))
@@ -30,6 +40,10 @@ let best_monitor = vecmax(hit*monitor)
 set trim_best = "$&best"
 set trim_monitor = "$&best_monitor"
 echo "trim_code = $&best"
+if best_monitor < 2e6 or best_monitor > 50e6
+  echo "error: trim search: monitor reads $&best_monitor ohm at code $&best, not a running chip"
+  quit 1
+end
 
 alter v.xio.vcode dc = $trim_best
 alter v.xio.vmonp dc = 0
