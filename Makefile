@@ -1,18 +1,21 @@
 # ----------------------------------------------------------------------------
 # Makefile
-# GIBRES benches, tests and sign-off
+# GIBRES layout, benches, tests and sign-off
 # ----------------------------------------------------------------------------
 CONFIG   := signoff/gibres.toml
 BENCHES  := filter_ac trim mismatch thd noise idd tuning_loop startup ptat_start filter_loop
+CELLS    := gibres_array gibres_bdpair
 PYTHON   := python3
+PYTHON_EXE ?= python3
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+JOBS     ?= 8
 
-.PHONY: all check deps test signoff $(BENCHES)
+.PHONY: all results check deps test signoff layout layout-png crossings $(BENCHES)
 
-# ---- typical corner, one bench at a time -----------------------------------
-all: deps
-	@$(MAKE) --no-print-directory results
+# ---- typical corner, benches side by side ----------------------------------
+all: deps layout
+	@$(MAKE) --no-print-directory -j$(JOBS) results
 
-.PHONY: results
 results: $(BENCHES)
 	@$(PYTHON) -m gibres.results $(BENCHES)
 
@@ -22,8 +25,26 @@ $(BENCHES):
 	@mkdir -p build/tt
 	-signoff sim $(CONFIG) $@ --corner tt > build/tt/$@.log 2>&1
 
+# ---- drawn core ------------------------------------------------------------
+layout: $(CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@[ -n "$(PDK_ROOT)" ] && [ -f "$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc" ] || \
+	  { echo "layout: no sky130A kit under PDK_ROOT ('$(PDK_ROOT)')" >&2; exit 1; }
+	@command -v magic >/dev/null || { echo "layout: magic is not on PATH" >&2; exit 1; }
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log >&2; exit 1; }
+	@[ -s $@ ] || { echo "layout: $< wrote no $@" >&2; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py $(foreach cell,$(CELLS),build/layout/$(cell).gds doc/$(cell).png)
+
+# ---- crossings, outside CI -------------------------------------------------
+crossings: deps layout
+	$(PYTHON) -m gibres.crossings
+
 # ---- tests and the whole sign-off ------------------------------------------
-check: deps
+check: deps layout
 	@$(MAKE) --no-print-directory test signoff
 
 deps:

@@ -13,7 +13,7 @@ vdrn    drive_n  0      dc 0.8
 * ---- device under test ---------------------------------------------------
 xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
 
-.save v(vdd) i(v.xio.vmonp) v(xio.code) v(trim_temp) v(trim_vdd)
+.save v(vdd) i(v.xio.vmonp) v(xio.code) v(trim_temp) v(trim_vdd) v(inp) v(inn) v(vcm)
 .control
 set wr_singlescale
 set wr_vecnames
