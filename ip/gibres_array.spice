@@ -11,43 +11,43 @@
 * guard ring and the well junction.
 
 * ---- dummies, left end -----------------------------------------------------
-xdl1   well     well well     well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xdl2   well     well well     well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
+xdl1   well     well well     well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xdl2   well     well well     well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
 
 * ---- slaves, positive side -------------------------------------------------
-xr1pa  r1p_mid  vg   r1p_a    well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xr1pb  r1p_b    vg   r1p_mid  well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xr2pa  r2p_mid  vg   r2p_a    well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xr2pb  r2p_b    vg   r2p_mid  well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xr3pa  r3p_mid  vg   r3p_a    well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xr3pb  r3p_b    vg   r3p_mid  well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
+xr1pa  r1p_mid  vg   r1p_a    well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xr1pb  r1p_b    vg   r1p_mid  well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xr2pa  r2p_mid  vg   r2p_a    well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xr2pb  r2p_b    vg   r2p_mid  well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xr3pa  r3p_mid  vg   r3p_a    well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xr3pb  r3p_b    vg   r3p_mid  well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
 
 * ---- master, units 1 and 2 -------------------------------------------------
-xm1a   m1_mid   vg   ma       well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xm1b   mb       vg   m1_mid   well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xm2a   m2_mid   vg   ma       well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xm2b   mb       vg   m2_mid   well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
+xm1a   m1_mid   vg   ma       well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xm1b   mb       vg   m1_mid   well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xm2a   m2_mid   vg   ma       well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xm2b   mb       vg   m2_mid   well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
 
 * ---- monitor ---------------------------------------------------------------
-xmona  mon_mid  vg   mon_a    well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xmonb  mon_b    vg   mon_mid  well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
+xmona  mon_mid  vg   mon_a    well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xmonb  mon_b    vg   mon_mid  well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
 
 * ---- master, units 3 and 4 -------------------------------------------------
-xm3a   m3_mid   vg   ma       well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xm3b   mb       vg   m3_mid   well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xm4a   m4_mid   vg   ma       well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xm4b   mb       vg   m4_mid   well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
+xm3a   m3_mid   vg   ma       well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xm3b   mb       vg   m3_mid   well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xm4a   m4_mid   vg   ma       well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xm4b   mb       vg   m4_mid   well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
 
 * ---- slaves, negative side -------------------------------------------------
-xr1na  r1n_mid  vg   r1n_a    well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xr1nb  r1n_b    vg   r1n_mid  well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xr2na  r2n_mid  vg   r2n_a    well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xr2nb  r2n_b    vg   r2n_mid  well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xr3na  r3n_mid  vg   r3n_a    well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xr3nb  r3n_b    vg   r3n_mid  well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
+xr1na  r1n_mid  vg   r1n_a    well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xr1nb  r1n_b    vg   r1n_mid  well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xr2na  r2n_mid  vg   r2n_a    well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xr2nb  r2n_b    vg   r2n_mid  well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xr3na  r3n_mid  vg   r3n_a    well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xr3nb  r3n_b    vg   r3n_mid  well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
 
 * ---- dummies, right end ----------------------------------------------------
-xdr1   well     well well     well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
-xdr2   well     well well     well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=40.58 ps=40.58
+xdr1   well     well well     well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
+xdr2   well     well well     well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58
 
 .ends gibres_array
