@@ -90,3 +90,34 @@ The three riskiest figures of the plan were measured first, on the whole circuit
    * - The tuned resistance drifts about -7 % from 0 °C to 70 °C (open).
      - V_os is not exactly PTAT, because the bulk coefficient changes with temperature.
      - Not fixed yet. It keeps res_trimmed inside 9 MΩ to 11 MΩ but misses the 5 % stretch row at ss_cold, 0 °C, 1.1 V (10.76 MΩ).
+
+3 Drawn core
+------------
+
+The failures below were met while drawing gibres_array and gibres_bdpair and checking them with ``signoff run signoff/core.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Magic reported 30 LU.3 errors in the array.
+     - Every point of p-diffusion must lie within 15 µm of an n-tap. With 40 µm tall devices, a tap ring alone leaves the middle of the row about 20 µm away.
+     - A narrow n-tap column on the well net between every two device pairs, which adds 1 µm per gap.
+   * - Port labels in the array were resized by Magic.
+     - A label placed over metal that exists only in the device subcell is not on the top cell's metal.
+     - The script paints metal in the top cell under each label.
+   * - Every well island of the pair came out as a separate net.
+     - The generator's default guard ring has contacts but no first metal over them, so vias placed on the ring reached nothing.
+     - The tiles are drawn with ``viagt 100 viagb 100``, which puts first metal on the top and bottom of each tap ring.
+   * - The substrate ring of the pair broke mcon spacing and metal1 width at its corners.
+     - The kit's ``sky130::guard_ring`` with vias on all four sides.
+     - Vias on the top and bottom sides only.
+   * - The schematic junction perimeters of both drawn cells were half of the extracted ones.
+     - pd and ps were written as W + 2 x 0.29 µm, while the generator's diffusion has a perimeter of 2 (W + 0.29 µm).
+     - Both schematics take the extracted perimeters (80.58 µm and 160.58 µm).
+   * - The model check rejected pfet_01v8 at W = 1 µm and L = 19.9 µm at ss, as well as L = 20 µm.
+     - The kit's W = 1 µm bin has a negative Pclm at ss for L from about 8 µm up, and the W = 0.42 µm bin only at exactly 20 µm.
+     - ``tests/test_bins.py`` runs every MOS geometry of ip/ through ngspice with the model check on at tt, ss, ff, sf and fs, and its own cases hold both bad bins.
