@@ -2,13 +2,13 @@
 # Makefile
 # GIBRES layout, benches, tests and sign-off
 # ----------------------------------------------------------------------------
-CONFIG   := signoff/gibres.toml
-BENCHES  := filter_ac trim mismatch thd noise idd tuning_loop startup ptat_start filter_loop
-CELLS    := gibres_array gibres_bdpair
-PYTHON   := python3
+CONFIG     := signoff/gibres.toml
+BENCHES    := filter_ac trim mismatch thd noise idd tuning_loop startup ptat_start filter_loop cm_step
+CELLS      := gibres_array gibres_bdpair
+PYTHON     := python3
 PYTHON_EXE ?= python3
-MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-JOBS     ?= 8
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+JOBS       ?= 8
 
 .PHONY: all results check deps test signoff layout layout-png crossings $(BENCHES)
 
@@ -20,10 +20,14 @@ results: $(BENCHES)
 	@$(PYTHON) -m gibres.results $(BENCHES)
 
 # A missed row makes signoff sim exit 1; the results table then shows it,
-# and a bench that gave no figure fails there.
+# and a bench that gave no figure fails there. The trim bench runs 34
+# simulations and mismatch 30, so they get more cores than the rest.
+CORES_trim     := 4
+CORES_mismatch := 2
+
 $(BENCHES):
 	@mkdir -p build/tt
-	-signoff sim $(CONFIG) $@ --corner tt > build/tt/$@.log 2>&1
+	-signoff sim -j $(or $(CORES_$@),1) $(CONFIG) $@ --corner tt > build/tt/$@.log 2>&1
 
 # ---- drawn core ------------------------------------------------------------
 layout: $(CELLS:%=build/layout/%.gds)
