@@ -12,7 +12,7 @@ vdrn    drive_n  0  dc 0.8
 
 * ---- device under test, filter loops at their probes --------------------
 xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n
-+       well well mb mb oap oan cmo cmi gibres_core
++       well well mb mb oap oan cmo cmi inp inn gibres_core
 
 * ---- probes: voltage from driver to load, current into the driver -------
 * The two output probes are driven in antiphase for the differential loop.

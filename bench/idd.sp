@@ -7,8 +7,8 @@ GIBRES idd: idle supply current after a supply ramp
 
 * ---- supply and drive ----------------------------------------------------
 vsup    vdd      0  pwl(0 0 100u {vdd})
-vdrp    drive_p  0  dc 0.8
-vdrn    drive_n  0  dc 0.8
+vdrp    drive_p  0  dc 0.8  pwl(0 0 100u 0.8)
+vdrn    drive_n  0  dc 0.8  pwl(0 0 100u 0.8)
 
 * ---- device under test ---------------------------------------------------
 xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres

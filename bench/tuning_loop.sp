@@ -12,7 +12,7 @@ vdrn    drive_n  0  dc 0.8
 
 * ---- device under test, tuning loops at their probes --------------------
 xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n
-+       wo well bo mb outp outn cmi cmi gibres_core
++       wo well bo mb outp outn cmi cmi inp inn gibres_core
 
 * ---- probes: voltage from driver to load, current into the driver -------
 vpwell  well  wo  dc 0  ac 0

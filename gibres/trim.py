@@ -36,7 +36,13 @@ vsup    vdd      0      dc {{vdd}}
 vdrp    drive_p  0      dc {VCM}
 vdrn    drive_n  0      dc {VCM}
 
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
+* The loops are joined by shared node names, as in gibres, and the input
+* sense reaches inp and inn through ammeters, so that R1's current is the
+* drive current less the sense current.
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n
++       well well mb mb outp outn cmi cmi sip sin gibres_core
+vsip    inp      sip    dc 0
+vsin    inn      sin    dc 0
 """
 
 
@@ -48,10 +54,10 @@ def measure_deck(header, netlist, cases, vdd):
 alter vdrp dc = {VCM + shift + INPUT_DIFF / 2}
 alter vdrn dc = {VCM + shift - INPUT_DIFF / 2}
 op
-let current = i(vdrn) - i(vdrp)
-let r1 = ((v(inp) - v(xdut.xcore.xp)) - (v(inn) - v(xdut.xcore.xn)))/current
-let r2 = ((v(xdut.xcore.xp) - v(outn)) - (v(xdut.xcore.xn) - v(outp)))/current
-let well = v(xdut.well)
+let current = (i(vdrn) - i(vdrp)) - (i(vsip) - i(vsin))
+let r1 = ((v(inp) - v(xdut.xp)) - (v(inn) - v(xdut.xn)))/current
+let r2 = ((v(xdut.xp) - v(outn)) - (v(xdut.xn) - v(outp)))/current
+let well = v(well)
 let headroom = 1000*min(well, {vdd} - well)
 echo "r1_{label} = $&r1"
 echo "r2_{label} = $&r2"

@@ -8,6 +8,6 @@
 
 * ---- loops closed --------------------------------------------------------
 xcore vdd vss inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n
-+     well well mb mb outp outn cmi cmi                  gibres_core
++     well well mb mb outp outn cmi cmi inp inn          gibres_core
 
 .ends gibres

@@ -2,7 +2,7 @@
 * gibres_bdamp.spice  Two-stage Miller op-amp around external pair
 * ----------------------------------------------------------------------------
 
-.subckt gibres_bdamp vdd vss dm dp s g out ibias
+.subckt gibres_bdamp vdd vss dm dp s g out ibias nbias
 
 * ---- pMOS bias, tail and second-stage load ---------------------------------
 xpd    ibias ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58
@@ -27,7 +27,12 @@ xnm4   dm dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=3
 * Sized so that dp matches dm at the stage-2 current. Any difference appears
 * as an input offset, which is added in OA1 and subtracted in OA2 and so moves
 * the master off vcms.
-xn2    out dp vss vss  sky130_fd_pr__nfet_01v8  w=210 l=2.5 ad=60.90 as=60.90 pd=210.58 ps=210.58
+xn2    n2 dp vss vss  sky130_fd_pr__nfet_01v8  w=210 l=2.5 ad=60.90 as=60.90 pd=210.58 ps=210.58
+
+* The cascode takes its gate from the nMOS mirror gate of the bias block, so
+* the sink stops near 200 nA however hard stage 1 drives xn2. A small clamp
+* can then hold the well during start-up.
+xnc    out nbias n2 vss  sky130_fd_pr__nfet_01v8  w=40 l=4   ad=11.60 as=11.60 pd=40.58  ps=40.58   $ 40 bias units of 2/8, sink limit near 200 nA
 
 * ---- Miller capacitor ------------------------------------------------------
 xcc1   dp out  sky130_fd_pr__cap_mim_m3_1  w=30 l=30

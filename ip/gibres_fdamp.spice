@@ -3,7 +3,7 @@
 * Fully differential Miller op-amp with CMFB
 * ==========================================================================
 
-.subckt gibres_fdamp vdd vss inp inn outp outn vcm vcms ifd cmo cmi
+.subckt gibres_fdamp vdd vss inp inn outp outn vref vcms ifd cmo cmi
 
 * --------------------------------------------------------------------------
 * Bias mirror
@@ -74,20 +74,6 @@ xccp1  zp4  outp  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ sets GBW near 100 kH
 xccn1  zn4  outn  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ sets GBW near 100 kHz
 
 * --------------------------------------------------------------------------
-* Common-mode sense
-* --------------------------------------------------------------------------
-* The pseudo-resistors have the gate at vss and the well on their own output.
-* They measure 17 Mohm (ff, 70 C) to 270 Mohm (ss, 0 C), low enough that pA
-* of leakage on vcms at 70 C moves it by well under 1 mV.
-xsensep  outp  vss  vcms  outp  sky130_fd_pr__pfet_01v8  w=1  l=20  ad=0.29  as=0.29  pd=1.58  ps=1.58  $ tens of Mohm at VSG = 0.8 V
-xsensen  outn  vss  vcms  outn  sky130_fd_pr__pfet_01v8  w=1  l=20  ad=0.29  as=0.29  pd=1.58  ps=1.58  $ tens of Mohm at VSG = 0.8 V
-
-xcsp  vcms  outp  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ divider stays wideband with pF load
-xcsp2 vcms  outp  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ second unit, CM loop phase margin
-xcsn  vcms  outn  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ divider stays wideband with pF load
-xcsn2 vcms  outn  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ second unit, CM loop phase margin
-
-* --------------------------------------------------------------------------
 * Common-mode amplifier
 * --------------------------------------------------------------------------
 xctail1a  m_ctail1  ifd   vss       vss  sky130_fd_pr__nfet_01v8      w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58   $ 2 units, 100 nA
@@ -95,7 +81,7 @@ xctail1b  ctail     ifd   m_ctail1  vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=4 
 xctail2a  m_ctail2  ifd   vss       vss  sky130_fd_pr__nfet_01v8      w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58   $ 2 units, 100 nA
 xctail2b  ctail     ifd   m_ctail2  vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=4   ad=4.64  as=4.64  pd=16.58  ps=16.58   $ self-cascode raises output resistance
 xcms      cmo       vcms  ctail     vss  sky130_fd_pr__nfet_01v8      w=20  l=20  ad=5.8   as=5.8   pd=20.58  ps=20.58  $ area for 1 mV offset at 3 sigma
-xcmr      cmd       vcm   ctail     vss  sky130_fd_pr__nfet_01v8      w=20  l=20  ad=5.8   as=5.8   pd=20.58  ps=20.58  $ area for 1 mV offset at 3 sigma
+xcmr      cmd       vref  ctail     vss  sky130_fd_pr__nfet_01v8      w=20  l=20  ad=5.8   as=5.8   pd=20.58  ps=20.58  $ area for 1 mV offset at 3 sigma
 xcmo1     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=20  ad=4.64  as=4.64  pd=16.58  ps=16.58   $ matches the load units
 xcmo2     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=20  ad=4.64  as=4.64  pd=16.58  ps=16.58   $ matches the load units
 xcmd1     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=20  ad=4.64  as=4.64  pd=16.58  ps=16.58   $ balances the pair drains

@@ -76,10 +76,10 @@ xmin3    trimb3  trim3   vss     vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.
 
 * start-up
 * kick is pulled up while vbn is low and turns xmsj on, which pulls vbp down.
-xmsu0    pull1   vbn     vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=20    ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=20 in series, at most 2 nA while running
-xmsu1    pull2   vbn     pull1   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=20    ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=20 in series, at most 2 nA while running
-xmsu2    pull3   vbn     pull2   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=20    ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=20 in series, at most 2 nA while running
-xmsu3    kick    vbn     pull3   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=20    ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=20 in series, at most 2 nA while running
+xmsu0    pull1   vbn     vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=19.9 in series, at most 2 nA while running
+xmsu1    pull2   vbn     pull1   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=19.9 in series, at most 2 nA while running
+xmsu2    pull3   vbn     pull2   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=19.9 in series, at most 2 nA while running
+xmsu3    kick    vbn     pull3   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=19.9 in series, at most 2 nA while running
 xmss     kick    vbn     vss     vss   sky130_fd_pr__nfet_01v8      w=2     l=1     ad=0.58    as=0.58    pd=2.58    ps=2.58    $ W/L=2 outruns the pull-up once vbn is up
 xmsj     vbp     kick    vss     vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1       ps=1       $ L=1 limits the start-up kick
 

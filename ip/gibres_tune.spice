@@ -2,19 +2,25 @@
 * gibres_tune.spice  Well and B loop op-amps with vg replica
 * ----------------------------------------------------------------------------
 
-.subckt gibres_tune vdd vss vcm vcms irep ioa1 ioa2 ma mb vg wo bo
+.subckt gibres_tune vdd vss vcm vcms nbias irep ioa1 ioa2 ma mb vg wo bo
 
 * ---- OA1, well driver -------------------------------------------------------
 * The larger half senses ma and feeds the mirror diode, so ma is the inverting
 * input and the loop settles at ma = vcms + Vos.
 xpair1  ma    vcms  g1  s1  d1m  d1p  vss  gibres_bdpair
-xamp1   vdd   vss   d1m d1p s1   g1    wo   ioa1  gibres_bdamp
+xamp1   vdd   vss   d1m d1p s1   g1    wo   ioa1  nbias  gibres_bdamp
 
 * ---- OA2, B follower --------------------------------------------------------
 * Here the larger half senses vcms and feeds the stage-1 output, which flips
 * the offset. With bo joined to mb, mb = vcms - Vos and OA2 sinks I_R.
 xpair2  vcms  mb    g2  s2  d2p  d2m  vss  gibres_bdpair
-xamp2   vdd   vss   d2m d2p s2   g2    bo   ioa2  gibres_bdamp
+xamp2   vdd   vss   d2m d2p s2   g2    bo   ioa2  nbias  gibres_bdamp
+
+* ---- well clamp --------------------------------------------------------------
+* With OA1's sink limited, this follower holds the well no lower than about
+* 0.45 V under vcm, so the array junctions stay off while vcms comes up. It
+* is off by over 100 mV at the lowest tuned well.
+xclamp  vdd   vcm   wo   vss  sky130_fd_pr__nfet_01v8_lvt  w=40 l=2  ad=11.60 as=11.60 pd=40.58 ps=40.58  $ sources 0.3 uA at 0.45 V under vcm, ss 0 C
 
 * ---- vg replica -------------------------------------------------------------
 * W is 3/4 of an array device, so with the well at vcm a slave would read

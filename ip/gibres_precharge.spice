@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------------
+* gibres_precharge.spice  Power-on precharge of the input common-mode sense
+* ----------------------------------------------------------------------------
+
+.subckt gibres_precharge vdd vss iref vcm vcmi
+
+* ---- bias detector ---------------------------------------------------------
+* pgb follows the supply ramp through xcpor and falls once the PTAT current
+* flows in xdet, so the precharge ends when the bias is up, not after a time.
+xdet   pgb  iref  vss  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ one 5 nA bias unit, outruns xpu
+xpu    pgb  vss   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1     ps=1     $ pA pull-up holds pgb high while the bias is off
+xcpor  pgb  vdd   sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ 0.2 pF, pgb tracks a 100 us ramp
+
+* ---- inverter --------------------------------------------------------------
+xinvp  pg   pgb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1     ps=1     $ minimum, standard Vt for low leakage
+xinvn  pg   pgb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1     ps=1     $ minimum
+
+* ---- precharge switch ------------------------------------------------------
+* The well sits at vcm, so neither junction is biased once vcmi has settled.
+xsw    vcmi pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ about 100 kohm on, off by 0.3 V of VGS once pg is at vdd
+
+.ends gibres_precharge
