@@ -8,7 +8,7 @@
 * pgb follows the supply ramp through xcpor and falls once the PTAT current
 * flows in xdet, so the precharge ends when the bias is up, not after a time.
 xdet   pgb  iref  vss  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ one 5 nA bias unit, outruns xpu
-xpu    pgb  vss   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1     ps=1     $ pA pull-up holds pgb high while the bias is off
+xpu    pgb  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1     ps=1     $ off, pA leakage keeps pgb defined while the bias is off
 xcpor  pgb  vdd   sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ 0.2 pF, pgb tracks a 100 us ramp
 
 * ---- inverter --------------------------------------------------------------
