@@ -90,3 +90,111 @@ The three riskiest figures of the plan were measured first, on the whole circuit
    * - The tuned resistance drifts about -7 % from 0 °C to 70 °C (open).
      - V_os is not exactly PTAT, because the bulk coefficient changes with temperature.
      - Not fixed yet. It keeps res_trimmed inside 9 MΩ to 11 MΩ but misses the 5 % stretch row at ss_cold, 0 °C, 1.1 V (10.76 MΩ).
+
+3 Input common-mode reference and start-up
+------------------------------------------
+
+The CMFB now holds vcms at vcmi, the input common mode from a second gibres_cmsense at sip and sin. OA1's sink is cascoded from the bias (about 200 nA), a follower from vcm clamps the well about 0.4 V under vcm, and vcmi is precharged to vcm until the PTAT current flows. The failures met on the way are kept below. Figures are from ``signoff sim`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Output common mode 1.2 mV above vcms at sf_cold (filter_ac, sense devices of 1 µm x 19.9 µm).
+     - The L = 19.9 µm bin reads 540 MΩ at sf, 0 °C. About 9 pA leaves vcms through the drain junctions of the pair halves (ngspice's junction gmin of 1 pS on 19 reverse-biased drains), and the sense resistance turns it into an offset.
+     - Sense devices of 2 µm x 8 µm: 0.56 mV at sf_cold. Still open, see the last rows.
+   * - DC operating point by transient fallback in 10 of 18 solutions of filter_ac at tt (sense devices of 1 µm x 4 µm).
+     - Not traced to one device. Each of the L = 8 µm, L = 19.9 µm and single-device variants converged at tt.
+     - Reverted to L = 8 µm.
+   * - Fresh DC solution fails at tt, 70 °C, 1.1 V and elsewhere (open).
+     - Dynamic and true gmin stepping stop at a fold near 0.8 nS. The stepping conductance on the internal body nodes of the 19 pair tiles pulls ma down by more than I_R, and ma jumps from about 0.6 V to 0.82 V as it is reduced. Source stepping fails as well. Fixing the well or cmi, or replacing the PTAT by an ideal source, converges, so no single block is at fault. Node sets on the well and the common-mode nodes, more iterations, a lower gmin and a slower PTAT start-up did not help.
+     - Open. Fallbacks remain in the trim search at 27 °C (tt, ss), in the trim bench at 70 °C and 1.3 V (tt, sf), 70 °C and 1.1 V (ff) and in a few mismatch samples.
+   * - vcmi reached 0.8 V only after 6 ms at sf_cold with anti-parallel sense devices (startup, settle 6.43 ms).
+     - The bulk coefficient of pfet_01v8 is weak, so the device with its well on mid gains little current from forward body bias.
+     - vcmi is precharged to vcm by gibres_precharge until the bias is up: settle 5.44 ms.
+   * - res_input_cm 8.60 MΩ to 11.90 MΩ at tt with the precharge in place.
+     - The detector pull-up (one pfet_01v8 with its gate at vss) carried about 50 nA against the 5 nA detector, so the switch stayed on and vcmi sat at vcm.
+     - The pull-up gate is at vdd, so it only leaks: 10.16 MΩ to 10.20 MΩ at tt.
+   * - Settle 5.44 ms at sf_cold and 5.15 ms at ss_cold (open).
+     - vcms lags the outputs by hundreds of mV during the ramp, because the gate-to-body capacitance of the two pair halves on vcms is much larger than the sense capacitors. The CMFB then rails the outputs high and low for about 1.5 ms, and the well climbs from the clamp (0.43 V) to its tuned value between 2 ms and 5 ms.
+     - Open.
+   * - THD -35.2 dB at sf_cold and -36.8 dB at ss_cold, CM phase margin 25.2° at ff_hot, B-loop phase margin 44.5° at tt and 40.5° at ff_hot (open).
+     - With 2 µm x 8 µm sense devices the sense's R-C corner sits near the CM loop's unity gain at ff_hot. Devices of 1 µm x 19.9 µm give 44.8° at ff_hot and -38.7 dB at sf_cold, so the THD loss has another cause, not yet traced. The B-loop loss follows the cascode in OA2's output stage or the lower vcms impedance, not yet separated.
+     - Open.
+
+4 Start-up at sf_cold
+---------------------
+
+The table below gives the startup bench at sf_cold (sf, 1.1 V, 0 °C, code 7) with the supply and the input drive ramped from 0 V over 100 µs. The monitor is read at vcm ± 5 mV, and its live point is 10.31 MΩ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - well
+     - vg
+     - vcms
+     - vcmi
+     - Monitor
+     - Supply current
+   * - 0.1 ms
+     - 0.553 V
+     - 0.930 V
+     - 0.070 V
+     - 0.803 V
+     - 485 MΩ
+     - 0.13 µA
+   * - 0.3 ms
+     - 0.456 V
+     - 0.752 V
+     - 0.930 V
+     - 0.798 V
+     - 1289 MΩ
+     - 1.18 µA
+   * - 1.0 ms
+     - 1.097 V
+     - 0.785 V
+     - 0.592 V
+     - 0.794 V
+     - 815 MΩ
+     - 0.49 µA
+   * - 2.0 ms
+     - 0.425 V
+     - 0.022 V
+     - 0.801 V
+     - 0.801 V
+     - 1.00 MΩ
+     - 1.18 µA
+   * - 3.0 ms
+     - 0.456 V
+     - 0.017 V
+     - 0.800 V
+     - 0.800 V
+     - 1.15 MΩ
+     - 1.12 µA
+   * - 4.0 ms
+     - 0.687 V
+     - 0.017 V
+     - 0.800 V
+     - 0.800 V
+     - 6.75 MΩ
+     - 1.09 µA
+   * - 5.0 ms
+     - 0.742 V
+     - 0.016 V
+     - 0.800 V
+     - 0.800 V
+     - 9.93 MΩ
+     - 1.09 µA
+   * - 8.0 ms
+     - 0.748 V
+     - 0.015 V
+     - 0.800 V
+     - 0.800 V
+     - 10.31 MΩ
+     - 1.09 µA
+
+The well never falls below the clamp level, the supply current stays under 1.2 µA, and the DC solution at this corner converges without the transient fallback.
