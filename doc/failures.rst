@@ -96,11 +96,6 @@ The three riskiest figures of the plan were measured first, on the whole circuit
 
 The CMFB now holds vcms at vcmi, the input common mode from a second gibres_cmsense at sip and sin. OA1's sink is cascoded from the bias (about 200 nA), a follower from vcm clamps the well about 0.4 V under vcm, and vcmi is precharged to vcm until the PTAT current flows. The failures met on the way are kept below. Figures are from ``signoff sim`` on the schematic.
 
-5 Drawn core
-------------
-
-The failures below were met while drawing gibres_array and gibres_bdpair and checking them with ``signoff run signoff/core.toml``.
-
 .. list-table::
    :header-rows: 1
    :widths: 25 40 35
@@ -108,26 +103,6 @@ The failures below were met while drawing gibres_array and gibres_bdpair and che
    * - Failure
      - Cause
      - Fix
-<<<<<<< HEAD
-   * - Magic reported 30 LU.3 errors in the array.
-     - Every point of p-diffusion must lie within 15 µm of an n-tap. With 40 µm tall devices, a tap ring alone leaves the middle of the row about 20 µm away.
-     - A narrow n-tap column on the well net between every two device pairs, which adds 1 µm per gap.
-   * - Port labels in the array were resized by Magic.
-     - A label placed over metal that exists only in the device subcell is not on the top cell's metal.
-     - The script paints metal in the top cell under each label.
-   * - Every well island of the pair came out as a separate net.
-     - The generator's default guard ring has contacts but no first metal over them, so vias placed on the ring reached nothing.
-     - The tiles are drawn with ``viagt 100 viagb 100``, which puts first metal on the top and bottom of each tap ring.
-   * - The substrate ring of the pair broke mcon spacing and metal1 width at its corners.
-     - The kit's ``sky130::guard_ring`` with vias on all four sides.
-     - Vias on the top and bottom sides only.
-   * - The schematic junction perimeters of both drawn cells were half of the extracted ones.
-     - pd and ps were written as W + 2 x 0.29 µm, while the generator's diffusion has a perimeter of 2 (W + 0.29 µm).
-     - Both schematics take the extracted perimeters (80.58 µm and 160.58 µm).
-   * - The model check rejected pfet_01v8 at W = 1 µm and L = 19.9 µm at ss, as well as L = 20 µm.
-     - The kit's W = 1 µm bin has a negative Pclm at ss for L from about 8 µm up, and the W = 0.42 µm bin only at exactly 20 µm.
-     - ``tests/test_bins.py`` runs every MOS geometry of ip/ through ngspice with the model check on at tt, ss, ff, sf and fs, and its own cases hold both bad bins.
-=======
    * - Output common mode 1.2 mV above vcms at sf_cold (filter_ac, sense devices of 1 µm x 19.9 µm).
      - The L = 19.9 µm bin reads 540 MΩ at sf, 0 °C. About 9 pA leaves vcms through the drain junctions of the pair halves (ngspice's junction gmin of 1 pS on 19 reverse-biased drains), and the sense resistance turns it into an offset.
      - Sense devices of 2 µm x 8 µm: 0.56 mV at sf_cold. Still open, see the last rows.
@@ -223,4 +198,35 @@ The table below gives the startup bench at sf_cold (sf, 1.1 V, 0 °C, code 7) wi
      - 1.09 µA
 
 The well never falls below the clamp level, the supply current stays under 1.2 µA, and the DC solution at this corner converges without the transient fallback.
->>>>>>> circuit
+
+
+5 Drawn core
+------------
+
+The failures below were met while drawing gibres_array and gibres_bdpair and checking them with ``signoff run signoff/core.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Magic reported 30 LU.3 errors in the array.
+     - Every point of p-diffusion must lie within 15 µm of an n-tap. With 40 µm tall devices, a tap ring alone leaves the middle of the row about 20 µm away.
+     - A narrow n-tap column on the well net between every two device pairs, which adds 1 µm per gap.
+   * - Port labels in the array were resized by Magic.
+     - A label placed over metal that exists only in the device subcell is not on the top cell's metal.
+     - The script paints metal in the top cell under each label.
+   * - Every well island of the pair came out as a separate net.
+     - The generator's default guard ring has contacts but no first metal over them, so vias placed on the ring reached nothing.
+     - The tiles are drawn with ``viagt 100 viagb 100``, which puts first metal on the top and bottom of each tap ring.
+   * - The substrate ring of the pair broke mcon spacing and metal1 width at its corners.
+     - The kit's ``sky130::guard_ring`` with vias on all four sides.
+     - Vias on the top and bottom sides only.
+   * - The schematic junction perimeters of both drawn cells were half of the extracted ones.
+     - pd and ps were written as W + 2 x 0.29 µm, while the generator's diffusion has a perimeter of 2 (W + 0.29 µm).
+     - Both schematics take the extracted perimeters (80.58 µm and 160.58 µm).
+   * - The model check rejected pfet_01v8 at W = 1 µm and L = 19.9 µm at ss, as well as L = 20 µm.
+     - The kit's W = 1 µm bin has a negative Pclm at ss for L from about 8 µm up, and the W = 0.42 µm bin only at exactly 20 µm.
+     - ``tests/test_bins.py`` runs every MOS geometry of ip/ through ngspice with the model check on at tt, ss, ff, sf and fs, and its own cases hold both bad bins.
