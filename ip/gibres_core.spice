@@ -40,34 +40,17 @@ xsensei sip sin vcmi vss                                 gibres_cmsense
 * devices, so it is held at vcm until the bias is up.
 xpre    vdd vss iref vcm vcmi                            gibres_precharge
 
-* vcms carries the n-well estimate of the pair halves (cnw_vcms in
-* gibres_tune) and cw_vcms, so vcmi gets the same to vss and an input
-* common-mode step moves both midpoints alike. Resize it with the pair's
-* extracted well.
-xcmatch1 vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ half of the 1.9 pF well estimate on vcms
-xcmatch2 vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ half of the 1.9 pF well estimate on vcms
+* vcms carries the n-wells of one half of each pair, so vcmi gets about the
+* same to vss and an input common-mode step moves both midpoints alike.
+xcmatch1 vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ with xcmatch2, near the 2.2 pF of pair well on vcms
+xcmatch2 vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ with xcmatch2, near the 2.2 pF of pair well on vcms
 
 * ---- estimated wire loads ------------------------------------------------
-* Routing between the drawn array and the rest of the chip, estimated as a
-* 300 um run of met2 at about 0.1 fF/um, the well strap a little more.
-cw_well  well  vss  40f
-cnw_well well  vss  0.5p   $ array n-well estimate, about 4,000 um2
-cw_vg    vg    vss  30f
-cw_ma    ma    vss  30f
-cw_mb    mb    vss  30f
-cw_vcms  vcms  vss  30f
+* Nets of the drawn array and pairs take their wiring and well capacitance
+* from the extraction. These nets join schematic blocks only, estimated as a
+* 200 um run of met2 at about 0.1 fF/um.
 cw_vcmi  vcmi  vss  30f
-cw_xp    xp    vss  20f
-cw_xn    xn    vss  20f
-cw_vip   vip   vss  20f
-cw_vin   vin   vss  20f
-cw_outp  outp  vss  20f
-cw_outn  outn  vss  20f
-cw_inp   inp   vss  20f
-cw_inn   inn   vss  20f
 cw_sip   sip   vss  20f
 cw_sin   sin   vss  20f
-cw_monp  mon_p vss  20f
-cw_monn  mon_n vss  20f
 
 .ends gibres_core

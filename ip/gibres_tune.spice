@@ -31,20 +31,4 @@ xrep    vg    vg    vcm vcm  sky130_fd_pr__pfet_01v8  w=30 l=1.5  ad=8.70 as=8.7
 * its own net for layout. Its drop is below 1 uV.
 xpass   vg    vdd   irep vss sky130_fd_pr__nfet_01v8  w=1  l=1    ad=0.29 as=0.29 pd=1.58  ps=1.58
 
-* ---- wire loads, pair to amplifier ------------------------------------------
-cw1m    d1m   vss   20f
-cw1p    d1p   vss   20f
-cw1s    s1    vss   20f
-cw1g    g1    vss   10f
-cw2m    d2m   vss   20f
-cw2p    d2p   vss   20f
-cw2s    s2    vss   20f
-cw2g    g2    vss   10f
-
-* ---- n-well estimates of the pairs ----------------------------------------
-* About 8,000 um2 of well a half at 0.12 fF/um2, until the pair is extracted.
-cnw_ma    ma    vss   1.0p
-cnw_mb    mb    vss   0.9p
-cnw_vcms  vcms  vss   1.9p
-
 .ends gibres_tune
