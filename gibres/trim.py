@@ -18,7 +18,7 @@ CM_SHIFT = 5e-3
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                     r"no such command|unable to open|undefined parameter", re.I)
+                     r"no such command|unable to open|undefined parameter|transient op started", re.I)
 
 
 class TrimError(RuntimeError):
@@ -27,7 +27,21 @@ class TrimError(RuntimeError):
 
 # ---- decks -----------------------------------------------------------------
 
-def circuit(netlist):
+def circuit(netlist, sense_apart=False):
+    """The chip with its loops joined by shared node names, as in gibres.
+
+    The input sense normally reaches inp and inn through ammeters, so that
+    R1's current is the drive current less the sense current. Apart, it has
+    drives of its own and draws nothing through inp and inn.
+    """
+    if sense_apart:
+        sense = f"""vdsp    sense_p  0      dc {VCM}
+vdsn    sense_n  0      dc {VCM}
+rssp    sense_p  sip    10k
+rssn    sense_n  sin    10k"""
+    else:
+        sense = """vsip    inp      sip    dc 0
+vsin    inn      sin    dc 0"""
     return f"""
 .include {netlist}
 .include {CHIP}
@@ -36,25 +50,28 @@ vsup    vdd      0      dc {{vdd}}
 vdrp    drive_p  0      dc {VCM}
 vdrn    drive_n  0      dc {VCM}
 
-* The loops are joined by shared node names, as in gibres, and the input
-* sense reaches inp and inn through ammeters, so that R1's current is the
-* drive current less the sense current.
 xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n
 +       well well mb mb outp outn cmi cmi sip sin gibres_core
-vsip    inp      sip    dc 0
-vsin    inn      sin    dc 0
+{sense}
 """
 
 
-def measure_deck(header, netlist, cases, vdd):
+def measure_deck(header, netlist, cases, vdd, sense_apart=False):
     """Trim search, then in-situ R1 and R2, both sides, for each (label, code, common-mode shift)."""
+    if sense_apart:
+        sense_current = "0"
+        drives = ["vdrp", "vdrn", "vdsp", "vdsn"]
+    else:
+        sense_current = "(i(vsip) - i(vsin))"
+        drives = ["vdrp", "vdrn"]
     steps = []
     for label, code, shift in cases:
+        alters = "\n".join(f"alter {name} dc = {VCM + shift + (INPUT_DIFF if name.endswith('p') else -INPUT_DIFF) / 2}"
+                           for name in drives)
         steps.append(f"""alter v.xio.vcode dc = {code}
-alter vdrp dc = {VCM + shift + INPUT_DIFF / 2}
-alter vdrn dc = {VCM + shift - INPUT_DIFF / 2}
+{alters}
 op
-let current = (i(vdrn) - i(vdrp)) - (i(vsip) - i(vsin))
+let current = (i(vdrn) - i(vdrp)) - {sense_current}
 let r1 = ((v(inp) - v(xdut.xp)) - (v(inn) - v(xdut.xn)))/current
 let r2 = ((v(xdut.xp) - v(outn)) - (v(xdut.xn) - v(outp)))/current
 let well = v(well)
@@ -64,7 +81,7 @@ echo "r2_{label} = $&r2"
 echo "headroom_{label} = $&headroom\"""")
     return f"""GIBRES trim search and in-situ slave resistance
 {header}
-{circuit(netlist)}
+{circuit(netlist, sense_apart)}
 .control
 echo "monitor_trimmed = $trim_monitor"
 {chr(10).join(steps)}
@@ -117,11 +134,15 @@ def main():
     labels = [label for label, _, _ in cases]
     try:
         measured = simulate(measure_deck(header, netlist, cases, vdd), "trim", folder)
+        apart = simulate(measure_deck(header, netlist, cases[:1], vdd, sense_apart=True), "trim_apart", folder)
         if "trim_code" not in measured or not 0 < measured.get("monitor_trimmed", -1) < 1e12:
             raise TrimError("the trim search printed no code or no physical monitor resistance")
         r1 = pick(measured, "r1", labels)
         r2 = pick(measured, "r2", labels)
         headroom = pick(measured, "headroom", labels)
+        r1_apart = pick(apart, "r1", ["trimmed"])["trimmed"]
+        if apart.get("trim_code") != measured["trim_code"]:
+            raise TrimError("the trim search chose another code with the input sense apart")
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -137,6 +158,7 @@ def main():
         print(f"rfilter_mohm = {value / 1e6:.5f}")
     for label in ("cm_high", "cm_low"):
         print(f"rcm_mohm = {r1[label] / 1e6:.5f}")
+    print(f"sense_apart_pct = {100 * (r1['trimmed'] / r1_apart - 1):.4f}")
     return 0
 
 
