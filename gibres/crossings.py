@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -49,14 +50,30 @@ def write_config():
     CONFIG.write_text("\n".join(lines))
 
 
+def typical_rows():
+    """The about text of rows that the specification states at the typical corner alone."""
+    about = set()
+    for name in ("signoff/gibres.limits.toml", "signoff/gibres.toml"):
+        for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
+            if row.get("corners") == ["tt"]:
+                about.add(row.get("about", row["name"]))
+    return about
+
+
 def run(bench, corner):
     out = FOLDER / f"{bench}.{corner}"
+    # The mismatch bench is cheap, so its samples run; every other bench runs once.
+    samples = [] if bench == "mismatch" else ["--samples", "0"]
     done = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner,
-                           "--samples", "0", "-j", "1", "--out", str(out.relative_to(ROOT))],
+                           *samples, "-j", "1", "--out", str(out.relative_to(ROOT))],
                           cwd=ROOT, capture_output=True, text=True)
     (FOLDER / f"{bench}.{corner}.log").write_text(done.stdout + done.stderr)
     notes = [line.strip() for line in (done.stdout + done.stderr).splitlines()
              if "fallback" in line or "ERROR" in line]
+    fallbacks = sorted({log.parent.name for log in out.rglob("*.log")
+                        if "Transient op started" in log.read_text(errors="replace")})
+    if fallbacks:
+        notes.append(f"operating point by ngspice's transient fallback in {', '.join(fallbacks)}")
     table = out / "spec" / "table.md"
     rows = []
     if table.is_file():
@@ -92,15 +109,19 @@ def main():
                   f"     - {passives}"]
     lines += ["", "2 Results", "---------", "",
               "Each row gives the bench's row, its limit, the worst figure at that corner and the "
-              "status that signoff printed.", "",
+              "status that signoff printed. Rows that the specification states at the typical corner "
+              "alone are run here too and marked as such.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Block", "     - Bench", "     - Corner", "     - Row", "     - Limit",
               "     - Figure", "     - Status"]
     missed = 0
     all_notes = []
+    typical = typical_rows()
     for (block, bench, corner), (rows, notes) in zip(jobs, results):
         for about, limit, figure, status in rows:
-            if not status.startswith(("met", "measured")):
+            if about in typical:
+                status = f"{status} (a typical-corner row, for information)"
+            elif not status.startswith(("met", "measured")):
                 missed += 1
             lines += [f"   * - {cell(block)}", f"     - {bench}", f"     - {corner}", f"     - {cell(about)}",
                       f"     - {cell(limit)}", f"     - {cell(figure)}", f"     - {cell(status)}"]
