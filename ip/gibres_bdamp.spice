@@ -37,7 +37,7 @@ xnc    out nbias n2 vss  sky130_fd_pr__nfet_01v8  w=40 l=4   ad=11.60 as=11.60 p
 * ---- Miller capacitor ------------------------------------------------------
 * One capacitor sets the well loop near 800 Hz, which halves the time the well
 * takes to climb from the clamp. OA2 adds its own capacitors in gibres_tune.
-xcc1   dp out  sky130_fd_pr__cap_mim_m3_1  w=30 l=30  $ 1.8 pF, well loop near 800 Hz with 80 deg
+xcc1   dp out  sky130_fd_pr__cap_mim_m3_1  w=30 l=30  $ 1.8 pF, well loop near 800 Hz with about 80 deg
 
 * ---- pair gate tie ---------------------------------------------------------
 * The pair gate sits at vss through this always-on device, which keeps g a

@@ -16,9 +16,10 @@ xamp1   vdd   vss   d1m d1p s1   g1    wo   ioa1  nbias  gibres_bdamp
 xpair2  vcms  mb    g2  s2  d2p  d2m  vss  gibres_bdpair
 xamp2   vdd   vss   d2m d2p s2   g2    bo   ioa2  nbias  gibres_bdamp
 
-* The B loop has five times the gain of the well loop and meets the 3 kHz
-* mirror pole of stage 1, so OA2 takes four times OA1's Miller capacitance.
-xcc2a   d2p   bo   sky130_fd_pr__cap_mim_m3_1  w=30 l=30  $ with xcc2b and xcc2c, B loop near 1.2 kHz
+* The B loop has about five times the gain of the well loop and would cross
+* near the op-amp's second pole (2 to 3 kHz), so OA2 takes four times OA1's
+* Miller capacitance.
+xcc2a   d2p   bo   sky130_fd_pr__cap_mim_m3_1  w=30 l=30  $ with xcc2b and xcc2c, B loop near 1.4 kHz
 xcc2b   d2p   bo   sky130_fd_pr__cap_mim_m3_1  w=30 l=30  $ same as xcc2a
 xcc2c   d2p   bo   sky130_fd_pr__cap_mim_m3_1  w=30 l=30  $ same as xcc2a
 
