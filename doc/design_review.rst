@@ -102,3 +102,103 @@ A second reading of the plan found four more cases. Cases 1, 3 and 4 were simula
      - serious
      - rslave_mohm and untrimmed_mohm use both sides, which cancels the first-order common-mode error.
      - res_trimmed and res_untrimmed at every corner.
+
+3 Findings on the first cut
+---------------------------
+
+The first cut was reviewed by reading every netlist and bench, by looking at waveforms of the start-up and the loop gains, and by running the project's benches at thirteen more corners. The findings below were fixed in the second work package. Figures are from ``signoff run signoff/gibres.toml`` on @@RUN@@, with gibres_array and gibres_bdpair extracted from their layouts and every other block on the schematic, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - R11
+     - The CMFB referenced vcm, so an input common mode of vcm ± 5 mV moved R1 to 8.37 MΩ to 12.71 MΩ.
+     - serious
+     - A second gibres_cmsense at inp and inn, outside every loop and reached through the port pair sip/sin, gives vcmi. The CMFB holds the output common mode at vcmi, so every filter node and the master sit at the input common mode.
+     - res_input_cm at every corner: @@R11@@. filter_cm_pm and thd at every corner.
+   * - R12
+     - At sf, 0 °C, 1.1 V the circuit did not start: the well went to vss, the array junctions clamped the filter nodes near 0.4 V and the supply drew 27 µA.
+     - serious
+     - OA1's sink is cascode-limited near 200 nA, a follower from vcm clamps the well about 0.4 V under vcm, and sf_cold is a locked corner.
+     - settle, ptat_start, res_trimmed and tuning_pm at sf_cold: @@R12@@. Start-up waveform in doc/failures.rst, section 4.
+   * - R13
+     - pfet_01v8 at exactly L = 20 µm has a negative Pclm at ss, and signoff's runs skip the model check.
+     - serious
+     - No device at that length. The W = 1 µm bin at long L is broken at ss too and is avoided.
+     - ``tests/test_bins.py``: every MOS geometry of ip/ through ngspice with the model check on at tt, ss, ff, sf and fs, with the two known bad bins as its own cases.
+   * - R14
+     - The n-wells of the drawn blocks load ma, mb, vcms and the array well, and the schematic had none.
+     - minor
+     - The wells were estimated one level up until the blocks were drawn. Both blocks are now simulated from their extraction, which carries 1.14 pF (wa) and 1.03 pF (wb) per pair and 0.43 pF on the array well, and the estimates are removed.
+     - tuning_pm and filter_cm_pm on the extracted core: @@R14@@.
+   * - R15
+     - Start-up settling had 1 ms of margin.
+     - minor
+     - The clamp keeps the well near its working range, and the Miller capacitance of OA1 was halved so the well climbs twice as fast.
+     - settle at every corner: @@R15@@. The crossings in doc/crossings.rst.
+   * - R16
+     - Trim reach was judged at tt only.
+     - minor
+     - trim_reach and res_trimmed_mc run 30 samples at every corner.
+     - trim_reach: @@R16a@@. res_trimmed_mc: @@R16b@@.
+   * - R17
+     - The trim search kept code 15 on a dead monitor.
+     - minor
+     - The search stops the run with an error when the monitor at the kept code lies outside 2 MΩ to 50 MΩ.
+     - ``tests/test_trim_search.py``: a dead and a latched monitor both stop the run.
+
+4 Findings on the revision
+--------------------------
+
+The revised plan was reviewed again before the second work package. Its findings and their coverage are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - R18
+     - The in-situ resistance would include the input sense's current.
+     - serious
+     - The input sense reaches inp and inn through its own port pair, and the trim bench measures its current with ammeters and subtracts it.
+     - Project row sense_apart: in-situ R1 with the sense fed from drives of its own, @@R18@@ from the normal figure at every corner.
+   * - R19
+     - A trim with the inputs off vcm leaves the slaves off value.
+     - serious
+     - The trim search stops the run with an error when either input is more than 0.25 mV from vcm during the sweep. The datasheet's trim procedure states the condition.
+     - The trim search in every full-chip bench, and ``tests/test_trim_search.py`` with an input 0.3 mV off vcm in both directions.
+   * - R20
+     - vcmi would need 7 ms to 9 ms at ss, 0 °C when the inputs rise with the supply.
+     - serious
+     - gibres_precharge holds vcmi at vcm until the PTAT current flows, decided by a bias detector, and the sense devices are anti-parallel. The start-up bench ramps the input drive with the supply.
+     - settle at every corner with the drive ramping: @@R20@@.
+   * - R21
+     - A clamp alone cannot hold the well against OA1, whose output device sinks 6 µA to 50 µA.
+     - serious
+     - OA1's sink is limited by a cascode from the bias mirror, near 200 nA, so the clamp wins.
+     - settle and res_trimmed at sf_cold: @@R21@@. Transient-fallback notes: @@FALLBACK@@.
+   * - R22
+     - Unequal sense dividers make the output common mode overshoot an input common-mode step.
+     - minor
+     - @@R22FIX@@
+     - Project rows cm_step_follow and cm_step_overshoot at every corner: @@R22@@.
+   * - R23
+     - The planned array row had 24 devices, not 26.
+     - minor
+     - The array holds 26 devices (22 active, 4 dummies).
+     - LVS of gibres_array in ``signoff run signoff/core.toml``: 26 devices and 19 ports match.
+   * - R24
+     - At ss, 0 °C, 1.1 V with low passives, filter_ac's operating point came from the transient fallback with the outputs 295 mV high (fc = 18.4 kHz).
+     - serious
+     - The same fixes as R12 and R21, so that the DC solution is the working one.
+     - doc/crossings.rst, corner ss_cold_low: @@R24@@.
