@@ -1,24 +1,25 @@
 * ----------------------------------------------------------------------------
-* gibres_cmsense.spice  Common-mode sense, pseudo-resistors and MIM capacitors
+* gibres_cmsense.spice  Output common-mode sense for the CMFB
 * ----------------------------------------------------------------------------
 
 .subckt gibres_cmsense a b mid vss
 
 * ---- pseudo-resistors, anti-parallel ----------------------------------------
-* Each branch has one device with its well on the outer end and one with its
-* well on mid. A device whose well sits at the higher end passes only about
-* U_T/R while mid is away from its input, so the pair keeps large-signal
-* current in both directions and mid follows a ramp of a and b.
-xpa_out  a    vss  mid  a    sky130_fd_pr__pfet_01v8  w=2  l=8     ad=0.58  as=0.58  pd=2.58  ps=2.58  $ 4 to 110 Mohm, keeps the leakage offset under 0.3 mV
-xpa_mid  mid  vss  a    mid  sky130_fd_pr__pfet_01v8  w=2  l=8     ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_out, well on mid
-xpb_out  b    vss  mid  b    sky130_fd_pr__pfet_01v8  w=2  l=8     ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_out
-xpb_mid  mid  vss  b    mid  sky130_fd_pr__pfet_01v8  w=2  l=8     ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_out, well on mid
+* The devices are long and narrow so that the capacitors set mid from well
+* below 400 Hz at every corner. A resistive divider of subthreshold devices
+* rectifies the output swing, and its ripple at twice the signal frequency
+* would modulate every array resistor. mid drives only the CMFB gate and the
+* load capacitors, so the high resistance carries no leakage offset.
+xpa_out  a    vss  mid  a    sky130_fd_pr__pfet_01v8  w=0.5  l=16  ad=0.145  as=0.145  pd=1.08  ps=1.08  $ W/L 1/32, 8 times the resistance of the reference sense
+xpa_mid  mid  vss  a    mid  sky130_fd_pr__pfet_01v8  w=0.5  l=16  ad=0.145  as=0.145  pd=1.08  ps=1.08  $ same as xpa_out, well on mid
+xpb_out  b    vss  mid  b    sky130_fd_pr__pfet_01v8  w=0.5  l=16  ad=0.145  as=0.145  pd=1.08  ps=1.08  $ same as xpa_out
+xpb_mid  mid  vss  b    mid  sky130_fd_pr__pfet_01v8  w=0.5  l=16  ad=0.145  as=0.145  pd=1.08  ps=1.08  $ same as xpa_out, well on mid
 
 * ---- capacitive divider ------------------------------------------------------
 * The bottom plate (c1) faces the driven end.
 xca1  mid  a  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ divider stays wideband with pF load
-xca2  mid  a  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ second unit, CM loop phase margin
+xca2  mid  a  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ second unit, corner well below 400 Hz
 xcb1  mid  b  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ divider stays wideband with pF load
-xcb2  mid  b  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ second unit, CM loop phase margin
+xcb2  mid  b  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ second unit, corner well below 400 Hz
 
 .ends gibres_cmsense

@@ -17,7 +17,7 @@ xptat   vdd vss trim3 trim2 trim1 trim0 iref            gibres_ptat
 xbias   vdd vss iref ma irep ioa1 ioa2 ifd               gibres_bias
 
 * ---- tuning loop ---------------------------------------------------------
-xtune   vdd vss vcm vcms iref irep ioa1 ioa2 ma mb vg wo bo  gibres_tune
+xtune   vdd vss vcm vcmt iref irep ioa1 ioa2 ma mb vg wo bo  gibres_tune
 
 * ---- resistor array ------------------------------------------------------
 * r1 input to x, r2 x to the opposite output, r3 x to the amplifier input
@@ -32,24 +32,30 @@ xbq     xp xn vip vin outp outn                          gibres_biquad
 
 * ---- common-mode senses ----------------------------------------------------
 * The CMFB holds vcms, the output common mode, at vcmi, the input common mode,
-* so every filter node and the master sit at the input common mode.
+* so every filter node sits at the input common mode. The master is referred
+* to vcmt, a third sense at the outputs that also carries the wells of one
+* half of each pair.
 xsenseo oap oan vcms vss                                 gibres_cmsense
 xsensei sip sin vcmi vss                                 gibres_cmsense
+xsenset oap oan vcmt vss                                 gibres_refsense
 
 * vcmi would follow a ramp of the inputs only slowly through the sense
 * devices, so it is held at vcm until the bias is up.
 xpre    vdd vss iref vcm vcmi                            gibres_precharge
 
-* vcms carries the n-wells of one half of each pair, so vcmi gets about the
-* same to vss and an input common-mode step moves both midpoints alike.
-xcmatch1 vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ with xcmatch2, near the 2.2 pF of pair well on vcms
-xcmatch2 vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ with xcmatch2, near the 2.2 pF of pair well on vcms
+* Equal loads keep the two CMFB senses alike, so an input common-mode step
+* moves both midpoints together.
+*xcmatchs1 vcms vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ with xcmatchs2, sets the CM loop gain
+*xcmatchs2 vcms vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ with xcmatchs1, sets the CM loop gain
+*xcmatchi1 vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ same load as vcms
+*xcmatchi2 vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ same load as vcms
 
 * ---- estimated wire loads ------------------------------------------------
 * Nets of the drawn array and pairs take their wiring and well capacitance
 * from the extraction. These nets join schematic blocks only, estimated as a
 * 200 um run of met2 at about 0.1 fF/um.
 cw_vcmi  vcmi  vss  30f
+cw_vcms  vcms  vss  30f
 cw_sip   sip   vss  20f
 cw_sin   sin   vss  20f
 

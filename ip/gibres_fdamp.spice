@@ -77,11 +77,40 @@ xccn1  zn4  outn  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ sets GBW near 100 kH
 * Common-mode amplifier
 * --------------------------------------------------------------------------
 xctail1a  m_ctail1  ifd   vss       vss  sky130_fd_pr__nfet_01v8      w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58   $ 2 units, 100 nA
-xctail1b  ctail     ifd   m_ctail1  vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=4   ad=4.64  as=4.64  pd=16.58  ps=16.58   $ self-cascode raises output resistance
+xctail1b  ctails    ifd   m_ctail1  vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=4   ad=4.64  as=4.64  pd=16.58  ps=16.58   $ self-cascode raises output resistance
 xctail2a  m_ctail2  ifd   vss       vss  sky130_fd_pr__nfet_01v8      w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58   $ 2 units, 100 nA
-xctail2b  ctail     ifd   m_ctail2  vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=4   ad=4.64  as=4.64  pd=16.58  ps=16.58   $ self-cascode raises output resistance
-xcms      cmo       vcms  ctail     vss  sky130_fd_pr__nfet_01v8      w=20  l=20  ad=5.8   as=5.8   pd=20.58  ps=20.58  $ area for 1 mV offset at 3 sigma
-xcmr      cmd       vref  ctail     vss  sky130_fd_pr__nfet_01v8      w=20  l=20  ad=5.8   as=5.8   pd=20.58  ps=20.58  $ area for 1 mV offset at 3 sigma
+xctail2b  ctailr    ifd   m_ctail2  vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=4   ad=4.64  as=4.64  pd=16.58  ps=16.58   $ self-cascode raises output resistance
+xcms      cmo       vcms  ctails    vss  sky130_fd_pr__nfet_01v8      w=20  l=20  ad=5.8   as=5.8   pd=20.58  ps=20.58  $ area for 1 mV offset at 3 sigma
+xcmr      cmd       vref  ctailr    vss  sky130_fd_pr__nfet_01v8      w=20  l=20  ad=5.8   as=5.8   pd=20.58  ps=20.58  $ area for 1 mV offset at 3 sigma
+
+* Each half of the pair has its own tail, and the sources are joined through
+* 2 Mohm. The degeneration lowers the CM loop gain to put the unity-gain
+* frequency near 16 kHz at ff_hot, below the pole of the load gates on cmi.
+xrdeg1  ctails  cdeg1   vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg2  cdeg1   cdeg2   vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg3  cdeg2   cdeg3   vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg4  cdeg3   cdeg4   vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg5  cdeg4   cdeg5   vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg6  cdeg5   cdeg6   vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg7  cdeg6   cdeg7   vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg8  cdeg7   cdeg8   vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg9  cdeg8   cdeg9   vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg10 cdeg9   cdeg10  vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg11 cdeg10  cdeg11  vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg12 cdeg11  cdeg12  vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg13 cdeg12  cdeg13  vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg14 cdeg13  cdeg14  vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg15 cdeg14  cdeg15  vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg16 cdeg15  cdeg16  vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg17 cdeg16  cdeg17  vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg18 cdeg17  cdeg18  vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg19 cdeg18  cdeg19  vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg20 cdeg19  cdeg20  vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg21 cdeg20  cdeg21  vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg22 cdeg21  cdeg22  vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg23 cdeg22  cdeg23  vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+xrdeg24 cdeg23  ctailr  vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
+
 xcmo1     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=20  ad=4.64  as=4.64  pd=16.58  ps=16.58   $ matches the load units
 xcmo2     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=20  ad=4.64  as=4.64  pd=16.58  ps=16.58   $ matches the load units
 xcmd1     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=20  ad=4.64  as=4.64  pd=16.58  ps=16.58   $ balances the pair drains
