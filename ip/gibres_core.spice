@@ -43,13 +43,6 @@ xsenset oap oan vcmt vss                                 gibres_refsense
 * devices, so it is held at vcm until the bias is up.
 xpre    vdd vss iref vcm vcmi                            gibres_precharge
 
-* Equal loads keep the two CMFB senses alike, so an input common-mode step
-* moves both midpoints together.
-*xcmatchs1 vcms vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ with xcmatchs2, sets the CM loop gain
-*xcmatchs2 vcms vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ with xcmatchs1, sets the CM loop gain
-*xcmatchi1 vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ same load as vcms
-*xcmatchi2 vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ same load as vcms
-
 * ---- estimated wire loads ------------------------------------------------
 * Nets of the drawn array and pairs take their wiring and well capacitance
 * from the extraction. These nets join schematic blocks only, estimated as a

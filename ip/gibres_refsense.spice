@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* gibres_refsense.spice  Input common-mode reference sense
+* gibres_refsense.spice  Output common-mode sense for the tuning loop
 * ----------------------------------------------------------------------------
 
 .subckt gibres_refsense a b mid vss
@@ -16,9 +16,9 @@ xpb_mid  mid  vss  b    mid  sky130_fd_pr__pfet_01v8  w=2  l=8     ad=0.58  as=0
 
 * ---- capacitive divider ------------------------------------------------------
 * The bottom plate (c1) faces the driven end.
-xca1  mid  a  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ divider stays wideband with pF load
-xca2  mid  a  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ second unit, smooths the rectified ripple
-xcb1  mid  b  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ divider stays wideband with pF load
-xcb2  mid  b  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ second unit, smooths the rectified ripple
+xca1  mid  a  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ mid follows a start-up swing of the outputs
+xca2  mid  a  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ mid follows a start-up swing of the outputs
+xcb1  mid  b  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ mid follows a start-up swing of the outputs
+xcb2  mid  b  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ mid follows a start-up swing of the outputs
 
 .ends gibres_refsense
