@@ -43,6 +43,11 @@ xsenset oap oan vcmt vss                                 gibres_refsense
 * devices, so it is held at vcm until the bias is up.
 xpre    vdd vss iref vcm vcmi                            gibres_precharge
 
+* vcmi is made slower than vcms, so the output common mode approaches an input
+* common-mode step from below.
+xcslow1  vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ with xcslow2, about 2 pF, ratio of vcmi under that of vcms
+xcslow2  vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ with xcslow1, about 2 pF, ratio of vcmi under that of vcms
+
 * ---- estimated wire loads ------------------------------------------------
 * Nets of the drawn array and pairs take their wiring and well capacitance
 * from the extraction. These nets join schematic blocks only, estimated as a
