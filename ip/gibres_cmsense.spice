@@ -5,12 +5,12 @@
 .subckt gibres_cmsense a b mid vss
 
 * ---- pseudo-resistors, anti-parallel ----------------------------------------
-* The devices are long and narrow so that the capacitors set mid from well
-* below 400 Hz at every corner. A resistive divider of subthreshold devices
-* rectifies the output swing, and its ripple at twice the signal frequency
-* would modulate every array resistor. mid drives only the CMFB gate and the
-* load capacitors, so the high resistance carries no leakage offset.
-xpa_out  a    vss  mid  a    sky130_fd_pr__pfet_01v8  w=0.5  l=16  ad=0.145  as=0.145  pd=1.08  ps=1.08  $ W/L 1/32, 8 times the resistance of the reference sense
+* The devices are long and narrow so that the capacitors set mid at the signal
+* frequencies. A resistive divider of subthreshold devices rectifies the
+* swing, and its ripple at twice the signal frequency would modulate every
+* array resistor. mid drives only a CMFB gate and capacitors, so the high
+* resistance carries no leakage offset.
+xpa_out  a    vss  mid  a    sky130_fd_pr__pfet_01v8  w=0.5  l=16  ad=0.145  as=0.145  pd=1.08  ps=1.08  $ W/L 1/32, an eighth of the reference sense
 xpa_mid  mid  vss  a    mid  sky130_fd_pr__pfet_01v8  w=0.5  l=16  ad=0.145  as=0.145  pd=1.08  ps=1.08  $ same as xpa_out, well on mid
 xpb_out  b    vss  mid  b    sky130_fd_pr__pfet_01v8  w=0.5  l=16  ad=0.145  as=0.145  pd=1.08  ps=1.08  $ same as xpa_out
 xpb_mid  mid  vss  b    mid  sky130_fd_pr__pfet_01v8  w=0.5  l=16  ad=0.145  as=0.145  pd=1.08  ps=1.08  $ same as xpa_out, well on mid

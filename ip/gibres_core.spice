@@ -32,9 +32,11 @@ xbq     xp xn vip vin outp outn                          gibres_biquad
 
 * ---- common-mode senses ----------------------------------------------------
 * The CMFB holds vcms, the output common mode, at vcmi, the input common mode,
-* so every filter node sits at the input common mode. The master is referred
-* to vcmt, a third sense at the outputs that also carries the wells of one
-* half of each pair.
+* so every filter node sits at the input common mode. vcms and vcmi come from
+* high-resistance senses that follow their nodes capacitively at the signal
+* frequencies. The master is referred to vcmt, a third and low-resistance sense
+* at the outputs, because the wells of one half of each pair load it and their
+* junction leakage would offset a high-resistance node.
 xsenseo oap oan vcms vss                                 gibres_cmsense
 xsensei sip sin vcmi vss                                 gibres_cmsense
 xsenset oap oan vcmt vss                                 gibres_refsense
