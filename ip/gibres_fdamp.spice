@@ -85,7 +85,7 @@ xcmr      cmd       vref  ctailr    vss  sky130_fd_pr__nfet_01v8      w=20  l=20
 
 * Each half of the pair has its own tail, and the sources are joined through
 * 2 Mohm. The degeneration lowers the CM loop gain to put the unity-gain
-* frequency near 16 kHz at ff_hot, below the pole of the load gates on cmi.
+* frequency near 18 kHz at ff_hot, below the pole of the load gates on cmi.
 xrdeg1  ctails  cdeg1   vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
 xrdeg2  cdeg1   cdeg2   vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
 xrdeg3  cdeg2   cdeg3   vss  sky130_fd_pr__res_high_po  w=0.35  l=90  $ 24 x 84 kohm, degeneration
