@@ -23,6 +23,14 @@ xnp3   dp dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=3
 xnp4   dp dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
 xnm4   dm dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
 
+* ---- stage-1 pull-downs ----------------------------------------------------
+* A well far under s forward-biases the pair's source junctions, which take
+* the whole tail, and dp then floats at pA. These equal sinks pull dp low in
+* that case, so stage 2 lets go and the loop recovers. Being equal on both
+* sides, they cancel through the mirror in normal operation.
+xld    dm nbias vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=16  ad=0.1218 as=0.1218 pd=1 ps=1  $ about 0.5 nA, beats the pair's drain leakage at 70 C
+xlp    dp nbias vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=16  ad=0.1218 as=0.1218 pd=1 ps=1  $ same as xld
+
 * ---- second stage ----------------------------------------------------------
 * Sized so that dp matches dm at the stage-2 current. Any difference appears
 * as an input offset, which is added in OA1 and subtracted in OA2 and so moves
