@@ -109,9 +109,12 @@ The CMFB now holds vcms at vcmi, the input common mode from a second gibres_cmse
    * - DC operating point by transient fallback in 10 of 18 solutions of filter_ac at tt (sense devices of 1 µm x 4 µm).
      - Not traced to one device. Each of the L = 8 µm, L = 19.9 µm and single-device variants converged at tt.
      - Reverted to L = 8 µm.
-   * - Fresh DC solution fails at tt, 70 °C, 1.1 V and elsewhere (open).
-     - Dynamic and true gmin stepping stop at a fold near 0.8 nS. The stepping conductance on the internal body nodes of the 19 pair tiles pulls ma down by more than I_R, and ma jumps from about 0.6 V to 0.82 V as it is reduced. Source stepping fails as well. Fixing the well or cmi, or replacing the PTAT by an ideal source, converges, so no single block is at fault. Node sets on the well and the common-mode nodes, more iterations, a lower gmin and a slower PTAT start-up did not help.
-     - Open. Fallbacks remain in the trim search at 27 °C (tt, ss), in the trim bench at 70 °C and 1.3 V (tt, sf), 70 °C and 1.1 V (ff) and in a few mismatch samples.
+   * - Fresh DC solution failed at tt, 70 °C, 1.1 V and elsewhere, and the trim bench read 0.81 MΩ (tt, 70 °C, 1.3 V) and -284.6 MΩ (ff_hot, 70 °C, 1.1 V).
+     - A second DC solution of OA1 and OA2. With the well of one pair half far below the tail node, the source junctions of that half take the whole tail current, stage 1 starves, dp floats at pA and keeps the output stage on, so the cascode sinks about 100 nA and holds mb near 0.02 V.
+     - Two equal 0.5 nA sinks on dm and dp (xld, xlp in gibres_bdamp) pull dp low in that state, and cancel through the mirror in normal operation. The latched states are gone, and the whole sign-off run shows no transient fallback in any deck at the four corners.
+   * - 3 of 120 trim mismatch runs (sf_cold samples 24 and 25, ss_cold sample 25) and every bench at ss, 0 °C, 1.1 V with low passives still reach an operating point only through the transient fallback (open).
+     - Not traced. Gmin and source stepping fold near 0.2 nS to 0.8 nS, the working solution converges by plain Newton from a node set, and node sets on the PTAT and bias nodes alone remove the failure. A single start-up pull-up and a start-up chain feeding vbn directly only moved the failures.
+     - Open. The trim bench refuses such a run, and both cases are listed in signoff/pending.
    * - vcmi reached 0.8 V only after 6 ms at sf_cold with anti-parallel sense devices (startup, settle 6.43 ms).
      - The bulk coefficient of pfet_01v8 is weak, so the device with its well on mid gains little current from forward body bias.
      - vcmi is precharged to vcm by gibres_precharge until the bias is up: settle 5.44 ms.
@@ -142,6 +145,16 @@ The CMFB now holds vcms at vcmi, the input common mode from a second gibres_cmse
    * - Output common-mode overshoot of 11.5 % to 17.8 % after an input common-mode step (cm_step_overshoot).
      - vcmi and vcms responded alike, and the outputs overshot.
      - Two 22 µm x 22 µm capacitors on vcmi make it slower than vcms, so the outputs approach a step from below: 4.9 % at ff_hot.
+
+   * - res_trimmed_mc missed at every corner: in-situ R2 8.77 MΩ to 12.24 MΩ at tt, 8.40 MΩ to 12.82 MΩ over the corners, while R1 stays within 9.7 MΩ to 10.6 MΩ (open).
+     - Not traced. The CMFB pair had been given a tail for each half with 2 MΩ between the sources, so the tail mismatch enters the CMFB offset. A shared tail with 1 MΩ on each source (attempt 1) left R2 at 8.76 MΩ to 12.23 MΩ at tt, so that is not the main cause.
+     - Open, listed in signoff/pending. Attempt 1 was not adopted.
+   * - trim_reach missed at ff_hot: the worst of 30 mismatch samples needs more than code 15 and ends 7.65 % from 10 MΩ (open).
+     - The nominal code at ff is 11 to 12, and the code range of R_T reaches only 1.28 times its code-8 value.
+     - Open, listed in signoff/pending. The trim range needs more steps at the top.
+   * - Crossings (doc/crossings.rst): filter_dm_pm 41.4° at ss, 0 °C, 1.1 V with low passives and 44.9° at ss, 0 °C, 1.3 V. settle 5.18 ms at ss, 0 °C, 1.3 V. Every bench at ss, 0 °C, 1.1 V with low passives reaches its operating point through the transient fallback (open).
+     - The third sense (gibres_refsense) adds 3.6 pF to each output and lowers the differential margin. The start-up and fallback causes are those of the rows above.
+     - Open, listed in signoff/pending under crossings.
 
 4 Start-up at sf_cold
 ---------------------
