@@ -1,8 +1,8 @@
 # GIBRES tuned pseudo-resistor low-pass filter
 
-GIBRES is a fully differential second-order 1 kHz Butterworth low-pass filter for the front end of a wearable ECG chip in SKY130. It draws about 1.24 µA from 1.2 V and runs from 1.1 V to 1.3 V and 0 °C to 70 °C. Its six 10 MΩ resistors are subthreshold pfet_01v8 devices in one shared n-well. A master/slave tuning loop holds them to value. Two two-stage Miller op-amps with deliberately unbalanced bulk-driven pMOS input pairs force their designed offset across a master device centred on the filter's output common mode, and OA1 drives the shared n-well until the master conducts a trimmed PTAT current. The tuning circuit follows Vlassis and Khateb, "Automatic tuning circuit for bulk-controlled subthreshold MOS resistors" (Electronics Letters, 2014), as summarised in section 5 of F. Khateb, "New circuit principles for low-voltage low-power analog circuits design".
+GIBRES is a fully differential second-order 1 kHz Butterworth low-pass filter for the front end of a wearable ECG chip in SKY130. It draws about 1.24 µA from 1.2 V and runs from 1.1 V to 1.3 V and 0 °C to 70 °C. Its six 10 MΩ resistors are subthreshold pfet_01v8 devices in one shared n-well. A master/slave tuning loop holds them to value. Two two-stage Miller op-amps with deliberately unbalanced bulk-driven pMOS input pairs force their designed offset across a master device centred on the filter's common mode, and OA1 drives the shared n-well until the master conducts a trimmed PTAT current. The tuning circuit follows Vlassis and Khateb, "Automatic tuning circuit for bulk-controlled subthreshold MOS resistors" (Electronics Letters, 2014), as summarised in section 5 of F. Khateb, "New circuit principles for low-voltage low-power analog circuits design".
 
-This release is the first cut on transistors. Every block is a hand-written SPICE subcircuit, and no block is drawn yet.
+Every block is a hand-written SPICE subcircuit. The resistor array (gibres_array) and the bulk-driven pair (gibres_bdpair) are drawn in Magic from the kit's device generators, and every sign-off run simulates them from their extracted layouts. The other blocks stay on the schematic with junction areas and estimated wire loads.
 
 ## 1 Block diagram
 
@@ -14,50 +14,59 @@ This release is the first cut on transistors. Every block is a hand-written SPIC
    4-bit trim of R_T          mirrors       --ifd-------+       |          |
                                                         |       v          v
                                                         |  [ gibres_tune              ]
-                                                        |   OA1 = bdpair + bdamp -> wo (well)
+                                                        |   OA1 = bdpair + bdamp -> wo (well), sink limited
                                                         |   OA2 = bdpair + bdamp -> bo (end B)
-                                                        |   vg replica
+                                                        |   vg replica, well clamp from vcm
                                                         |       | well, vg        | ma, mb
                                                         |       v                 v
                                                         |  [ gibres_array: master (4 units), 6 slave
                                                         |    resistors, monitor, dummies, one n-well ]
                                                         v       | R1, R2, R3 per side
- inp, inn --------------------------------> [ MFB network: gibres_array + gibres_biquad ]
-                                                        |               |
-                                            [ gibres_fdamp: FD Miller op-amp, CT CMFB ] --> outp, outn
-                                                        |
-                                                       vcms (sensed output common mode) --> gibres_tune
+ inp, inn --+-----------------------------> [ MFB network: gibres_array + gibres_biquad ]
+            |                                           |               |
+            |                               [ gibres_fdamp: FD Miller op-amp, CT CMFB ] --> outp, outn
+            |                                      ^ vcmi     ^ vcms        |
+            +--> [ gibres_cmsense, input ] --vcmi--+          +-- [ gibres_cmsense, output ]
+                  [ gibres_precharge ] holds vcmi at vcm          [ gibres_refsense ] --vcmt--> gibres_tune
+                  until the bias is up
 ```
+
+The CMFB holds the output common mode at vcmi, the sensed input common mode, so every filter node and the master sit at the input common mode. The tuning loop takes its reference vcmt from a third, low-resistance sense at the outputs, which also carries the wells of one half of each bulk-driven pair.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/gibres.toml` on this commit. They are simulated on the schematic, with every analog block as transistors, junction areas on every MOSFET and estimated wire loads. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor and then held. No figure comes from an extracted layout or from the model yet.
+The figures below come from `signoff run signoff/gibres.toml` on commit 4c68021, at the four corners of the specification. gibres_array and gibres_bdpair are extracted from their layouts (capacitance only), and every other block is simulated on the schematic. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor, with the inputs held at vcm, and then held. The corners are tt (1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). No figure comes from the model, which is not built yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| -3 dB corner, typical | 950 Hz to 1050 Hz | 1007.7 Hz | | | met |
-| -3 dB corner, every corner | 750 Hz to 1250 Hz | 1007.7 Hz | 860.0 Hz | 1159.0 Hz | met |
-| Slave resistance after trim (1.1 V and 1.3 V, 0 °C and 70 °C) | 9 MΩ to 11 MΩ | 9.73 to 10.44 MΩ | 10.03 to 10.76 MΩ | 9.78 to 10.50 MΩ | met |
-| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | | 10.76 MΩ worst | | missed (stretch) |
-| Slave resistance at code 8 (reported) | none | 10.13 to 10.86 MΩ | 11.36 to 12.17 MΩ | 8.77 to 9.43 MΩ | reported |
-| Well headroom from the nearer rail | at least 100 mV | 262.4 mV | 263.2 mV | 261.9 mV | met |
-| Slave-to-slave mismatch, sigma of 30 samples | at most 3 % | 1.73 % | | | met |
-| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -62.9 dB | -49.6 dB | -51.9 dB | met |
-| Differential output noise, 1 Hz to 1 kHz | at most 80 µV | 41.2 µV | | | met |
-| Supply current | at most 2 µA | 1.243 µA | | | met |
-| Tuning-loop phase margin, well loop and B loop | at least 45° | 87.9°, 52.2° | 87.1°, 55.0° | 87.2°, 49.5° | met |
-| Resistance settled to 1 % after a 100 µs ramp | at most 5 ms | 3.98 ms | 3.32 ms | 2.97 ms | met |
-| PTAT current settled to 1 % after a 100 µs / 10 ms ramp | at most 5 ms | 0.003 / 0 ms | 0.020 / 0 ms | 0.002 / 0 ms | met |
-| Filter differential loop phase margin | at least 45° | 54.2° | 55.5° | 52.4° | met |
-| Filter common-mode loop phase margin | at least 45° | 62.2° | 65.4° | 53.4° | met |
-| Model -3 dB corner against the transistors | at most 5 % | | | | not built |
-| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 1.88 % worst | | | met |
-| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 9.33 to 10.87 MΩ | | | met |
-| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 8.49 to 11.75 MΩ | 9.09 to 12.71 MΩ | 8.37 to 11.35 MΩ | missed, pending |
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | Status |
+|---|---|---|---|---|---|---|
+| -3 dB corner, typical | 950 Hz to 1050 Hz | 981.0 Hz | | | | met |
+| -3 dB corner, every corner | 750 Hz to 1250 Hz | 981.0 Hz | 855.7 Hz | 1174.1 Hz | 965.4 Hz | met |
+| Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C (extracted array) | 9 MΩ to 11 MΩ | 9.95 to 10.63 MΩ | 9.76 to 10.44 MΩ | 9.73 to 10.37 MΩ | 9.76 to 10.33 MΩ | met |
+| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | 10.63 MΩ worst | | | | missed (stretch) |
+| Slave resistance at code 8 (reported) | none | 10.36 to 11.06 MΩ | 11.58 to 12.34 MΩ | 9.03 to 9.64 MΩ | 10.16 to 10.75 MΩ | reported |
+| Well headroom from the nearer rail | at least 100 mV | 259.2 mV | 260.4 mV | 257.4 mV | 264.5 mV | met |
+| Slave-to-slave mismatch, sigma of 30 samples (extracted array) | at most 3 % | 1.65 % | | | | met |
+| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -49.4 dB | -46.0 dB | -58.2 dB | -46.9 dB | met |
+| Differential output noise, 1 Hz to 1 kHz | at most 80 µV | 41.7 µV | | | | met |
+| Supply current | at most 2 µA | 1.243 µA | | | | met |
+| Tuning-loop phase margin, worst of the well and B loops | at least 45° | 58.7° | 62.4° | 55.0° | 59.1° | met |
+| Resistance settled to 1 % after a 100 µs ramp of supply and inputs | at most 5 ms | 1.81 ms | 4.49 ms | 1.48 ms | 4.41 ms | met |
+| PTAT current settled to 1 % after a 100 µs / 10 ms ramp | at most 5 ms | 0.003 / 0 ms | 0.013 / 0 ms | 0.003 / 0 ms | 0.023 / 0 ms | met |
+| Filter differential loop phase margin | at least 45° | 46.8° | 48.0° | 48.0° | 45.8° | met |
+| Filter common-mode loop phase margin | at least 45° | 55.2° | 60.1° | 49.4° | 56.7° | met |
+| Model -3 dB corner against the transistors | at most 5 % | | | | | not built, pending |
+| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 1.91 % | 2.32 % | 7.65 % | 1.89 % | missed at ff_hot, pending |
+| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 8.77 to 12.24 MΩ | 8.95 to 12.82 MΩ | 8.40 to 11.35 MΩ | 8.99 to 12.45 MΩ | missed, pending |
+| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 10.21 to 10.26 MΩ | 10.41 to 10.47 MΩ | 9.70 to 9.75 MΩ | 10.29 to 10.37 MΩ | met |
+| Change of in-situ R1 with the input sense fed apart | -0.5 % to 0.5 % | 0.000 % | 0.000 % | 0.002 % | -0.001 % | met |
+| Output common-mode shift after a 5 mV input common-mode step | 4.5 mV to 5.5 mV | 4.997 mV | 4.996 mV | 4.997 mV | 4.996 mV | met |
+| Output common-mode overshoot after that step | at most 10 % | 0.0 % | 0.0 % | 4.3 % | 0.0 % | met |
 
-The last three rows are the project's own. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, which cancels the first-order common-mode error of a one-sided reading. The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends. Both start-up benches fail unless the final value lies within 5 % of a live operating point solved separately at the same corner and code.
+The last six rows are the project's own. In the two mismatch rows, 3 of the 120 runs (sf_cold samples 24 and 25, ss_cold sample 25) reached an operating point only through ngspice's transient fallback, which the trim bench refuses, so they gave no figure. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, less the input sense's current, which the bench measures with ammeters at its own port pair. The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends. Both start-up benches fail unless the final value lies within 5 % of a live operating point solved separately at the same corner and code.
 
-Every row not met and every part not built is listed in signoff/pending, which CI prints. The sign-off verdict is therefore SIGNOFF OPEN, not SIGNOFF PASS.
+`signoff run signoff/core.toml` judges the drawn core: zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match for both cells, the mismatch bench on the extracted array alone, a pair bench on the extracted gibres_bdpair alone (designed offset 15.56 mV at tt, 15.04 mV at ss_cold, 16.93 mV at ff_hot, 14.84 mV at sf_cold, within 13.8 mV to 18.7 mV), and a planted layout fault that LVS must catch. Its last line was SIGNOFF PASS.
+
+Every row not met and every part not built is listed in signoff/pending, which CI prints. The verdict of `signoff run signoff/gibres.toml` is therefore SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## 3 Pins
 
@@ -66,47 +75,57 @@ The top-level subcircuit is `gibres` in ip/gibres.spice. Its pins are listed bel
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.1 V to 1.3 V |
-| inp, inn | input | differential input, common mode at vcm (at vcm ± 5 mV R1 leaves its limits, see section 2) |
-| outp, outn | output | differential output, DC gain +1, common mode at vcm, load 2 pF each side |
-| vcm | input | 0.80 V reference from the host, independent of vdd, gate and replica load of a few nA |
+| inp, inn | input | differential input, common mode at vcm ± 5 mV, source impedance up to 10 kΩ |
+| outp, outn | output | differential output, DC gain +1, common mode equal to the input's, load 2 pF each side |
+| vcm | input | 0.80 V reference from the host, independent of vdd, for the vg replica, the well clamp, the precharge and the production trim |
 | trim3..trim0 | input | static trim code at vdd/vss levels, R_T rises with the code, code 8 nominal |
 | mon_p, mon_n | analog | ends of the monitor resistor for production trim, tied to vcm in use |
 
-`gibres_core` in ip/gibres_core.spice holds the same circuit with every feedback loop open at a port pair, which `gibres` joins. The stability benches insert their probes between the two ports of a pair.
+The production trim searches the code at 27 °C and 1.2 V on the monitor at vcm ± 5 mV and keeps the code nearest 10 MΩ. The inputs must sit at vcm within 0.25 mV during the search, because the master follows the input common mode while the monitor sits at vcm. The trim snippet of the benches (bench/lib/trim_search.spice) stops the run when they do not, or when the monitor at the kept code lies outside 2 MΩ to 50 MΩ.
 
-| Pair | Loop |
+`gibres_core` in ip/gibres_core.spice holds the same circuit with every feedback loop open at a port pair, which `gibres` joins. The stability benches insert their probes between the two ports of a pair, and the trim bench reaches the input sense through its own pair.
+
+| Pair | Loop or path |
 |---|---|
 | wo, well | OA1 output to the array's n-well |
 | bo, mb | OA2 output to master end B |
 | oap, outp and oan, outn | filter amplifier outputs, differential loop |
 | cmo, cmi | CMFB amplifier output to the controlled node, common-mode loop |
+| sip, sin | input common-mode sense to inp and inn |
 
 ## 4 Blocks
 
-Each block is one subcircuit in its own file under ip/. The array and the bulk-driven pair will be drawn, so they hold no wire-load capacitors.
+Each block is one subcircuit in its own file under ip/. The drawn cells hold no wire-load capacitors, and their nets take their wiring and n-well capacitance from the extraction.
 
 | File | Function |
 |---|---|
 | gibres_ptat.spice | self-biased PTAT, K = 8, res_high_po R_T of 0.91 MΩ to 1.71 MΩ over the codes, start-up |
 | gibres_bias.spice | cascode mirrors for ir (12.5 nA), irep (5 nA), ioa1 and ioa2 (20 nA), ifd (100 nA) |
-| gibres_bdpair.spice | unbalanced bulk-driven pMOS pair, 10:9 tiles of 80 µm x 9 µm in two wells |
-| gibres_bdamp.spice | two-stage Miller op-amp around an external bdpair, about 100 nA |
-| gibres_tune.spice | OA1 and OA2 with opposite offsets (about 15.5 mV each), vg replica |
-| gibres_array.spice | master, six slave resistors, monitor and dummies, 40 µm x 1.5 µm devices, one n-well |
-| gibres_fdamp.spice | fully differential Miller op-amp with nulling resistors and continuous-time CMFB, vcms |
+| gibres_bdpair.spice | unbalanced bulk-driven pMOS pair, 10:9 tiles of 80 µm x 9 µm, each in its own well (drawn) |
+| gibres_bdamp.spice | two-stage Miller op-amp around an external bdpair, output sink limited near 200 nA |
+| gibres_tune.spice | OA1 and OA2 with opposite offsets (about 15.5 mV each), vg replica, well clamp |
+| gibres_array.spice | master, six slave resistors, monitor and dummies, 26 devices of 40 µm x 1.5 µm, one n-well (drawn) |
+| gibres_fdamp.spice | fully differential Miller op-amp with nulling resistors and a degenerated continuous-time CMFB |
+| gibres_cmsense.spice | high-resistance common-mode sense, used at the outputs (vcms) and at the inputs (vcmi) |
+| gibres_refsense.spice | low-resistance output common-mode sense for the tuning loop (vcmt) |
+| gibres_precharge.spice | holds vcmi at vcm until the PTAT current flows |
 | gibres_biquad.spice | C_F = 7.50 pF per side and C_X = 16.9 pF floating, on cap_mim_m3_1 |
 
-## 5 Use
+## 5 Drawn core
 
-The project needs ngspice, Python 3, the SKY130 kit under $PDK_ROOT and the `signoff` command, which is the project's sign-off. Only SIGNOFF PASS on the last line of `signoff run` is signed off. On a fresh machine, two commands are needed:
+layout/gibres_array.tcl and layout/gibres_bdpair.tcl each place the kit's pfet_01v8 generator and draw the straps by hand in Magic. `make layout` writes build/layout/*.gds, which is never committed. The array is one row of 26 devices in one n-well, mirror-symmetric about the monitor, with two dummies at each end, n-tap columns against latch-up and a substrate ring (82.8 µm x 44.8 µm). The pair is a row of 19 tiles, each in its own n-well island tied to wa or wb, interleaved on one centroid with a dummy tile at each end (264.5 µm x 87.5 µm). doc/gibres_array.png and doc/gibres_bdpair.png are made from the built GDS by `make layout-png` (layout/plot.py). The extraction puts 1.14 pF from wa and 1.03 pF from wb to the substrate in each pair and 0.43 pF on the array well.
+
+## 6 Use
+
+The project needs ngspice, Magic, Netgen, KLayout, Python 3, the SKY130 kit under $PDK_ROOT and the `signoff` command, which is the project's sign-off. Only SIGNOFF PASS on the last line of `signoff run` is signed off. On a fresh machine, two commands are needed:
 
 ```
-make          # the typical-corner benches, printing the results table
+make          # the layout, then the typical-corner benches side by side, printing the results table
 make check    # the tests and the whole sign-off of every configuration in signoff/
 ```
 
-`bash .ci/run` installs the Python packages and runs `make check`, as CI does. One bench at one corner runs with `signoff sim signoff/gibres.toml BENCH --corner tt`.
+`bash .ci/run` installs the Python packages, builds the layout and runs `make check`, as CI does. One bench at one corner runs with `signoff sim signoff/gibres.toml BENCH --corner tt`. `make crossings` runs each block's shortest bench at the crossed corners outside CI and writes doc/crossings.rst.
 
-## 6 What was not run
+## 7 What was not run
 
-No block is drawn or extracted, so the rows that the specification states on the extracted core (slave resistance after trim, slave mismatch) are met on the schematic only. The Verilog-A model, the planted faults, the crossing runs and the datasheet are not built. The design review findings and their coverage are in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
+The Verilog-A model, its agreement row, the two planted circuit faults and the datasheet are not built. The crossings were run once on commit 4c68021 (doc/crossings.rst) and show misses that are not mended yet: at ss, 0 °C, 1.1 V with low passives every bench reaches its operating point through ngspice's transient fallback, filter_dm_pm reads 41.4° there and 44.9° at ss, 0 °C, 1.3 V, and settle reads 5.18 ms at ss, 0 °C, 1.3 V. Only the array and the pair are drawn; the other blocks and the routing between blocks are not. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
