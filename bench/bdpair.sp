@@ -1,7 +1,6 @@
 GIBRES bdpair: designed offset of the bulk-driven pair alone
 * ----------------------------------------------------------------------------
-* bdpair.sp
-* Bulk voltage that balances the two drain currents
+* bdpair.sp  Bulk voltage that balances the two drain currents
 * ----------------------------------------------------------------------------
 * Both drains are held at 0.32 V, the level of the op-amp's mirror diode
 * (four 36 um x 20 um nfets at 10 nA) on the OA2 follower at tt. The pair is

@@ -1,7 +1,6 @@
 GIBRES cm_step: output common mode after a 5 mV input common-mode step
 * ----------------------------------------------------------------------------
-* cm_step.sp
-* Input common-mode step, output common mode overshoot
+* cm_step.sp  Input common-mode step, output common mode overshoot
 * ----------------------------------------------------------------------------
 .include bench/lib/chip.spice
 

@@ -1,7 +1,6 @@
 GIBRES filter_ac: differential -3 dB corner
 * ----------------------------------------------------------------------------
-* filter_ac.sp
-* Differential frequency response and -3 dB corner
+* filter_ac.sp  Differential frequency response and -3 dB corner
 * ----------------------------------------------------------------------------
 .include bench/lib/chip.spice
 

@@ -1,7 +1,6 @@
 GIBRES filter_loop: differential and common-mode loop phase margins
 * ----------------------------------------------------------------------------
-* filter_loop.sp
-* Double-injection probes at the amplifier outputs and the CMFB pair
+* filter_loop.sp  Probes at the amplifier outputs and CMFB pair
 * ----------------------------------------------------------------------------
 .include bench/lib/chip.spice
 

@@ -1,7 +1,6 @@
 GIBRES idd: idle supply current after a supply ramp
 * ----------------------------------------------------------------------------
-* idd.sp
-* Idle supply current from a transient
+* idd.sp  Idle supply current from a transient
 * ----------------------------------------------------------------------------
 .include bench/lib/chip.spice
 

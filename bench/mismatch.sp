@@ -1,7 +1,6 @@
 GIBRES mismatch: resistance difference of two slave resistors
 * ----------------------------------------------------------------------------
-* mismatch.sp
-* Two slave resistors of the array at the tuned bias
+* mismatch.sp  Two slave resistors at the tuned bias
 * ----------------------------------------------------------------------------
 * The array is biased at the well and gate voltages that the tuning loop
 * settles to at the typical corner. Each resistor is centred on vcm, so the

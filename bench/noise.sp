@@ -1,7 +1,6 @@
 GIBRES noise: integrated differential output noise, 1 Hz to 1 kHz
 * ----------------------------------------------------------------------------
-* noise.sp
-* Differential output noise from .noise
+* noise.sp  Differential output noise from .noise
 * ----------------------------------------------------------------------------
 .include bench/lib/chip.spice
 

@@ -1,7 +1,6 @@
 GIBRES ptat_start: PTAT current after a supply ramp of tramp
 * ----------------------------------------------------------------------------
-* ptat_start.sp
-* PTAT start-up from a supply ramp, against the live point
+* ptat_start.sp  PTAT current after a supply ramp
 * ----------------------------------------------------------------------------
 * The voltage across R_T is I_PTAT R_T, and R_T is fixed within a run, so its
 * settling is that of I_PTAT.

@@ -1,7 +1,6 @@
 GIBRES startup: monitor resistance after a 100 us supply ramp
 * ----------------------------------------------------------------------------
-* startup.sp
-* Tuned resistance from a supply ramp, against the live point
+* startup.sp  Tuned resistance after a supply ramp
 * ----------------------------------------------------------------------------
 .include bench/lib/chip.spice
 

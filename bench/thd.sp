@@ -1,7 +1,6 @@
 GIBRES thd: 20 mV peak differential at 200 Hz
 * ----------------------------------------------------------------------------
-* thd.sp
-* Output spectrum over four settled periods
+* thd.sp  Output spectrum over four settled periods
 * ----------------------------------------------------------------------------
 .include bench/lib/chip.spice
 

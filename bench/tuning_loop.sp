@@ -1,7 +1,6 @@
 GIBRES tuning_loop: phase margins of the well loop and the B loop
 * ----------------------------------------------------------------------------
-* tuning_loop.sp
-* Double-injection probes at the two tuning-loop port pairs
+* tuning_loop.sp  Double-injection probes at the two tuning-loop port pairs
 * ----------------------------------------------------------------------------
 .include bench/lib/chip.spice
 

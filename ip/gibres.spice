@@ -1,6 +1,5 @@
 * ----------------------------------------------------------------------------
-* gibres.spice
-* GIBRES tuned pseudo-resistor low-pass filter, top level
+* gibres.spice  GIBRES tuned pseudo-resistor low-pass filter, top level
 * ----------------------------------------------------------------------------
 
 .subckt gibres vdd vss inp inn outp outn vcm trim3 trim2 trim1 trim0

@@ -5,23 +5,23 @@
 .subckt gibres_bdamp vdd vss dm dp s g out ibias nbias
 
 * ---- pMOS bias, tail and second-stage load ---------------------------------
-xpd    ibias ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58
-xpt    s     ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58
-xpl1   out   ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58
-xpl2   out   ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58
-xpl3   out   ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58
+xpd    ibias ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58  $ bias diode, L=10 for output resistance at 20 nA
+xpt    s     ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58  $ tail, 20 nA copy of ioa1
+xpl1   out   ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58  $ stage-2 load, three units give 60 nA
+xpl2   out   ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58  $ same as xpl1
+xpl3   out   ibias vdd vdd  sky130_fd_pr__pfet_01v8  w=4  l=10  ad=1.16 as=1.16 pd=4.58 ps=4.58  $ same as xpl1
 
 * ---- nMOS mirror load ------------------------------------------------------
 * Four tiles a side in ABBA order. The mirror Vt mismatch reaches the input
 * about four times larger through the weak bulk gain, so the tiles are large.
-xnm1   dm dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
-xnp1   dp dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
-xnp2   dp dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
-xnm2   dm dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
-xnm3   dm dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
-xnp3   dp dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
-xnp4   dp dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
-xnm4   dm dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58
+xnm1   dm dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58  $ 720 um2 mirror tile, its mismatch is magnified through the bulk gain
+xnp1   dp dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58  $ same as xnm1
+xnp2   dp dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58  $ same as xnm1
+xnm2   dm dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58  $ same as xnm1
+xnm3   dm dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58  $ same as xnm1
+xnp3   dp dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58  $ same as xnm1
+xnp4   dp dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58  $ same as xnm1
+xnm4   dm dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=36.58 ps=36.58  $ same as xnm1
 
 * ---- stage-1 pull-downs ----------------------------------------------------
 * A well far under s forward-biases the pair's source junctions, which take
@@ -35,7 +35,7 @@ xlp    dp nbias vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=16  ad=0.1218 as=0.12
 * Sized so that dp matches dm at the stage-2 current. Any difference appears
 * as an input offset, which is added in OA1 and subtracted in OA2 and so moves
 * the master off vcms.
-xn2    n2 dp vss vss  sky130_fd_pr__nfet_01v8  w=210 l=2.5 ad=60.90 as=60.90 pd=210.58 ps=210.58
+xn2    n2 dp vss vss  sky130_fd_pr__nfet_01v8  w=210 l=2.5 ad=60.90 as=60.90 pd=210.58 ps=210.58  $ W set so dp sits at dm at the stage-2 current
 
 * The cascode takes its gate from the nMOS mirror gate of the bias block, so
 * the sink stops near 200 nA however hard stage 1 drives xn2. A small clamp
@@ -50,6 +50,6 @@ xcc1   dp out  sky130_fd_pr__cap_mim_m3_1  w=30 l=30  $ 1.8 pF, well loop near 8
 * ---- pair gate tie ---------------------------------------------------------
 * The pair gate sits at vss through this always-on device, which keeps g a
 * separate net for layout while drawing no current.
-xng    g vdd vss vss  sky130_fd_pr__nfet_01v8  w=1  l=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xng    g vdd vss vss  sky130_fd_pr__nfet_01v8  w=1  l=1   ad=0.29 as=0.29 pd=1.58 ps=1.58  $ always on, holds g at vss with no current
 
 .ends gibres_bdamp

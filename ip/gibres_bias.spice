@@ -1,7 +1,6 @@
-*==============================================================================
-* gibres_bias.spice
-* Cascode bias mirrors fed by the PTAT reference
-*==============================================================================
+* ----------------------------------------------------------------------------
+* gibres_bias.spice  Cascode bias mirrors fed by the PTAT reference
+* ----------------------------------------------------------------------------
 
 .subckt gibres_bias vdd vss iref ir irep ioa1 ioa2 ifd
 

@@ -1,7 +1,6 @@
-* ==========================================================================
-* gibres_biquad.spice
-* MIM capacitor network of the MFB biquad
-* ==========================================================================
+* ----------------------------------------------------------------------------
+* gibres_biquad.spice  MIM capacitor network of the MFB biquad
+* ----------------------------------------------------------------------------
 
 .subckt gibres_biquad xp xn vip vin outp outn
 

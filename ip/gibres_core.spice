@@ -1,6 +1,5 @@
 * ----------------------------------------------------------------------------
-* gibres_core.spice
-* GIBRES filter and tuning loop, loops open
+* gibres_core.spice  GIBRES filter and tuning loop, loops open
 * ----------------------------------------------------------------------------
 * Every feedback loop leaves this cell through a port pair that gibres joins:
 * wo/well (OA1 to the array well), bo/mb (OA2 to master end B), oap/outp and

@@ -1,7 +1,6 @@
-* ==========================================================================
-* gibres_fdamp.spice
-* Fully differential Miller op-amp with CMFB
-* ==========================================================================
+* ----------------------------------------------------------------------------
+* gibres_fdamp.spice  Fully differential Miller op-amp with CMFB
+* ----------------------------------------------------------------------------
 
 .subckt gibres_fdamp vdd vss inp inn outp outn vref vcms ifd cmo cmi
 

@@ -1,7 +1,6 @@
-*==============================================================================
-* gibres_ptat.spice
-* Trimmed subthreshold PTAT current reference
-*==============================================================================
+* ----------------------------------------------------------------------------
+* gibres_ptat.spice  Trimmed subthreshold PTAT current reference
+* ----------------------------------------------------------------------------
 
 .subckt gibres_ptat vdd vss trim3 trim2 trim1 trim0 iref
 

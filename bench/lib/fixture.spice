@@ -1,6 +1,5 @@
 * ----------------------------------------------------------------------------
-* fixture.spice
-* Source impedances, loads, monitor and trim pins around GIBRES
+* fixture.spice  Source impedances, loads, monitor and trim pins around GIBRES
 * ----------------------------------------------------------------------------
 * The trim pins follow vdd, so they ramp with the supply. The code is the
 * voltage of node code, set by vcode from the global parameter code, so a

@@ -1,6 +1,5 @@
 * ----------------------------------------------------------------------------
-* trim_search.spice
-* Production trim at 27 C and 1.2 V, then held
+* trim_search.spice  Production trim at 27 C and 1.2 V
 * ----------------------------------------------------------------------------
 * Included after the fixture in every full-chip deck. It sweeps the code on
 * the monitor at vcm +/- 5 mV with the inputs at vcm, keeps the code nearest
