@@ -146,7 +146,7 @@ The first cut was reviewed by reading every netlist and bench, by looking at wav
      - Trim reach was judged at tt only.
      - minor
      - trim_reach and res_trimmed_mc run 30 samples at every corner.
-     - trim_reach: missed at ff_hot, where the worst sample needs more than code 15 (7.65 %), 1.91 % at tt, and pending. res_trimmed_mc: missed, with in-situ R2 at 8.40 MΩ to 12.82 MΩ over the corners, and pending.
+     - trim_reach: missed at ff_hot, where the worst sample needs more than code 15 (7.65 %), 1.91 % at tt, and pending. res_trimmed_mc: missed, with in-situ R2 at 8.40 MΩ to 12.82 MΩ over the corners, and pending. The degenerated CMFB multiplies its load mismatch at the input (doc/failures.rst).
    * - R17
      - The trim search kept code 15 on a dead monitor.
      - minor
