@@ -148,7 +148,7 @@ The CMFB now holds vcms at vcmi, the input common mode from a second gibres_cmse
 
    * - res_trimmed_mc missed at every corner: in-situ R2 8.77 MΩ to 12.24 MΩ at tt, 8.40 MΩ to 12.82 MΩ over the corners, while R1 stays within 9.7 MΩ to 10.6 MΩ (open).
      - Not traced. The CMFB pair had been given a tail for each half with 2 MΩ between the sources, so the tail mismatch enters the CMFB offset. A shared tail with 1 MΩ on each source (attempt 1) left R2 at 8.76 MΩ to 12.23 MΩ at tt, so that is not the main cause. The degeneration lowers the pair's transconductance about five times, so the mismatch of the CMFB's pMOS loads reaches the input five times larger and the output common mode, where R2 sits, moves off the input common mode by a few mV. With the undegenerated CMFB of the first cut (attempt 2, a diagnosis only) R2 reads 9.60 MΩ to 11.16 MΩ at tt over the same 30 samples, but that CMFB has 31° of CM phase margin at ff_hot.
-     - Open, listed in signoff/pending. Neither attempt was adopted. The CM loop needs another way to lower its crossover than degeneration.
+     - Open, listed in signoff/pending. Attempt 3 kept the undegenerated CMFB and halved the CM loop gain by tying half of the first-stage load units to the reference-side diode cmd instead of cmi. Its operating points then came from the transient fallback at sf_cold and ff_hot, and the trim search stopped with the inputs 3.7 mV to 5.9 mV from vcm, so it was reverted. None of the three attempts was adopted. The CM loop needs another way to lower its crossover than degeneration.
    * - trim_reach missed at ff_hot: the worst of 30 mismatch samples needs more than code 15 and ends 7.65 % from 10 MΩ (open).
      - The nominal code at ff is 11 to 12, and the code range of R_T reaches only 1.28 times its code-8 value.
      - Open, listed in signoff/pending. The trim range needs more steps at the top.
