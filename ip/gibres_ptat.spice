@@ -74,12 +74,18 @@ xmip3    trimb3  trim3   vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.
 xmin3    trimb3  trim3   vss     vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1       ps=1       $ minimum
 
 * start-up
-* kick is pulled up while vbn is low and turns xmsj on, which pulls vbp down.
-xmsu0    pull1   vbn     vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=19.9 in series, at most 2 nA while running
-xmsu1    pull2   vbn     pull1   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=19.9 in series, at most 2 nA while running
-xmsu2    pull3   vbn     pull2   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=19.9 in series, at most 2 nA while running
-xmsu3    kick    vbn     pull3   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ four L=19.9 in series, at most 2 nA while running
-xmss     kick    vbn     vss     vss   sky130_fd_pr__nfet_01v8      w=2     l=1     ad=0.58    as=0.58    pd=2.58    ps=2.58    $ W/L=2 outruns the pull-up once vbn is up
+* An always-on stack pulls kick up, and xmss holds it low once vbn is up. A
+* stack gated by vbn carried about 1 pA at ss, 0 C, too little for a DC
+* solution without ngspice's transient fallback.
+xmsu0    pull1   vss     vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ eight L=19.9 in series, 3 nA to 17 nA
+xmsu1    pull2   vss     pull1   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ eight L=19.9 in series, 3 nA to 17 nA
+xmsu2    pull3   vss     pull2   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ eight L=19.9 in series, 3 nA to 17 nA
+xmsu3    pull4   vss     pull3   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ eight L=19.9 in series, 3 nA to 17 nA
+xmsu4    pull5   vss     pull4   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ eight L=19.9 in series, 3 nA to 17 nA
+xmsu5    pull6   vss     pull5   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ eight L=19.9 in series, 3 nA to 17 nA
+xmsu6    pull7   vss     pull6   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ eight L=19.9 in series, 3 nA to 17 nA
+xmsu7    kick    vss     pull7   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ eight L=19.9 in series, 3 nA to 17 nA
+xmss     kick    vbn     vss     vss   sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32    as=2.32    pd=8.58    ps=8.58    $ W/L=8 sinks several times the stack at the lowest vbn
 xmsj     vbp     kick    vss     vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1       ps=1       $ L=1 limits the start-up kick
 
 .ends gibres_ptat
