@@ -40,9 +40,8 @@ xsenseo oap oan vcms vss                                 gibres_cmsense
 xsensei sip sin vcmi vss                                 gibres_cmsense
 xsenset oap oan vcmt vss                                 gibres_refsense
 
-* vcmi would follow a ramp of the inputs only slowly through the sense
-* devices, so it is held at vcm until the bias is up.
-xpre    vdd vss iref vcm vcmi                            gibres_precharge
+* vcmi, vcmt and both master ends are held at vcm until the bias is up.
+xpre    vdd vss iref vcm vcmi vcmt ma mb                 gibres_precharge
 
 * vcmi is made slower than vcms, so the output common mode approaches an input
 * common-mode step from below.

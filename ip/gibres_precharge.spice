@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
-* gibres_precharge.spice  Power-on precharge of the input common-mode sense
+* gibres_precharge.spice  Power-on precharge of the sense and master nodes
 * ----------------------------------------------------------------------------
 
-.subckt gibres_precharge vdd vss iref vcm vcmi
+.subckt gibres_precharge vdd vss iref vcm vcmi vcmt ma mb
 
 * ---- bias detector ---------------------------------------------------------
 * pgb follows the supply ramp through xcpor and falls once the PTAT current
@@ -15,8 +15,15 @@ xcpor  pgb  vdd   sky130_fd_pr__cap_mim_m3_1  w=10  l=10  $ 0.2 pF, pgb tracks a
 xinvp  pg   pgb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1     ps=1     $ minimum, standard Vt for low leakage
 xinvn  pg   pgb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1     ps=1     $ minimum
 
-* ---- precharge switch ------------------------------------------------------
-* The well sits at vcm, so neither junction is biased once vcmi has settled.
+* ---- precharge switches ----------------------------------------------------
+* Each node is held at vcm, its working level within a few tens of mV, until
+* the bias is up. vcmi and vcmt would follow a ramp only slowly through their
+* sense devices, and ma and mb would slew on the 12.5 nA master current for
+* about 1 ms. Each well sits at vcm, so neither junction is biased once the
+* node has settled.
 xsw    vcmi pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ about 100 kohm on, off by 0.3 V of VGS once pg is at vdd
+xswt   vcmt pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ same as xsw, tuning reference
+xswa   ma   pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ same as xsw, master end A
+xswb   mb   pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ same as xsw, master end B
 
 .ends gibres_precharge
