@@ -22,8 +22,8 @@ xinvn  pg   pgb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.12
 * about 1 ms. Each well sits at vcm, so neither junction is biased once the
 * node has settled.
 xsw    vcmi pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ about 100 kohm on, off by 0.3 V of VGS once pg is at vdd
-xswt   vcmt pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ same as xsw, tuning reference
-xswa   ma   pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ same as xsw, master end A
-xswb   mb   pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ same as xsw, master end B
+xswt   vcmt pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=8     ad=0.29    as=0.29    pd=1.58  ps=1.58  $ tuning reference, L=8 for low off current at 70 C
+xswa   ma   pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=8     ad=0.29    as=0.29    pd=1.58  ps=1.58  $ master end A, L=8 for low off current at 70 C
+xswb   mb   pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=8     ad=0.29    as=0.29    pd=1.58  ps=1.58  $ master end B, L=8 for low off current at 70 C
 
 .ends gibres_precharge
