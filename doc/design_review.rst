@@ -106,7 +106,7 @@ A second reading of the plan found four more cases. Cases 1, 3 and 4 were simula
 3 Findings on the first cut
 ---------------------------
 
-The first cut was reviewed by reading every netlist and bench, by looking at waveforms of the start-up and the loop gains, and by running the project's benches at thirteen more corners. The findings below were fixed in the second work package. Figures are from ``signoff run signoff/gibres.toml`` on commit 4c68021 (the circuit as it stands), with gibres_array and gibres_bdpair extracted from their layouts and every other block on the schematic, unless a row says otherwise.
+The first cut was reviewed by reading every netlist and bench, by looking at waveforms of the start-up and the loop gains, and by running the project's benches at thirteen more corners. The findings below were fixed in the second work package. Figures are from ``signoff run signoff/gibres.toml`` on commit 29d1425 (the circuit as it stands), with gibres_array and gibres_bdpair extracted from their layouts and every other block on the schematic, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -121,12 +121,12 @@ The first cut was reviewed by reading every netlist and bench, by looking at wav
      - The CMFB referenced vcm, so an input common mode of vcm ± 5 mV moved R1 to 8.37 MΩ to 12.71 MΩ.
      - serious
      - A second gibres_cmsense at inp and inn, outside every loop and reached through the port pair sip/sin, gives vcmi. The CMFB holds the output common mode at vcmi, so every filter node and the master sit at the input common mode.
-     - res_input_cm at every corner: 9.70 MΩ to 10.47 MΩ over the four corners at vcm ± 5 mV, met. filter_cm_pm and thd at every corner.
+     - res_input_cm at every corner: 9.84 MΩ to 10.52 MΩ over the four corners at vcm ± 5 mV, met. filter_cm_pm and thd at every corner.
    * - R12
      - At sf, 0 °C, 1.1 V the circuit did not start: the well went to vss, the array junctions clamped the filter nodes near 0.4 V and the supply drew 27 µA.
      - serious
      - OA1's sink is cascode-limited near 200 nA, a follower from vcm clamps the well about 0.4 V under vcm, and sf_cold is a locked corner.
-     - settle, ptat_start, res_trimmed and tuning_pm at sf_cold: settle 4.41 ms, ptat_start 0.023 ms, res_trimmed 9.76 MΩ to 10.33 MΩ and tuning_pm 59.1° at sf_cold, all met. Start-up waveform in doc/failures.rst, section 4.
+     - settle, ptat_start, res_trimmed and tuning_pm at sf_cold: settle 3.82 ms, ptat_start 0.022 ms, res_trimmed 9.80 MΩ to 10.37 MΩ and tuning_pm 59.1° at sf_cold, all met. Start-up waveform of the earlier circuit in doc/failures.rst, section 4, and the later start-up fixes in section 6.
    * - R13
      - pfet_01v8 at exactly L = 20 µm has a negative Pclm at ss, and signoff's runs skip the model check.
      - serious
@@ -136,17 +136,17 @@ The first cut was reviewed by reading every netlist and bench, by looking at wav
      - The n-wells of the drawn blocks load ma, mb, vcms and the array well, and the schematic had none.
      - minor
      - The wells were estimated one level up until the blocks were drawn. Both blocks are now simulated from their extraction, which carries 1.14 pF (wa) and 1.03 pF (wb) per pair and 0.43 pF on the array well, and the estimates are removed.
-     - tuning_pm and filter_cm_pm on the extracted core: tuning_pm 55.0° worst (B loop, ff_hot) and filter_cm_pm 49.4° worst (ff_hot), met.
+     - tuning_pm and filter_cm_pm on the extracted core: tuning_pm 55.0° worst (B loop, ff_hot) and filter_cm_pm 57.2° worst (ff_hot), met.
    * - R15
      - Start-up settling had 1 ms of margin.
      - minor
-     - The clamp keeps the well near its working range, and the Miller capacitance of OA1 was halved so the well climbs twice as fast.
-     - settle at every corner: 1.81 ms at tt, 4.49 ms at ss_cold, 1.48 ms at ff_hot and 4.41 ms at sf_cold. At ss, 0 °C, 1.3 V the crossing reads 5.18 ms, missed and pending. The crossings in doc/crossings.rst.
+     - The clamp keeps the well near its working range, the Miller capacitance of OA1 was halved so the well climbs twice as fast, and gibres_precharge holds vcmt, ma and mb at vcm until the bias is up.
+     - settle at every corner: 2.60 ms at tt, 3.36 ms at ss_cold, 1.74 ms at ff_hot and 3.82 ms at sf_cold. At ss, 0 °C, 1.3 V the crossing reads 4.83 ms (doc/crossings.rst).
    * - R16
      - Trim reach was judged at tt only.
      - minor
      - trim_reach and res_trimmed_mc run 30 samples at every corner.
-     - trim_reach: missed at ff_hot, where the worst sample needs more than code 15 (7.65 %), 1.91 % at tt, and pending. res_trimmed_mc: missed, with in-situ R2 at 8.40 MΩ to 12.82 MΩ over the corners, and pending. The degenerated CMFB multiplies its load mismatch at the input (doc/failures.rst).
+     - trim_reach: 2.32 % worst (ss_cold), met at every corner. res_trimmed_mc: 9.39 MΩ to 10.96 MΩ except R2 at ff_hot samples 12 and 19 (8.93 MΩ), missed and pending. Both followed the CMFB's offset, which the undegenerated CMFB lowered about three times (doc/failures.rst, section 6).
    * - R17
      - The trim search kept code 15 on a dead monitor.
      - minor
@@ -171,7 +171,7 @@ The revised plan was reviewed again before the second work package. Its findings
      - The in-situ resistance would include the input sense's current.
      - serious
      - The input sense reaches inp and inn through its own port pair, and the trim bench measures its current with ammeters and subtracts it.
-     - Project row sense_apart: in-situ R1 with the sense fed from drives of its own, -0.001 % to 0.002 % from the normal figure at every corner.
+     - Project row sense_apart: in-situ R1 with the sense fed from drives of its own, -0.003 % to 0.002 % from the normal figure at every corner.
    * - R19
      - A trim with the inputs off vcm leaves the slaves off value.
      - serious
@@ -181,17 +181,17 @@ The revised plan was reviewed again before the second work package. Its findings
      - vcmi would need 7 ms to 9 ms at ss, 0 °C when the inputs rise with the supply.
      - serious
      - gibres_precharge holds vcmi at vcm until the PTAT current flows, decided by a bias detector, and the sense devices are anti-parallel. The start-up bench ramps the input drive with the supply.
-     - settle at every corner with the drive ramping: 4.49 ms worst (ss_cold), met.
+     - settle at every corner with the drive ramping: 3.82 ms worst (sf_cold), met.
    * - R21
      - A clamp alone cannot hold the well against OA1, whose output device sinks 6 µA to 50 µA.
      - serious
      - OA1's sink is limited by a cascode from the bias mirror, near 200 nA, so the clamp wins.
-     - settle and res_trimmed at sf_cold: settle 4.41 ms and res_trimmed 9.76 MΩ to 10.33 MΩ, met. Transient-fallback notes: none in any deck of the sign-off run at the four corners; 3 of 120 trim mismatch runs and every bench at ss, 0 °C, 1.1 V with low passives still fall back, and are pending.
+     - settle and res_trimmed at sf_cold: settle 3.82 ms and res_trimmed 9.80 MΩ to 10.37 MΩ, met. Transient-fallback notes: none in any deck of the sign-off run at the four corners, the 120 trim mismatch runs included, after the PTAT start-up pull-up was made always on (doc/failures.rst, section 6).
    * - R22
      - Unequal sense dividers make the output common mode overshoot an input common-mode step.
      - minor
      - The CMFB senses are high-resistance, so the capacitors set both midpoints, and two 22 µm x 22 µm capacitors on vcmi make it a little slower than vcms, so the outputs approach a step from below.
-     - Project rows cm_step_follow and cm_step_overshoot at every corner: follow 4.996 mV to 4.997 mV, overshoot 4.3 % worst (ff_hot), met.
+     - Project rows cm_step_follow and cm_step_overshoot at every corner: follow 4.997 mV to 4.998 mV, overshoot 0.01 % worst (sf_cold), met.
    * - R23
      - The planned array row had 24 devices, not 26.
      - minor
@@ -200,5 +200,5 @@ The revised plan was reviewed again before the second work package. Its findings
    * - R24
      - At ss, 0 °C, 1.1 V with low passives, filter_ac's operating point came from the transient fallback with the outputs 295 mV high (fc = 18.4 kHz).
      - serious
-     - The same fixes as R12 and R21, so that the DC solution is the working one.
-     - doc/crossings.rst, corner ss_cold_low: filter_ac reads 1090 Hz, the working state, but every bench there reaches its operating point through the transient fallback, so the case is listed in signoff/pending.
+     - The PTAT start-up pull-up is always on, so the PTAT's DC solution no longer hangs on nodes that carry about 1 pA, and the new precharge switches are long enough that the DC solution at fs, 70 °C, 1.1 V converges too.
+     - doc/crossings.rst, corner ss_cold_low: filter_ac reads 1085 Hz and no bench there falls back. The one fallback left at a crossed corner is the trim bench's code-8 point at ff with high passives, 70 °C, 1.1 V, listed in signoff/pending.

@@ -112,9 +112,9 @@ The CMFB now holds vcms at vcmi, the input common mode from a second gibres_cmse
    * - Fresh DC solution failed at tt, 70 °C, 1.1 V and elsewhere, and the trim bench read 0.81 MΩ (tt, 70 °C, 1.3 V) and -284.6 MΩ (ff_hot, 70 °C, 1.1 V).
      - A second DC solution of OA1 and OA2. With the well of one pair half far below the tail node, the source junctions of that half take the whole tail current, stage 1 starves, dp floats at pA and keeps the output stage on, so the cascode sinks about 100 nA and holds mb near 0.02 V.
      - Two equal 0.5 nA sinks on dm and dp (xld, xlp in gibres_bdamp) pull dp low in that state, and cancel through the mirror in normal operation. The latched states are gone, and the whole sign-off run shows no transient fallback in any deck at the four corners.
-   * - 3 of 120 trim mismatch runs (sf_cold samples 24 and 25, ss_cold sample 25) and every bench at ss, 0 °C, 1.1 V with low passives still reach an operating point only through the transient fallback (open).
-     - Not traced. Gmin and source stepping fold near 0.2 nS to 0.8 nS, the working solution converges by plain Newton from a node set, and node sets on the PTAT and bias nodes alone remove the failure. A single start-up pull-up and a start-up chain feeding vbn directly only moved the failures.
-     - Open. The trim bench refuses such a run, and both cases are listed in signoff/pending.
+   * - 3 of 120 trim mismatch runs (sf_cold samples 24 and 25, ss_cold sample 25) and every bench at ss, 0 °C, 1.1 V with low passives reached an operating point only through the transient fallback.
+     - Traced later to the PTAT start-up (section 6).
+     - Section 6.
    * - vcmi reached 0.8 V only after 6 ms at sf_cold with anti-parallel sense devices (startup, settle 6.43 ms).
      - The bulk coefficient of pfet_01v8 is weak, so the device with its well on mid gains little current from forward body bias.
      - vcmi is precharged to vcm by gibres_precharge until the bias is up: settle 5.44 ms.
@@ -146,15 +146,15 @@ The CMFB now holds vcms at vcmi, the input common mode from a second gibres_cmse
      - vcmi and vcms responded alike, and the outputs overshot.
      - Two 22 µm x 22 µm capacitors on vcmi make it slower than vcms, so the outputs approach a step from below: 4.9 % at ff_hot.
 
-   * - res_trimmed_mc missed at every corner: in-situ R2 8.77 MΩ to 12.24 MΩ at tt, 8.40 MΩ to 12.82 MΩ over the corners, while R1 stays within 9.7 MΩ to 10.6 MΩ (open).
-     - Not traced. The CMFB pair had been given a tail for each half with 2 MΩ between the sources, so the tail mismatch enters the CMFB offset. A shared tail with 1 MΩ on each source (attempt 1) left R2 at 8.76 MΩ to 12.23 MΩ at tt, so that is not the main cause. The degeneration lowers the pair's transconductance about five times, so the mismatch of the CMFB's pMOS loads reaches the input five times larger and the output common mode, where R2 sits, moves off the input common mode by a few mV. With the undegenerated CMFB of the first cut (attempt 2, a diagnosis only) R2 reads 9.60 MΩ to 11.16 MΩ at tt over the same 30 samples, but that CMFB has 31° of CM phase margin at ff_hot.
-     - Open, listed in signoff/pending. Attempt 3 kept the undegenerated CMFB and halved the CM loop gain by tying half of the first-stage load units to the reference-side diode cmd instead of cmi. Its operating points then came from the transient fallback at sf_cold and ff_hot, and the trim search stopped with the inputs 3.7 mV to 5.9 mV from vcm, so it was reverted. None of the three attempts was adopted. The CM loop needs another way to lower its crossover than degeneration.
-   * - trim_reach missed at ff_hot: the worst of 30 mismatch samples needs more than code 15 and ends 7.65 % from 10 MΩ (open).
-     - The nominal code at ff is 11 to 12, and the code range of R_T reaches only 1.28 times its code-8 value.
-     - Open, listed in signoff/pending. The trim range needs more steps at the top.
-   * - Crossings (doc/crossings.rst): filter_dm_pm 41.4° at ss, 0 °C, 1.1 V with low passives and 44.9° at ss, 0 °C, 1.3 V. settle 5.18 ms at ss, 0 °C, 1.3 V. Every bench at ss, 0 °C, 1.1 V with low passives reaches its operating point through the transient fallback (open).
-     - The third sense (gibres_refsense) adds 3.6 pF to each output and lowers the differential margin. The start-up and fallback causes are those of the rows above.
-     - Open, listed in signoff/pending under crossings.
+   * - res_trimmed_mc missed at every corner: in-situ R2 8.77 MΩ to 12.24 MΩ at tt, 8.40 MΩ to 12.82 MΩ over the corners, while R1 stays within 9.7 MΩ to 10.6 MΩ.
+     - The CMFB pair had been given a tail for each half with 2 MΩ between the sources. A shared tail with 1 MΩ on each source (attempt 1) left R2 at 8.76 MΩ to 12.23 MΩ at tt. The degeneration lowers the pair's transconductance about five times, so the mismatch of the CMFB's load and tail units reaches the input five times larger and the output common mode, where R2 sits, moves off the input common mode by a few mV. With the undegenerated CMFB of the first cut (attempt 2, a diagnosis only) R2 reads 9.60 MΩ to 11.16 MΩ at tt over the same 30 samples, but that CMFB has 31° of CM phase margin at ff_hot.
+     - Attempt 3 kept the undegenerated CMFB and halved the CM loop gain by tying half of the first-stage load units to the reference-side diode cmd instead of cmi. Its operating points then came from the transient fallback at sf_cold and ff_hot, and the trim search stopped with the inputs 3.7 mV to 5.9 mV from vcm, so it was reverted. Attempt 4 is in section 6.
+   * - trim_reach missed at ff_hot: the worst of 30 mismatch samples needed more than code 15 and ended 7.65 % from 10 MΩ.
+     - The same CMFB offset (section 6).
+     - Section 6.
+   * - Crossings (doc/crossings.rst): filter_dm_pm 41.4° at ss, 0 °C, 1.1 V with low passives and 44.9° at ss, 0 °C, 1.3 V. settle 5.18 ms at ss, 0 °C, 1.3 V. Every bench at ss, 0 °C, 1.1 V with low passives reached its operating point through the transient fallback.
+     - The third sense (gibres_refsense) adds 3.6 pF to each output and lowers the differential margin. The start-up and fallback causes are in section 6.
+     - Section 6.
 
 4 Start-up at sf_cold
 ---------------------
@@ -261,3 +261,43 @@ The failures below were met while drawing gibres_array and gibres_bdpair and che
    * - The model check rejected pfet_01v8 at W = 1 µm and L = 19.9 µm at ss, as well as L = 20 µm.
      - The kit's W = 1 µm bin has a negative Pclm at ss for L from about 8 µm up, and the W = 0.42 µm bin only at exactly 20 µm.
      - ``tests/test_bins.py`` runs every MOS geometry of ip/ through ngspice with the model check on at tt, ss, ff, sf and fs, and its own cases hold both bad bins.
+
+6 Corners closed
+----------------
+
+The failures below were met while closing the last rows at the four corners and the crossings. Figures are from ``signoff sim`` runs of one bench, with gibres_array and gibres_bdpair extracted and the other blocks on the schematic, except where a row names the whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - DC operating point by transient fallback at ss, 0 °C, 1.1 V with low passives (every bench) and in 3 of 120 trim mismatch runs at the cold corners.
+     - The PTAT start-up pull-up was a stack of four pfet_01v8 gated by vbn, which carries about 1 pA at ss, 0 °C once the PTAT runs. With PTAT and bias alone, dynamic gmin stepping already failed there, and the whole chip then failed every stepping method. With the stack's gates at vss the whole chip converged by gmin stepping at the same corner and code.
+     - The stack is eight L = 19.9 µm devices with their gates at vss, always on (3 nA at ss, 0 °C to 17 nA at ff, 70 °C, 1.3 V), and the pull-down xmss is W/L = 8, so kick stays under 7 mV and the PTAT current does not move. Supply current rises by 8 nA at tt. No deck of the sign-off run falls back.
+   * - Monitor against master resistance spread 7.3 % (sigma of 30 samples at tt, code 8, 27 °C), which took the trim search past code 15 at ff_hot (trim_reach 7.65 %).
+     - A diagnostic op on each sample split the monitor's error into the pair offsets, the master current and the ratio of monitor to master. The ratio moved 3.4 % per mV of output common-mode offset: the master is referred to vcmt at the outputs and the monitor sits at vcm, so the CMFB offset (2.4 mV sigma) went straight into the trim range, as it went into R2.
+     - Attempt 4 below. The ratio's spread is 3.7 % at ff_hot and trim_reach reads 2.32 % worst.
+   * - res_trimmed_mc, attempt 4: undegenerated CMFB with a lag capacitor (10.9 pF) from vcms to vss. CM phase margin 47.4° at ff_hot, but settle gave no figure at sf_cold (8.43 MΩ at 8 ms against a live point of 10.2 MΩ).
+     - The capacitor starts the ramp with vcms near 0 V and can recharge only through the high-resistance sense, so the CMFB rails the outputs and the output common mode creeps back for several ms.
+     - Replaced. The same capacitance between vcms and vcmi (5.4 pF) gave 48.6° but settle 5.41 ms at ss_cold and no figure at sf_cold, because vcmi is precharged at t = 0 while vcms is not, so the capacitor starts charged to 0.72 V.
+   * - res_trimmed_mc, attempt 4 without a lag capacitor: CM phase margin 35.7° at ff_hot.
+     - The undegenerated pair doubles the CM loop gain, and the crossover (36 kHz) lands near the pole of the large load gates on cmi.
+     - The first-stage loads and the cmo and cmd diodes are W = 4 µm instead of 16 µm at L = 20 µm, four times less gate area on cmi, and the shared CMFB tail is 200 nA with four cmo units: CM margin 53.4° at ff_hot with a crossover near 42 kHz. The CMFB's input-referred offset falls to 0.85 mV sigma at ff, 27 °C (0.5 mV mean), R2 to 9.39 MΩ to 10.68 MΩ at tt and trim_reach to 1.99 % at tt. Twice the load or tail area, or four times the pair area, each moved that sigma by 0.11 mV or less.
+   * - settle gave no figure at ss_cold and sf_cold with the new CMFB (0.87 MΩ at 8 ms at sf_cold).
+     - With the outputs no longer railing at start-up, vcmt starts about 0.5 V low and the 2 µm x 8 µm sense devices, for which the model reports a threshold near 1.1 V, pass under 1 nA into the several pF of pair wells on vcmt.
+     - gibres_precharge also holds vcmt at vcm: settle 3.88 ms at ss_cold but 6.08 ms at sf_cold. Wider refsense devices (5.74 ms), half the refsense capacitance (6.33 ms), lvt refsense devices (transient fallback, inputs 4.5 mV from vcm) and a precharge of vg to vss (6.79 ms) did not help.
+   * - settle 6.08 ms at sf_cold with vcmt precharged.
+     - The master ends ma and mb start near 0.17 V and slew on the 12.5 nA master current for about 1 ms, and OA1 rails the well meanwhile. Its recovery couples several mV into vcmt through the pair wells, which then decays through the refsense for about 5 ms.
+     - gibres_precharge also holds ma and mb at vcm: settle 3.78 ms at sf_cold, 3.48 ms at ss_cold, 4.84 ms at ss, 0 °C, 1.3 V.
+   * - Transient fallback in the trim bench at fs, 70 °C, 1.1 V (crossings fs_cold_lv and fs_hot_hv), with the in-situ R1 at 2.2 MΩ to 221 MΩ.
+     - The precharge switches on ma and mb (lvt, L = 0.5 µm, about 80 pA off at 70 °C). Without them, or with only the vcmt switch, the deck converges. L = 2 µm, W = 0.42 µm with L = 4 µm and a switch well on vdd still fell back; the mechanism is not traced further.
+     - The three new switches are L = 8 µm (about 1.6 MΩ on, which still precharges the nodes within the ramp): no fallback at fs, 70 °C, 1.1 V and none in the sign-off run.
+   * - filter_dm_pm 41.6° at ss, 0 °C, 1.1 V with low passives and 45.0° at ss, 0 °C, 1.3 V (crossings).
+     - The nulling resistor (4 x 84 kΩ) falls with low res, and its zero rises above the output pole.
+     - Six units (about 0.5 MΩ): 47.7° and 52.4° there, 52.1° worst at the four corners.
+   * - Transient fallback in the trim bench at ff with high res and cap, 70 °C, 1.1 V (crossing ff_hot_high), at the code-8 point after the trim (open).
+     - The precharge switches again: without all three new ones the deck converges, while without only those on ma and mb, or with their wells on vdd, it still falls back. Dynamic gmin, true gmin and source stepping all fail from the solution at the trimmed code (3).
+     - Open, listed in signoff/pending. Removing the switches would lose the start-up at sf_cold.

@@ -1,6 +1,6 @@
 # GIBRES tuned pseudo-resistor low-pass filter
 
-GIBRES is a fully differential second-order 1 kHz Butterworth low-pass filter for the front end of a wearable ECG chip in SKY130. It draws about 1.24 µA from 1.2 V and runs from 1.1 V to 1.3 V and 0 °C to 70 °C. Its six 10 MΩ resistors are subthreshold pfet_01v8 devices in one shared n-well. A master/slave tuning loop holds them to value. Two two-stage Miller op-amps with deliberately unbalanced bulk-driven pMOS input pairs force their designed offset across a master device centred on the filter's common mode, and OA1 drives the shared n-well until the master conducts a trimmed PTAT current. The tuning circuit follows Vlassis and Khateb, "Automatic tuning circuit for bulk-controlled subthreshold MOS resistors" (Electronics Letters, 2014), as summarised in section 5 of F. Khateb, "New circuit principles for low-voltage low-power analog circuits design".
+GIBRES is a fully differential second-order 1 kHz Butterworth low-pass filter for the front end of a wearable ECG chip in SKY130. It draws about 1.36 µA from 1.2 V and runs from 1.1 V to 1.3 V and 0 °C to 70 °C. Its six 10 MΩ resistors are subthreshold pfet_01v8 devices in one shared n-well. A master/slave tuning loop holds them to value. Two two-stage Miller op-amps with deliberately unbalanced bulk-driven pMOS input pairs force their designed offset across a master device centred on the filter's common mode, and OA1 drives the shared n-well until the master conducts a trimmed PTAT current. The tuning circuit follows Vlassis and Khateb, "Automatic tuning circuit for bulk-controlled subthreshold MOS resistors" (Electronics Letters, 2014), as summarised in section 5 of F. Khateb, "New circuit principles for low-voltage low-power analog circuits design".
 
 Every block is a hand-written SPICE subcircuit. The resistor array (gibres_array) and the bulk-driven pair (gibres_bdpair) are drawn in Magic from the kit's device generators, and every sign-off run simulates them from their extracted layouts. The other blocks stay on the schematic with junction areas and estimated wire loads.
 
@@ -27,42 +27,42 @@ Every block is a hand-written SPICE subcircuit. The resistor array (gibres_array
             |                               [ gibres_fdamp: FD Miller op-amp, CT CMFB ] --> outp, outn
             |                                      ^ vcmi     ^ vcms        |
             +--> [ gibres_cmsense, input ] --vcmi--+          +-- [ gibres_cmsense, output ]
-                  [ gibres_precharge ] holds vcmi at vcm          [ gibres_refsense ] --vcmt--> gibres_tune
-                  until the bias is up
+                  [ gibres_precharge ] holds vcmi, vcmt,          [ gibres_refsense ] --vcmt--> gibres_tune
+                  ma and mb at vcm until the bias is up
 ```
 
 The CMFB holds the output common mode at vcmi, the sensed input common mode, so every filter node and the master sit at the input common mode. The tuning loop takes its reference vcmt from a third, low-resistance sense at the outputs, which also carries the wells of one half of each bulk-driven pair.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/gibres.toml` on commit 4c68021, at the four corners of the specification. Later commits change only comments and documents, and a clean-clone run of `bash .ci/run` on commit 846a59c gave the same verdict (SIGNOFF OPEN, exit 0). gibres_array and gibres_bdpair are extracted from their layouts (capacitance only), and every other block is simulated on the schematic. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor, with the inputs held at vcm, and then held. The corners are tt (1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). No figure comes from the model, which is not built yet.
+The figures below come from `signoff run signoff/gibres.toml` on commit 29d1425, at the four corners of the specification. Later commits change only documents. gibres_array and gibres_bdpair are extracted from their layouts (capacitance only), and every other block is simulated on the schematic. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor, with the inputs held at vcm, and then held. The corners are tt (1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). No figure comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|
-| -3 dB corner, typical | 950 Hz to 1050 Hz | 981.0 Hz | | | | met |
-| -3 dB corner, every corner | 750 Hz to 1250 Hz | 981.0 Hz | 855.7 Hz | 1174.1 Hz | 965.4 Hz | met |
-| Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C (extracted array) | 9 MΩ to 11 MΩ | 9.95 to 10.63 MΩ | 9.76 to 10.44 MΩ | 9.73 to 10.37 MΩ | 9.76 to 10.33 MΩ | met |
-| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | 10.63 MΩ worst | | | | missed (stretch) |
-| Slave resistance at code 8 (reported) | none | 10.36 to 11.06 MΩ | 11.58 to 12.34 MΩ | 9.03 to 9.64 MΩ | 10.16 to 10.75 MΩ | reported |
-| Well headroom from the nearer rail | at least 100 mV | 259.2 mV | 260.4 mV | 257.4 mV | 264.5 mV | met |
+| -3 dB corner, typical | 950 Hz to 1050 Hz | 980.9 Hz | | | | met |
+| -3 dB corner, every corner | 750 Hz to 1250 Hz | 980.9 Hz | 852.5 Hz | 1174 Hz | 961.9 Hz | met |
+| Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C (extracted array) | 9 MΩ to 11 MΩ | 10.01 to 10.67 MΩ | 9.80 to 10.49 MΩ | 9.87 to 10.40 MΩ | 9.80 to 10.37 MΩ | met |
+| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | 10.67 MΩ worst | | | | missed (stretch) |
+| Slave resistance at code 8 (reported) | none | 10.42 to 11.10 MΩ | 11.63 to 12.41 MΩ | 9.15 to 9.66 MΩ | 10.20 to 10.80 MΩ | reported |
+| Well headroom from the nearer rail | at least 100 mV | 258.2 mV | 259.6 mV | 255.2 mV | 263.7 mV | met |
 | Slave-to-slave mismatch, sigma of 30 samples (extracted array) | at most 3 % | 1.65 % | | | | met |
-| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -49.4 dB | -46.0 dB | -58.2 dB | -46.9 dB | met |
+| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -49.5 dB | -46.1 dB | -58.4 dB | -47.0 dB | met |
 | Differential output noise, 1 Hz to 1 kHz | at most 80 µV | 41.7 µV | | | | met |
-| Supply current | at most 2 µA | 1.243 µA | | | | met |
+| Supply current | at most 2 µA | 1.356 µA | | | | met |
 | Tuning-loop phase margin, worst of the well and B loops | at least 45° | 58.7° | 62.4° | 55.0° | 59.1° | met |
-| Resistance settled to 1 % after a 100 µs ramp of supply and inputs | at most 5 ms | 1.81 ms | 4.49 ms | 1.48 ms | 4.41 ms | met |
-| PTAT current settled to 1 % after a 100 µs / 10 ms ramp | at most 5 ms | 0.003 / 0 ms | 0.013 / 0 ms | 0.003 / 0 ms | 0.023 / 0 ms | met |
-| Filter differential loop phase margin | at least 45° | 46.8° | 48.0° | 48.0° | 45.8° | met |
-| Filter common-mode loop phase margin | at least 45° | 55.2° | 60.1° | 49.4° | 56.7° | met |
+| Resistance settled to 1 % after a 100 µs ramp of supply and inputs | at most 5 ms | 2.60 ms | 3.36 ms | 1.74 ms | 3.82 ms | met |
+| PTAT current settled to 1 % after a 100 µs / 10 ms ramp | at most 5 ms | 0.005 / 0 ms | 0.015 / 0 ms | 0 / 0 ms | 0.022 / 0 ms | met |
+| Filter differential loop phase margin | at least 45° | 54.7° | 56.2° | 55.5° | 52.1° | met |
+| Filter common-mode loop phase margin | at least 45° | 61.3° | 65.3° | 57.2° | 61.9° | met |
 | Model -3 dB corner against the transistors | at most 5 % | | | | | not built, pending |
-| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 1.91 % | 2.32 % | 7.65 % | 1.89 % | missed at ff_hot, pending |
-| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 8.77 to 12.24 MΩ | 8.95 to 12.82 MΩ | 8.40 to 11.35 MΩ | 8.99 to 12.45 MΩ | missed, pending |
-| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 10.21 to 10.26 MΩ | 10.41 to 10.47 MΩ | 9.70 to 9.75 MΩ | 10.29 to 10.37 MΩ | met |
-| Change of in-situ R1 with the input sense fed apart | -0.5 % to 0.5 % | 0.000 % | 0.000 % | 0.002 % | -0.001 % | met |
-| Output common-mode shift after a 5 mV input common-mode step | 4.5 mV to 5.5 mV | 4.997 mV | 4.996 mV | 4.997 mV | 4.996 mV | met |
-| Output common-mode overshoot after that step | at most 10 % | 0.0 % | 0.0 % | 4.3 % | 0.0 % | met |
+| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 2.20 % | 2.32 % | 1.89 % | 2.07 % | met |
+| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 9.39 to 10.68 MΩ | 9.49 to 10.96 MΩ | 8.93 to 10.33 MΩ | 9.46 to 10.96 MΩ | missed at ff_hot (2 of 240), pending |
+| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 10.24 to 10.29 MΩ | 10.47 to 10.52 MΩ | 9.84 to 9.89 MΩ | 10.32 to 10.41 MΩ | met |
+| Change of in-situ R1 with the input sense fed apart | -0.5 % to 0.5 % | 0.000 % | -0.003 % | 0.002 % | 0.000 % | met |
+| Output common-mode shift after a 5 mV input common-mode step | 4.5 mV to 5.5 mV | 4.998 mV | 4.997 mV | 4.997 mV | 4.997 mV | met |
+| Output common-mode overshoot after that step | at most 10 % | 0.0 % | 0.0 % | 0.0 % | 0.01 % | met |
 
-The last six rows are the project's own. In the two mismatch rows, 3 of the 120 runs (sf_cold samples 24 and 25, ss_cold sample 25) reached an operating point only through ngspice's transient fallback, which the trim bench refuses, so they gave no figure. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, less the input sense's current, which the bench measures with ammeters at its own port pair. The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends. Both start-up benches fail unless the final value lies within 5 % of a live operating point solved separately at the same corner and code.
+The last six rows are the project's own. No deck of the run reached its operating point through ngspice's transient fallback, which the trim bench also refuses. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, less the input sense's current, which the bench measures with ammeters at its own port pair. The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends. Both start-up benches fail unless the final value lies within 5 % of a live operating point solved separately at the same corner and code. In the mismatch row of R1 and R2, the two values outside the limit are R2 at ff_hot (8.93 MΩ at samples 12 and 19), set by the CMFB's residual offset and by the fall of the tuned resistance from 27 °C to 70 °C (doc/failures.rst, section 6).
 
 `signoff run signoff/core.toml` judges the drawn core: zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match for both cells, the mismatch bench on the extracted array alone, a pair bench on the extracted gibres_bdpair alone (designed offset 15.56 mV at tt, 15.04 mV at ss_cold, 16.93 mV at ff_hot, 14.84 mV at sf_cold, within 13.8 mV to 18.7 mV), and a planted layout fault that LVS must catch. Its last line was SIGNOFF PASS.
 
@@ -105,10 +105,10 @@ Each block is one subcircuit in its own file under ip/. The drawn cells hold no 
 | gibres_bdamp.spice | two-stage Miller op-amp around an external bdpair, output sink limited near 200 nA |
 | gibres_tune.spice | OA1 and OA2 with opposite offsets (about 15.5 mV each), vg replica, well clamp |
 | gibres_array.spice | master, six slave resistors, monitor and dummies, 26 devices of 40 µm x 1.5 µm, one n-well (drawn) |
-| gibres_fdamp.spice | fully differential Miller op-amp with nulling resistors and a degenerated continuous-time CMFB |
+| gibres_fdamp.spice | fully differential Miller op-amp with nulling resistors and a continuous-time CMFB |
 | gibres_cmsense.spice | high-resistance common-mode sense, used at the outputs (vcms) and at the inputs (vcmi) |
 | gibres_refsense.spice | low-resistance output common-mode sense for the tuning loop (vcmt) |
-| gibres_precharge.spice | holds vcmi at vcm until the PTAT current flows |
+| gibres_precharge.spice | holds vcmi, vcmt and both master ends at vcm until the PTAT current flows |
 | gibres_biquad.spice | C_F = 7.50 pF per side and C_X = 16.9 pF floating, on cap_mim_m3_1 |
 
 ## 5 Drawn core
@@ -128,4 +128,4 @@ make check    # the tests and the whole sign-off of every configuration in signo
 
 ## 7 What was not run
 
-The Verilog-A model, its agreement row, the two planted circuit faults and the datasheet are not built. The crossings were run once on commit 4c68021 (doc/crossings.rst) and show misses that are not mended yet: at ss, 0 °C, 1.1 V with low passives every bench reaches its operating point through ngspice's transient fallback, filter_dm_pm reads 41.4° there and 44.9° at ss, 0 °C, 1.3 V, and settle reads 5.18 ms at ss, 0 °C, 1.3 V. Only the array and the pair are drawn; the other blocks and the routing between blocks are not. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
+The Verilog-A model, its agreement row, the two planted circuit faults and the datasheet are not built. The crossings were run on commit 29d1425 (doc/crossings.rst). Every crossed case converges and meets its rows except one sweep point of the trim bench, the code-8 operating point at ff with high passives, 70 °C, 1.1 V, which is reached only through ngspice's transient fallback and is listed in signoff/pending. The mismatch row of in-situ R1 and R2 is missed by 2 of 240 values and is listed there too. Only the array and the pair are drawn; the other blocks and the routing between blocks are not. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
