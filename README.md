@@ -35,7 +35,7 @@ The CMFB holds the output common mode at vcmi, the sensed input common mode, so 
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/gibres.toml` on commit 29d1425, at the four corners of the specification. Later commits change only documents. gibres_array and gibres_bdpair are extracted from their layouts (capacitance only), and every other block is simulated on the schematic. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor, with the inputs held at vcm, and then held. The corners are tt (1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). No figure comes from the model, which is not built yet.
+The figures below come from `signoff run signoff/gibres.toml` on commit 29d1425, at the four corners of the specification. Later commits change only comments and documents, and a clean-clone run of `bash .ci/run` on commit ff201bd gave the same verdicts (SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/gibres.toml, exit 0, about 12 minutes on 8 cores). gibres_array and gibres_bdpair are extracted from their layouts (capacitance only), and every other block is simulated on the schematic. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor, with the inputs held at vcm, and then held. The corners are tt (1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). No figure comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|
