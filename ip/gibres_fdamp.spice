@@ -82,9 +82,9 @@ xccn1  zn6  outn  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ sets GBW near 100 kH
 * The pair shares one tail and has no degeneration. Any mismatch between the
 * load, cmo and tail units is a current that the pair must correct, so its
 * full transconductance keeps the output common mode close to vcmi (about
-* 0.8 mV sigma), and every slave's resistance with it. The CM loop then crosses near
-* 40 kHz, which the small load and cmo units allow by keeping the pole of
-* their gates on cmi above it.
+* 0.8 mV sigma), and every slave's resistance with it. The CM loop then
+* crosses near 40 kHz, which the small load and cmo units allow by keeping
+* the pole of their gates on cmi above it.
 xctail1a  m_ctail1  ifd   vss       vss  sky130_fd_pr__nfet_01v8      w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58   $ 4 units, 200 nA
 xctail1b  ctail     ifd   m_ctail1  vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=4   ad=4.64  as=4.64  pd=16.58  ps=16.58   $ self-cascode raises output resistance
 xctail2a  m_ctail2  ifd   vss       vss  sky130_fd_pr__nfet_01v8      w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58   $ 4 units, 200 nA
