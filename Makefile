@@ -10,14 +10,14 @@ PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS       ?= 8
 
-.PHONY: all results check deps test signoff layout layout-png crossings $(BENCHES)
+.PHONY: all results check deps test signoff layout layout-png model bench-model crossings $(BENCHES)
 
 # ---- typical corner, benches side by side ----------------------------------
-all: deps layout
+all: deps layout model
 	@$(MAKE) --no-print-directory -j$(JOBS) results
 
-results: $(BENCHES)
-	@$(PYTHON) -m gibres.results $(BENCHES)
+results: $(BENCHES) bench-model
+	@$(PYTHON) -m gibres.results $(BENCHES) model
 
 # A missed row makes signoff sim exit 1; the results table then shows it,
 # and a bench that gave no figure fails there. The trim bench runs 34
@@ -28,6 +28,10 @@ CORES_mismatch := 2
 $(BENCHES):
 	@mkdir -p build/tt
 	-signoff sim -j $(or $(CORES_$@),1) $(CONFIG) $@ --corner tt > build/tt/$@.log 2>&1
+
+bench-model: model
+	@mkdir -p build/tt
+	-signoff sim -j 1 $(CONFIG) model --corner tt > build/tt/model.log 2>&1
 
 # ---- drawn core ------------------------------------------------------------
 layout: $(CELLS:%=build/layout/%.gds)
@@ -43,12 +47,21 @@ build/layout/%.gds: layout/%.tcl
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(foreach cell,$(CELLS),build/layout/$(cell).gds doc/$(cell).png)
 
+# ---- Verilog-A model -------------------------------------------------------
+model: build/model/gibres.osdi
+
+build/model/gibres.osdi: model/gibres.va
+	@command -v openvaf >/dev/null || { echo "model: openvaf is not on PATH" >&2; exit 1; }
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log >&2; exit 1; }
+	@[ -s $@ ] || { echo "model: openvaf wrote no $@" >&2; exit 1; }
+
 # ---- crossings, outside CI -------------------------------------------------
-crossings: deps layout
+crossings: deps layout model
 	$(PYTHON) -m gibres.crossings
 
 # ---- tests and the whole sign-off ------------------------------------------
-check: deps layout
+check: deps layout model
 	@$(MAKE) --no-print-directory test signoff
 
 deps:

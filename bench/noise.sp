@@ -13,10 +13,14 @@ vdrn    drive_n  0  dc 0.8
 xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 noise v(outp, outn) vdrp dec 40 1 1k
 * the integrated-noise plot is the current one after noise
 let vn_uv = 1e6*onoise_total
 echo "vn_uv = $&vn_uv"
+setplot previous
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end

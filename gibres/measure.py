@@ -149,3 +149,104 @@ def check_live(final, live, tolerance=0.05):
         raise MeasureError(f"live operating point {live:g} is zero or not finite")
     if abs(final - live) > tolerance * abs(live):
         raise MeasureError(f"final value {final:g} is not within {tolerance:.0%} of the live point {live:g}")
+
+
+# ---- model parameters ------------------------------------------------------
+
+def _increasing(freq, values, what):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if freq.size < 2 or freq.size != values.size:
+        raise MeasureError(f"{what} needs matching frequency and values of two points or more")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError(f"{what}: frequencies are not positive and increasing")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{what}: non-finite value")
+    return freq, values
+
+
+def _log_crossing(freq, level, k):
+    """Frequency between points k-1 and k where level (in dB, falling) crosses zero."""
+    weight = level[k - 1] / (level[k - 1] - level[k])
+    return math.exp(math.log(freq[k - 1]) + weight * (math.log(freq[k]) - math.log(freq[k - 1])))
+
+
+def corner_frequency(freq, response):
+    """-3 dB corner of a low-pass response, relative to its lowest frequency."""
+    freq, response = _increasing(freq, response, "corner frequency")
+    magnitude = np.abs(response)
+    if magnitude[0] <= 0:
+        raise MeasureError("no response at the lowest frequency")
+    level = 20 * np.log10(np.maximum(magnitude, 1e-300) / magnitude[0]) + 10 * math.log10(2)
+    below = np.nonzero(level < 0)[0]
+    if below.size == 0:
+        raise MeasureError("the response never falls 3 dB")
+    if below[0] == 0:
+        raise MeasureError("the response is 3 dB down at its lowest frequency")
+    return _log_crossing(freq, level, below[0])
+
+
+def amplifier_fit(freq, gain):
+    """DC gain and unity-gain frequency of an amplifier with one dominant pole.
+
+    The lowest point must lie below 45 degrees of phase lag. A one-pole gain
+    has |A| = a0 cos(phase) there, which recovers a0 when the pole sits near
+    or below the lowest frequency.
+    """
+    freq, gain = _increasing(freq, gain, "amplifier fit")
+    if gain[0].real <= 0:
+        raise MeasureError("the amplifier gain is not positive at the lowest frequency")
+    phase = np.angle(gain[0])
+    if abs(phase) >= math.pi / 4:
+        raise MeasureError(f"the lowest point already lags {math.degrees(-phase):.1f} deg")
+    dc_gain = abs(gain[0]) / math.cos(phase)
+    if dc_gain <= 1:
+        raise MeasureError(f"DC gain {dc_gain:.3g} is not above 1")
+    level = 20 * np.log10(np.maximum(np.abs(gain), 1e-300))
+    below = np.nonzero(level < 0)[0]
+    if below.size == 0:
+        raise MeasureError("the gain never falls below 1")
+    return dc_gain, _log_crossing(freq, level, below[0])
+
+
+def common_mode_coefficient(level, conductance):
+    """Slope of ln(conductance) against the mean channel level, in 1/V."""
+    level = np.asarray(level, dtype=float)
+    conductance = np.asarray(conductance, dtype=float)
+    if level.size < 3 or level.size != conductance.size:
+        raise MeasureError("common-mode fit needs three matching points or more")
+    if np.any(conductance <= 0) or not np.all(np.isfinite(conductance)):
+        raise MeasureError("common-mode fit needs positive conductances")
+    if np.ptp(level) <= 0:
+        raise MeasureError("common-mode fit needs more than one level")
+    slope, _ = np.polyfit(level, np.log(conductance), 1)
+    return float(slope)
+
+
+def signal_scale(voltage, current, conductance):
+    """Scale v_s of a channel whose current is 2 v_s G sinh(V/(2 v_s)).
+
+    It is solved at the largest voltage of the sweep, where the current's
+    excess over G V is largest.
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.size < 2 or voltage.size != current.size or not np.all(np.isfinite(current)):
+        raise MeasureError("signal fit needs matching voltages and currents")
+    if conductance <= 0:
+        raise MeasureError("signal fit needs a positive small-signal conductance")
+    k = int(np.argmax(np.abs(voltage)))
+    if voltage[k] == 0:
+        raise MeasureError("signal fit needs a voltage across the channel")
+    ratio = current[k] / (conductance * voltage[k])
+    if not 1 + 1e-4 < ratio < 1e6:
+        raise MeasureError(f"current ratio {ratio:.6g} at {voltage[k]:g} V is not clearly above 1, so the channel is no sinh")
+
+    low, high = 1e-9, 30.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if math.sinh(middle) / middle < ratio:
+            low = middle
+        else:
+            high = middle
+    return abs(voltage[k]) / (2 * (low + high) / 2)

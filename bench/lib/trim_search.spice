@@ -27,6 +27,9 @@ alter v.xio.vmonp dc = 5m
 alter v.xio.vmonn dc = -5m
 dc v.xio.vcode 0 15 1
 let monitor = 0.01/abs(i(v.xio.vmonp))
+set wr_singlescale
+set wr_vecnames
+wrdata trim_monitor.txt monitor
 let input_p_error = vecmax(abs(v(inp) - v(vcm)))
 let input_n_error = vecmax(abs(v(inn) - v(vcm)))
 if input_p_error > 0.25m or input_n_error > 0.25m
