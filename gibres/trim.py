@@ -18,7 +18,8 @@ CM_SHIFT = 5e-3
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                     r"no such command|unable to open|undefined parameter|transient op started", re.I)
+                     r"no such command|unable to open|undefined parameter|unrecognized parameter|"
+                     r"transient op started", re.I)
 
 
 class TrimError(RuntimeError):

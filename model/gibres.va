@@ -18,7 +18,8 @@ module gibres_filter(inp, inn, outp, outn);
   parameter real vsig  = 0.05  from (0:inf);
 
   // ---- capacitors ------------------------------------------------------------
-  parameter real cf    = 7.5e-12   from (0:inf);
+  parameter real cfp   = 7.5e-12   from (0:inf);
+  parameter real cfn   = 7.5e-12   from (0:inf);
   parameter real cx    = 16.9e-12  from (0:inf);
   parameter real cpx   = 0         from [0:inf);
   parameter real cpv   = 0         from [0:inf);
@@ -53,8 +54,8 @@ module gibres_filter(inp, inn, outp, outn);
     I(xn, vin)  <+ channel(V(xn),  V(vin),  vicm, r3, kcm, vsig);
 
     // ---- capacitors ----------------------------------------------------------
-    I(vip, outn) <+ cf*ddt(V(vip, outn));
-    I(vin, outp) <+ cf*ddt(V(vin, outp));
+    I(vip, outn) <+ cfp*ddt(V(vip, outn));
+    I(vin, outp) <+ cfn*ddt(V(vin, outp));
     I(xp, xn)    <+ cx*ddt(V(xp, xn));
     I(xp)        <+ cpx*ddt(V(xp));
     I(xn)        <+ cpx*ddt(V(xn));

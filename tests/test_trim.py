@@ -29,3 +29,9 @@ def test_main_needs_signoff_environment(monkeypatch):
     for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]:
         monkeypatch.delenv(name, raising=False)
     assert trim.main() == 2
+
+
+def test_simulate_fails_on_unknown_model_parameter(tmp_path):
+    deck = "unknown\nr1 a 0 rmodel 2k\n.model rmodel r nosuchparameter=1\nv1 a 0 dc 1\n.control\nop\necho \"monitor_0 = 1\"\n.endc\n.end\n"
+    with pytest.raises(TrimError):
+        simulate(deck, "unknown", tmp_path)
