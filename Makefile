@@ -3,6 +3,7 @@
 # GIBRES layout, benches, tests and sign-off
 # ----------------------------------------------------------------------------
 CONFIG     := signoff/gibres.toml
+RUN_FOLDER := build/signoff/gibres
 BENCHES    := filter_ac trim mismatch thd noise idd tuning_loop startup ptat_start filter_loop cm_step
 CELLS      := gibres_array gibres_bdpair
 PYTHON     := python3
@@ -10,7 +11,7 @@ PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS       ?= 8
 
-.PHONY: all results check deps test signoff layout layout-png model bench-model crossings $(BENCHES)
+.PHONY: all results check deps test signoff layout layout-png plots model bench-model crossings $(BENCHES)
 
 # ---- typical corner, benches side by side ----------------------------------
 all: deps layout model
@@ -46,6 +47,10 @@ build/layout/%.gds: layout/%.tcl
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(foreach cell,$(CELLS),build/layout/$(cell).gds doc/$(cell).png)
+
+# ---- datasheet curves, from the last sign-off run --------------------------
+plots: layout-png
+	$(PYTHON) -m gibres.plots $(RUN_FOLDER) --out doc/plots
 
 # ---- Verilog-A model -------------------------------------------------------
 model: build/model/gibres.osdi
