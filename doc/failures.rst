@@ -301,3 +301,26 @@ The failures below were met while closing the last rows at the four corners and 
    * - Transient fallback in the trim bench at ff with high res and cap, 70 °C, 1.1 V (crossing ff_hot_high), at the code-8 point after the trim (open).
      - The precharge switches again: without all three new ones the deck converges, while without only those on ma and mb, or with their wells on vdd, it still falls back. Dynamic gmin, true gmin and source stepping all fail from the solution at the trimmed code (3).
      - Open, listed in signoff/pending. Removing the switches would lose the start-up at sf_cold.
+
+
+7 Model and planted faults
+--------------------------
+
+The failures below were met while building the Verilog-A model, its parameter bench and the two planted circuit faults. Figures are from ``signoff sim`` runs of the named bench at tt, with gibres_array and gibres_bdpair extracted and the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With one C_F unit left out (the planted fault biquad_cf_unit), the transistors read 1085.2 Hz and the model 975.0 Hz, so model_fc missed by 10.2 %, although the parameter bench had measured the short side (6.00 pF).
+     - The model card passed cfp and cfn while the module still had one parameter cf. ngspice warns "unrecognized parameter" and keeps the default, so the model ran on 7.5 pF and the clean run's 0.56 % agreement hid it.
+     - The module takes cfp and cfn, and every deck that gibres/trim.py or gibres/model.py runs fails on an unrecognized parameter (tests/test_trim.py). With the fault the model now reads 1078.7 Hz against 1085.2 Hz.
+   * - OA2's pair placed as OA1's, with its larger half on mb, was planned as the tuning-loop fault. The array then reads far below 10 MΩ (the monitor 0.91 MΩ at code 15 at tt), and the trim search stops every full-chip deck on a dead chip.
+     - Every full-chip bench trims first, so such a fault leaves the row with no value. signoff counts a run that gives no value as an error, which catches no fault.
+     - The tuning-loop fault is OA2 left with one Miller capacitor (oa2_miller_cap). The chip still runs, and tuning_pm reads 24.9° at tt and 20.4° at ff_hot.
+   * - The noise bench wrote no density record at first (``setplot noise1`` found no such plot).
+     - The plots of a full-chip deck are numbered after the trim search's analyses, so the spectrum plot is not always noise1.
+     - ``setplot previous`` after the noise analysis, which always reaches the spectrum.
