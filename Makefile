@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS       ?= 8
 
-.PHONY: all results check deps test signoff layout layout-png plots model bench-model crossings $(BENCHES)
+.PHONY: all results check deps test signoff layout layout-png plots model bench-model crossings records $(BENCHES)
 
 # ---- typical corner, benches side by side ----------------------------------
 all: deps layout model
@@ -64,6 +64,10 @@ build/model/gibres.osdi: model/gibres.va
 # ---- crossings, outside CI -------------------------------------------------
 crossings: deps layout model
 	$(PYTHON) -m gibres.crossings
+
+# ---- model records, outside CI ---------------------------------------------
+records: deps layout model
+	$(PYTHON) -m gibres.records
 
 # ---- tests and the whole sign-off ------------------------------------------
 check: deps layout model

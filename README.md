@@ -124,7 +124,7 @@ make          # the layout, then the typical-corner benches side by side, printi
 make check    # the tests and the whole sign-off of every configuration in signoff/
 ```
 
-`bash .ci/run` installs the Python packages, builds the layout and runs `make check`, as CI does. One bench at one corner runs with `signoff sim signoff/gibres.toml BENCH --corner tt`. `make crossings` runs each block's shortest bench at the crossed corners outside CI and writes doc/crossings.rst.
+`bash .ci/run` installs the Python packages, builds the layout and runs `make check`, as CI does. One bench at one corner runs with `signoff sim signoff/gibres.toml BENCH --corner tt`. `make crossings` runs each block's shortest bench at the crossed corners outside CI and writes doc/crossings.rst. `make records` runs the model and thd benches at the four corners, then the Verilog-A model's distortion against amplitude, a 1 s output spectrum at tt and the trim law, and writes doc/records.rst and doc/plots/long_spectrum.png. It is outside CI too.
 
 ## 7 What was not run
 
