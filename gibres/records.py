@@ -473,7 +473,7 @@ def run_signoff():
     log = done.stdout + done.stderr
     (WORK / "signoff.log").write_text(log)
     notes = [line.strip() for line in log.splitlines()
-             if line.startswith("row ") or re.search(r"error|fail", line, re.I)]
+             if line.startswith("row ") or re.search(r"\b(error|fail\w*)\b", line, re.I)]
     return {"status": done.returncode, "notes": notes, "commit": commit()}
 
 
