@@ -213,12 +213,11 @@ wrdata {record} outd
 
 
 def run_model(deck, name, folder):
-    """Run a model deck; a card parameter that the compiled model does not know fails it."""
-    simulate(deck, name, folder)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    ignored = re.findall(r"unrecognized parameter \((\w+)\)", log)
-    if ignored:
-        raise RecordsError(f"{name}: the model ignores {', '.join(sorted(set(ignored)))}")
+    """Run a model deck; any ngspice error, a card parameter that the model ignores among them, fails it."""
+    try:
+        simulate(deck, name, folder)
+    except TrimError as error:
+        raise RecordsError(str(error)) from None
 
 
 def model_thd(header, card, amplitude, folder, name):
