@@ -14,6 +14,7 @@ from gibres.measure import (MeasureError, amplifier_fit, common_mode_coefficient
 from gibres.trim import CHIP, INPUT_DIFF, ROOT, VCM, TrimError, simulate
 
 MODULE = "gibres_filter"
+CARD_NAME = "gibres_tuned"
 LEVEL_SPAN = 20e-3
 SIGNAL_TOP = 60e-3
 PROBE_HZ = 1e3
@@ -166,7 +167,7 @@ rsp     drive_p  inp    10k
 rsn     drive_n  inn    10k
 clp     outp     0      2p
 cln     outn     0      2p
-ndut    inp inn outp outn gibres_tuned
+ndut    inp inn outp outn {CARD_NAME}
 
 .control
 set wr_singlescale
@@ -254,10 +255,10 @@ def main():
         # by their ratio in the array alone.
         r3 = r1 * (alone["r3p"] + alone["r3n"]) / (alone["r1p"] + alone["r1n"])
         parameters = {"r1": r1, "r2": r2, "r3": r3, "kcm": kcm, "vsig": vsig, **caps, "a0": a0, "fu": fu}
-        card = model_card("gibres_tuned", parameters)
+        card = model_card(CARD_NAME, parameters)
         (folder / "model_card.spice").write_text(card + "\n")
 
-        simulate(model_deck(header, card), "model", folder)
+        simulate(model_deck(header, card), "model", folder, own_models=[CARD_NAME])
         model_ac = read_table(folder / "model_ac.txt", ["frequency", "response"])
         if model_ac["frequency"].size != freq.size or np.any(model_ac["frequency"].real != freq):
             raise ModelError("the model and the chip were swept at different frequencies")

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from gibres.measure import MeasureError, read_table, thd_db
+from gibres.model import CARD_NAME, MODULE
 from gibres.trim import FIGURE, ROOT, VCM, TrimError, simulate
 
 CONFIG = "signoff/gibres.toml"
@@ -25,9 +26,8 @@ OSDI = ROOT / "build/model/gibres.osdi"
 RECORD = ROOT / "doc/records.rst"
 PLOT = ROOT / "doc/plots/long_spectrum.png"
 
-CARD_NAME = "gibres_tuned"
 CARD_PARAMETERS = ("r1", "r2", "r3", "kcm", "vsig", "cfp", "cfn", "cx", "cpx", "cpv", "a0", "fu")
-CARD = re.compile(rf"^\.model\s+{CARD_NAME}\s+gibres_filter\s+(.+)$")
+CARD = re.compile(rf"^\.model\s+{CARD_NAME}\s+{MODULE}\s+(.+)$")
 
 FUNDAMENTAL = 200.0
 AMPLITUDES_MV = (2, 5, 10, 20, 50, 100)
@@ -215,7 +215,7 @@ wrdata {record} outd
 def run_model(deck, name, folder):
     """Run a model deck; any ngspice error, a card parameter that the model ignores among them, fails it."""
     try:
-        simulate(deck, name, folder)
+        simulate(deck, name, folder, own_models=[CARD_NAME])
     except TrimError as error:
         raise RecordsError(str(error)) from None
 

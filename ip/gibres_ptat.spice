@@ -22,23 +22,26 @@ xmn2_6   vbp     vbn     rt      vss   sky130_fd_pr__nfet_01v8      w=8     l=4 
 xmn2_7   vbp     vbn     rt      vss   sky130_fd_pr__nfet_01v8      w=8     l=4     ad=2.32    as=2.32    pd=8.58    ps=8.58    $ K unit, same as xmn1
 
 * R_T fixed part
-xrb0     rt      rb1     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb1     rb1     rb2     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb2     rb2     rb3     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb3     rb3     rb4     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb4     rb4     rb5     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb5     rb5     rb6     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb6     rb6     rb7     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb7     rb7     rb8     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb8     rb8     rb9     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb9     rb9     rb10    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb10    rb10    rb11    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb11    rb11    rb12    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb12    rb12    rb13    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb13    rb13    rb14    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb14    rb14    rb15    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb15    rb15    rb16    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
-xrb16    rb16    t0      vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB, 53 kohm
+* The fixed part is n+ diffusion (tc1 1.42e-3/K against 0.51e-3/K for the poly), so
+* R_T rises about 0.64e-3/K faster at code 7. That cancels the fall of V_os/V_PTAT,
+* which left the tuned resistance 4.4 % lower at 70 C than at 0 C.
+xrb0     rt      rb1     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb1     rb1     rb2     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb2     rb2     rb3     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb3     rb3     rb4     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb4     rb4     rb5     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb5     rb5     rb6     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb6     rb6     rb7     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb7     rb7     rb8     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb8     rb8     rb9     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb9     rb9     rb10    vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb10    rb10    rb11    vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb11    rb11    rb12    vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb12    rb12    rb13    vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb13    rb13    rb14    vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb14    rb14    rb15    vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb15    rb15    rb16    vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+xrb16    rb16    t0      vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
 
 * R_T trim segments
 * The segments sit next to vss, so every switch has the full gate drive. A switch is on

@@ -31,7 +31,14 @@ def test_main_needs_signoff_environment(monkeypatch):
     assert trim.main() == 2
 
 
-def test_simulate_fails_on_unknown_model_parameter(tmp_path):
-    deck = "unknown\nr1 a 0 rmodel 2k\n.model rmodel r nosuchparameter=1\nv1 a 0 dc 1\n.control\nop\necho \"monitor_0 = 1\"\n.endc\n.end\n"
+UNKNOWN_PARAMETER = ("unknown\nr1 a 0 rmodel 2k\n.model rmodel r nosuchparameter=1\nv1 a 0 dc 1\n"
+                     ".control\nop\necho \"monitor_0 = 1\"\n.endc\n.end\n")
+
+
+def test_simulate_fails_on_unknown_parameter_of_own_model(tmp_path):
     with pytest.raises(TrimError):
-        simulate(deck, "unknown", tmp_path)
+        simulate(UNKNOWN_PARAMETER, "unknown", tmp_path, own_models=["rmodel"])
+
+
+def test_simulate_leaves_other_models_alone(tmp_path):
+    assert simulate(UNKNOWN_PARAMETER, "unknown", tmp_path, own_models=["gibres_tuned"])["monitor_0"] == 1.0
