@@ -87,9 +87,9 @@ The three riskiest figures of the plan were measured first, on the whole circuit
    * - Second attempt at an input common-mode reference failed (res_input_cm, attempt 2).
      - The same x-node chain with 3.6 pF from its midpoint to vss, and C_X (19.7 pF) and C_F (6.43 pF) resized for the chain's conductance of half a filter resistor at x. fc returned to 1006 Hz, but the phase of the CM loop gain passed -180° near 200 Hz with a gain near 100, the probe read -271° and THD was -9.6 dB at tt. The low-frequency poles were not traced.
      - Reverted. res_input_cm stays pending until a stable input common-mode reference is found.
-   * - The tuned resistance drifts about -7 % from 0 °C to 70 °C (open).
+   * - The tuned resistance drifts about -7 % from 0 °C to 70 °C.
      - V_os is not exactly PTAT, because the bulk coefficient changes with temperature.
-     - Not fixed yet. It keeps res_trimmed inside 9 MΩ to 11 MΩ but misses the 5 % stretch row at ss_cold, 0 °C, 1.1 V (10.76 MΩ).
+     - It kept res_trimmed inside 9 MΩ to 11 MΩ but missed the 5 % stretch row at ss_cold, 0 °C, 1.1 V (10.76 MΩ). Section 8 corrects it in R_T.
 
 3 Input common-mode reference and start-up
 ------------------------------------------
@@ -324,3 +324,67 @@ The failures below were met while building the Verilog-A model, its parameter be
    * - The noise bench wrote no density record at first (``setplot noise1`` found no such plot).
      - The plots of a full-chip deck are numbered after the trim search's analyses, so the spectrum plot is not always noise1.
      - ``setplot previous`` after the noise analysis, which always reaches the spectrum.
+
+
+8 Temperature drift of the tuned resistance
+-------------------------------------------
+
+Before this attempt the trim bench at tt (``signoff sim signoff/gibres.toml trim --corner tt --samples 0``) read the in-situ R1 below. The drift is -4.4 % from 0 °C to 70 °C, about -0.64e-3/K, and it is steeper below 27 °C. The stretch row res_trimmed_5pct missed at tt, 0 °C, 1.1 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 0 °C, 1.1 V
+     - 0 °C, 1.3 V
+     - 70 °C, 1.1 V
+     - 70 °C, 1.3 V
+   * - In-situ R1 at tt, res_high_po R_T
+     - 10.665 MΩ
+     - 10.474 MΩ
+     - 10.193 MΩ
+     - 10.005 MΩ
+
+The tuned resistance is V_os R_T / V_PTAT, and a step of the code moves it by 0.97 times the step of R_T. R_T therefore needs about 0.65e-3/K more than the 0.51e-3/K of res_high_po. In the kit, res_generic_nd has tc1 = 1.42e-3/K, res_generic_pd 1.26e-3/K (its body is the n-well, which would need vdd), res_generic_po 0.89e-3/K, and res_iso_pw does not follow the temperature in ngspice (26.21 kΩ at both 0 °C and 27 °C in a run of the resistor alone). With res_generic_nd, about 0.71 of R_T at code 7 must be diffusion, which is the whole fixed part of 17 units. A unit of w = 0.42 µm and l = 194 µm reads 51.25 kΩ at 0 °C, 53.27 kΩ at 27 °C and 56.59 kΩ at 70 °C alone (1.43e-3/K), the same 53.3 kΩ at 27 °C as the poly LSB, so the trim range and the LSB are unchanged. Its junction leaks about 16 pA at 70 °C against about 40 nA in R_T. The kit's card for it holds tref, which ngspice ignores with a warning, so the reference temperature is ngspice's 27 °C instead of 30 °C.
+
+The trim bench at the four corners (``--samples 0``) then read the figures below. The stretch row is met at all 16 points, with 10.499 MΩ at ff_hot, 70 °C, 1.1 V and 10.480 MΩ at tt, 0 °C, 1.1 V the closest to its limit. The trimmed code moved from 4 to 6 at ss_cold and from 10 to 8 at ff_hot, because the diffusion spreads less than the poly over the passive corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - 0 °C, 1.1 V
+     - 0 °C, 1.3 V
+     - 70 °C, 1.1 V
+     - 70 °C, 1.3 V
+   * - tt, 7
+     - 10.480 MΩ
+     - 10.294 MΩ
+     - 10.397 MΩ
+     - 10.206 MΩ
+   * - ss_cold, 6
+     - 10.367 MΩ
+     - 10.192 MΩ
+     - 10.252 MΩ
+     - 10.055 MΩ
+   * - ff_hot, 8
+     - 10.469 MΩ
+     - 10.279 MΩ
+     - 10.499 MΩ
+     - 10.321 MΩ
+   * - sf_cold, 7
+     - 10.181 MΩ
+     - 10.111 MΩ
+     - 10.189 MΩ
+     - 9.993 MΩ
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the diffusion R_T, mismatch sample 19 of the trim bench at tt gave no figure: "the trim search chose another code with the input sense apart".
+     - Codes 7 and 8 read 9.80163 MΩ and 10.19834 MΩ, both 1.983 % from 10 MΩ. With the sense fed apart, code 7 read 9.80166 MΩ, and the search tipped to code 7. Both codes lie within trim_reach.
+     - The run with the sense apart now holds the code that the first run chose, so both figures of sense_apart are taken at one code.

@@ -361,6 +361,12 @@ def cell(value, form):
     return str(value) if isinstance(value, Failure) else format(value, form)
 
 
+def comparison_row(label, model, measured, form):
+    """A table row of a model figure, the transistors' and their difference, or the failure of either."""
+    gap = failed(model, measured)
+    return [label, cell(model, form), cell(measured, form), str(gap) if gap else f"{model - measured:+{form}}"]
+
+
 def document(run, cards, transistor, thd, long, tt_transistor, trims, plot_note):
     title = "GIBRES records"
     head = (f"{title}\n{'=' * len(title)}\n\n"
@@ -399,10 +405,7 @@ def document(run, cards, transistor, thd, long, tt_transistor, trims, plot_note)
 
     compare_rows = []
     for corner in CORNERS:
-        model, measured = thd[corner][REFERENCE_MV], transistor[corner]
-        gap = failed(model, measured)
-        compare_rows.append([corner, cell(model, ".2f"), cell(measured, ".2f"),
-                             str(gap) if gap else f"{model - measured:+.2f}"])
+        compare_rows.append(comparison_row(corner, thd[corner][REFERENCE_MV], transistor[corner], ".2f"))
     parts.append(section(3, f"Model against transistors at {REFERENCE_MV} mV", "The model's THD at "
                          f"{REFERENCE_MV} mV peak differential is compared below with the thd bench on the "
                          f"transistors at the same corner, both from run {run['commit']}.",
@@ -414,9 +417,7 @@ def document(run, cards, transistor, thd, long, tt_transistor, trims, plot_note)
         model = long if isinstance(long, Failure) else long["levels"][order]
         if order in COMPARED_HARMONICS:
             measured = tt_transistor if isinstance(tt_transistor, Failure) else tt_transistor[order]
-            gap = failed(model, measured)
-            harmonic_rows.append([f"H{order}", cell(model, ".1f"), cell(measured, ".1f"),
-                                  str(gap) if gap else f"{model - measured:+.1f}"])
+            harmonic_rows.append(comparison_row(f"H{order}", model, measured, ".1f"))
         else:
             harmonic_rows.append([f"H{order}", cell(model, ".1f"), "not compared", ""])
     if isinstance(long, Failure):

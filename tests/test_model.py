@@ -3,7 +3,6 @@
 # Model parameter fits and the model bench's inputs
 # ----------------------------------------------------------------------------
 import math
-import subprocess
 
 import numpy as np
 import pytest
@@ -152,13 +151,8 @@ def test_main_needs_signoff_environment(monkeypatch):
 # ---- Verilog-A model -------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def compiled(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("model")
-    target = folder / "gibres.osdi"
-    done = subprocess.run(["openvaf", str(model.ROOT / "model/gibres.va"), "-o", str(target)],
-                          capture_output=True, text=True)
-    assert done.returncode == 0 and target.is_file(), done.stdout + done.stderr
-    return target
+def compiled(compiled_model):
+    return compiled_model
 
 
 def model_corner(compiled, folder, **values):

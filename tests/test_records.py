@@ -3,7 +3,6 @@
 # Model records: cards, distortion, spectra and trim law
 # ----------------------------------------------------------------------------
 import math
-import subprocess
 
 import numpy as np
 import pytest
@@ -140,13 +139,8 @@ def test_document_writes_failures_plainly():
 # ---- model decks -------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def header(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("model")
-    target = folder / "gibres.osdi"
-    done = subprocess.run(["openvaf", str(model.ROOT / "model/gibres.va"), "-o", str(target)],
-                          capture_output=True, text=True)
-    assert done.returncode == 0 and target.is_file(), done.stdout + done.stderr
-    return records.model_header(target)
+def header(compiled_model):
+    return records.model_header(compiled_model)
 
 
 def test_thd_of_linear_and_nonlinear_cards(header, tmp_path):
