@@ -71,12 +71,208 @@ The top-level subcircuit is ``gibres`` in ip/gibres.spice. Its pins are listed b
 3 Electrical characteristics
 ----------------------------
 
-ELECTRICAL
+The figures below come from ``signoff run signoff/gibres.toml`` on commit b4731a4 at the four corners of the specification: tt (tt, 1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). In that run gibres_array and gibres_bdpair are simulated from their extracted layouts (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. Each full-chip bench first searches the trim code as in section 5 and then holds it. The source column says which view a figure comes from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 11 11 11 11 12
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - Source
+   * - -3 dB corner
+     - 950 Hz to 1050 Hz at tt, 750 Hz to 1250 Hz
+     - 981.0 Hz
+     - 862.9 Hz
+     - 1122.1 Hz
+     - 979.0 Hz
+     - extracted core
+   * - Trim code found
+     - none
+     - 7
+     - 6
+     - 8
+     - 7
+     - extracted core
+   * - Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C
+     - 9 MΩ to 11 MΩ (stretch 9.5 MΩ to 10.5 MΩ)
+     - 10.21 to 10.48 MΩ
+     - 10.05 to 10.37 MΩ
+     - 10.28 to 10.50 MΩ
+     - 9.99 to 10.19 MΩ
+     - extracted core
+   * - Slave resistance at code 8, same points
+     - reported
+     - 10.61 to 10.91 MΩ
+     - 10.96 to 11.33 MΩ
+     - 10.28 to 10.50 MΩ
+     - 10.39 to 10.61 MΩ
+     - extracted core
+   * - Well headroom from the nearer rail, same points
+     - at least 100 mV
+     - 258.3 mV
+     - 259.8 mV
+     - 255.5 mV
+     - 263.8 mV
+     - extracted core
+   * - Slave-to-slave mismatch, sigma of 30 samples
+     - at most 3 %
+     - 1.65 %
+     -
+     -
+     -
+     - extracted array
+   * - THD, 20 mV peak differential at 200 Hz
+     - at most -40 dB
+     - -49.5 dB
+     - -46.2 dB
+     - -57.8 dB
+     - -47.2 dB
+     - extracted core
+   * - Differential output noise, 1 Hz to 1 kHz
+     - at most 80 µV rms
+     - 41.7 µV
+     -
+     -
+     -
+     - extracted core
+   * - Supply current
+     - at most 2 µA
+     - 1.356 µA
+     -
+     -
+     -
+     - extracted core
+   * - Tuning-loop phase margin, worse of the well and B loops
+     - at least 45°
+     - 58.7°
+     - 62.4°
+     - 55.0°
+     - 59.1°
+     - extracted core
+   * - Slave resistance within 1 % of final after a 100 µs supply ramp
+     - at most 5 ms
+     - 2.60 ms
+     - 3.31 ms
+     - 1.80 ms
+     - 4.20 ms
+     - extracted core
+   * - PTAT current within 1 % of final after a 100 µs or 10 ms ramp
+     - at most 5 ms
+     - 0.002 ms
+     - 0.018 ms
+     - 0 ms
+     - 0.024 ms
+     - extracted core
+   * - Filter amplifier differential loop phase margin
+     - at least 45°
+     - 54.7°
+     - 56.5°
+     - 54.8°
+     - 52.4°
+     - extracted core
+   * - Filter amplifier common-mode loop phase margin
+     - at least 45°
+     - 61.3°
+     - 65.4°
+     - 57.0°
+     - 62.1°
+     - extracted core
+   * - Model -3 dB corner against the transistors
+     - at most 5 %
+     - 0.59 %
+     - 0.54 %
+     - 0.99 %
+     - 0.08 %
+     - model and extracted core
+   * - Monitor error after the trim, every one of 30 mismatch samples
+     - at most 2.5 %
+     - 2.09 %
+     - 2.08 %
+     - 1.81 %
+     - 1.97 %
+     - extracted core
+   * - In-situ R1 and R2 after the trim, every one of 30 mismatch samples
+     - 9 MΩ to 11 MΩ
+     - 9.21 to 10.72 MΩ
+     - 9.48 to 10.90 MΩ
+     - 9.10 to 11.02 MΩ
+     - 9.25 to 10.87 MΩ
+     - extracted core
+   * - In-situ R1 after the trim, input common mode at vcm ± 5 mV
+     - 9 MΩ to 11 MΩ
+     - 10.24 to 10.29 MΩ
+     - 10.34 to 10.39 MΩ
+     - 10.29 to 10.35 MΩ
+     - 10.14 to 10.22 MΩ
+     - extracted core
+   * - Change of in-situ R1 with the input sense fed apart
+     - -0.5 % to 0.5 %
+     - 0.001 %
+     - 0.002 %
+     - 0.002 %
+     - 0.000 %
+     - extracted core
+   * - Output common-mode shift after a 5 mV input common-mode step
+     - 4.5 mV to 5.5 mV
+     - 4.998 mV
+     - 4.997 mV
+     - 4.997 mV
+     - 4.997 mV
+     - extracted core
+   * - Output common-mode overshoot after that step
+     - at most 10 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.01 %
+     - extracted core
+
+"Extracted core" means the whole chip as transistors with the array and the pair extracted. The last six rows are the project's own. Every figure meets its limit except one of the 240 in-situ R1 and R2 values, 11.02 MΩ (R1 of ff_hot sample 9, with the monitor at 10.08 MΩ and R2 at 10.26 MΩ in that sample), which stays open in signoff/pending. The slave resistance is the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)), with a 5 mV DC differential input, less the current of the input sense. The start-up benches fail unless the final value lies within 5 % of a live operating point solved at the same corner and code, and no deck of the run reached its operating point through ngspice's transient fallback. The PTAT figure is 0 ms where the current is within 1 % before the ramp ends.
 
 4 Typical curves
 ----------------
 
-CURVES
+The curves below are drawn by ``make plots`` (gibres/plots.py) from the records of the sign-off run on b4731a4 named in section 3, except the long spectrum, which ``make records`` draws from the model (doc/records.rst). Each plot names its run in a footnote.
+
+.. figure:: plots/frequency_response.png
+   :width: 100%
+
+   Differential gain at every corner, the transistors (extracted core, solid) and the Verilog-A model on the parameters of the same corner (dashed).
+
+.. figure:: plots/thd_spectrum.png
+   :width: 100%
+
+   Output spectrum for 20 mV peak differential at 200 Hz at every corner (extracted core). The odd harmonics dominate, as the differential structure cancels the even ones.
+
+.. figure:: plots/long_spectrum.png
+   :width: 100%
+
+   Output spectrum of the model at tt over a 1 s record (model, outside CI).
+
+.. figure:: plots/noise_density.png
+   :width: 100%
+
+   Differential output noise density at tt from .noise (extracted core).
+
+.. figure:: plots/startup.png
+   :width: 100%
+
+   Monitor resistance after a 100 µs ramp of the supply and inputs at every corner (extracted core).
+
+.. figure:: plots/tuning_loops.png
+   :width: 100%
+
+   Loop gain of the well loop (OA1) and the B loop (OA2) at every corner, from the double-injection probes of the tuning_loop bench (extracted core).
+
+.. figure:: plots/trim_code.png
+   :width: 100%
+
+   Monitor resistance against the trim code at 27 °C and 1.2 V, the search of section 5 at every corner (extracted core).
 
 5 Trim procedure
 ----------------
@@ -87,7 +283,7 @@ The trim is one point at 27 °C and 1.2 V, and the code is then held over supply
 2. Step the code from 0 to 15 and measure the monitor current at each code. The monitor resistance is 10 mV divided by that current.
 3. Keep the code whose monitor resistance lies nearest 10 MΩ, and tie mon_p and mon_n back to vcm.
 
-The inputs must sit at vcm during the search, because the master follows the input common mode while the monitor sits at vcm. A monitor outside 2 MΩ to 50 MΩ at the kept code is a dead or latched chip. The benches' trim (bench/lib/trim_search.spice) stops the run in both cases. TRIMTEXT
+The inputs must sit at vcm during the search, because the master follows the input common mode while the monitor sits at vcm. A monitor outside 2 MΩ to 50 MΩ at the kept code is a dead or latched chip. The benches' trim (bench/lib/trim_search.spice) stops the run in both cases. The sweep at each corner is plotted in section 4, and doc/records.rst compares it with the proportional law of R_T.
 
 6 Integration notes
 -------------------
@@ -103,7 +299,7 @@ The trim pins must sit at the supply levels, because the trim inverters run from
 7 Drawn core
 ------------
 
-The resistor array (gibres_array) and the bulk-driven pair (gibres_bdpair) are drawn in Magic from the kit's pfet_01v8 generator by one Tcl script each (layout/gibres_array.tcl and layout/gibres_bdpair.tcl), with the straps drawn by hand and no general router. ``make layout`` writes build/layout/*.gds, which is never committed, and ``make layout-png`` draws the figures below from it. Every sign-off run simulates both cells from their extraction (capacitance only), and signoff/core.toml judges their DRC, LVS and the rows on each block alone.
+The resistor array (gibres_array) and the bulk-driven pair (gibres_bdpair) are drawn in Magic from the kit's pfet_01v8 generator by one Tcl script each (layout/gibres_array.tcl and layout/gibres_bdpair.tcl), with the straps drawn by hand and no general router. ``make layout`` writes ``build/layout/*.gds``, which is never committed, and ``make layout-png`` draws the figures below from it. Every sign-off run simulates both cells from their extraction (capacitance only), and signoff/core.toml judges their DRC, LVS and the rows on each block alone.
 
 The array is one row of 26 devices of 40 µm x 1.5 µm in one n-well (22 active and 4 dummies), mirror-symmetric about the monitor in the order r1p r2p r3p, master units 1 and 2, monitor, master units 3 and 4, r3n r2n r1n, with both devices of a resistor side by side, two dummies at each end, n-tap columns against latch-up and a substrate ring. It measures 82.8 µm x 44.8 µm.
 
@@ -153,7 +349,79 @@ The model bench (``python3 -m gibres.model``, bench model in signoff/gibres.toml
 
 The bench then runs the model and the whole transistor circuit in the same fixture (10 kΩ sources, 2 pF loads) and prints both -3 dB corners and model.fc_error_pct. The parameters and corners of the run are listed below.
 
-MODELTABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Parameter (model bench, run b4731a4)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+   * - Trim code
+     - 7
+     - 6
+     - 8
+     - 7
+   * - r1 (= r3), in-situ R1
+     - 10.263 MΩ
+     - 10.367 MΩ
+     - 10.321 MΩ
+     - 10.181 MΩ
+   * - r2, in-situ R2
+     - 10.146 MΩ
+     - 10.271 MΩ
+     - 10.007 MΩ
+     - 10.093 MΩ
+   * - kcm
+     - 32.8 /V
+     - 33.6 /V
+     - 31.1 /V
+     - 33.9 /V
+   * - vsig
+     - 35.0 mV
+     - 40.4 mV
+     - 31.4 mV
+     - 39.9 mV
+   * - cfp = cfn
+     - 7.502 pF
+     - 8.423 pF
+     - 6.631 pF
+     - 7.502 pF
+   * - cx
+     - 16.90 pF
+     - 18.97 pF
+     - 14.94 pF
+     - 16.90 pF
+   * - a0
+     - 65.9 dB
+     - 65.5 dB
+     - 56.3 dB
+     - 54.5 dB
+   * - fu
+     - 103.6 kHz
+     - 85.7 kHz
+     - 116.3 kHz
+     - 91.3 kHz
+   * - -3 dB corner, transistors
+     - 980.6 Hz
+     - 862.6 Hz
+     - 1121.6 Hz
+     - 978.5 Hz
+   * - -3 dB corner, model
+     - 974.8 Hz
+     - 858.0 Hz
+     - 1110.4 Hz
+     - 979.3 Hz
+   * - model.fc_error_pct
+     - 0.585 %
+     - 0.542 %
+     - 0.993 %
+     - 0.077 %
+
+The bench finds the corner from its own AC sweep (50 points a decade), so its transistor figure differs from the filter_ac bench's (100 points a decade) by under 0.1 %. cpx and cpv read zero, because the kit's cap_mim_m3_1 has no terminal to the substrate. k_cm lies 8 % to 21 % below 1/U_T and v_s 6 % to 72 % above U_T at the corners' temperatures, so the kit's channel is less exponential than the ideal one, and the bench measures both rather than taking them from U_T. The model takes no noise and no start-up, and its op-amp has a single pole, so it serves for the response and the distortion of a tuned chip only.
+
+``make records`` runs the model for the records too long for CI and writes them, failures too, into doc/records.rst (run 16deccf, whose circuit equals b4731a4's). On the model the THD at 200 Hz rises from about -88 dB at 2 mV peak differential to -48.2 dB at 20 mV and -25.3 dB at 100 mV at tt, and the worst corner at every amplitude is ss_cold (-46.8 dB at 20 mV). The third harmonic sets it, and the model's even harmonics lie on its numerical floor because both sides are equal. At 20 mV the model reads within 1.3 dB of the transistors at tt, ss_cold and sf_cold, and 7.6 dB above them at ff_hot (-50.3 dB against -57.8 dB), where the transistors distort less than the model's two channel coefficients predict (k_cm is fitted over ±20 mV of common mode and v_s at 60 mV across R1). The model's distortion is therefore pessimistic at the fast corner. Over codes 0 to 15, the monitor follows R(code) = R(k) (17 + code)/(17 + k) within 1.9 % at tt, ss_cold and sf_cold, but only within 6.0 % at ff_hot, because the diffusion part of R_T and the poly trim units take different process corners.
 
 9 Changes from the published design
 -----------------------------------
@@ -190,4 +458,25 @@ The published tuning circuit (section 5 of "New circuit principles for low-volta
 10 Verification status
 ----------------------
 
-STATUS
+The sign-off is ``signoff run`` on the two configurations in signoff/, which CI runs whole on every commit (``bash .ci/run``). The runs and records behind this datasheet are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Run
+     - Result
+   * - ``signoff run signoff/gibres.toml`` on b4731a4
+     - SIGNOFF OPEN. Every locked row is met at the four corners with the array and pair extracted, and both planted circuit faults are caught. The project's row res_trimmed_mc misses by 1 of 240 values and is listed in signoff/pending.
+   * - ``signoff run signoff/gibres.toml --release``
+     - RELEASEVERDICT
+   * - ``signoff run signoff/core.toml`` (in CI)
+     - SIGNOFF PASS: DRC, LVS and the block rows of the drawn array and pair, and the planted layout fault.
+   * - ``make records`` on 16deccf
+     - doc/records.rst, with no failed figure.
+   * - ``make crossings``
+     - CROSSINGSRESULT
+
+The two planted circuit faults are patches under tests/faults/ that the sign-off applies to a copy. biquad_cf_unit leaves out one C_F unit of one side, which moves the -3 dB corner at tt to 1085.7 Hz, and the model with it (1078.8 Hz), so fc_typical fails. oa2_miller_cap leaves OA2 with one Miller capacitor, so the B loop's margin falls to about 25° at tt and tuning_pm fails.
+
+Only gibres_array and gibres_bdpair are drawn. The other blocks and the routing between blocks are schematic with estimated wire loads, so the chip's area and the parasitics of its routing are not known. The model holds no noise, start-up or tuning loop. Every design failure met on the way is kept with its cause and fix in doc/failures.rst, and the design review in doc/design_review.rst.

@@ -106,7 +106,7 @@ A second reading of the plan found four more cases. Cases 1, 3 and 4 were simula
 3 Findings on the first cut
 ---------------------------
 
-The first cut was reviewed by reading every netlist and bench, by looking at waveforms of the start-up and the loop gains, and by running the project's benches at thirteen more corners. The findings below were fixed in the second work package. Figures are from ``signoff run signoff/gibres.toml`` on commit 29d1425 (the circuit as it stands), with gibres_array and gibres_bdpair extracted from their layouts and every other block on the schematic, unless a row says otherwise.
+The first cut was reviewed by reading every netlist and bench, by looking at waveforms of the start-up and the loop gains, and by running the project's benches at thirteen more corners. The findings below were fixed in the second work package. Figures are from ``signoff run signoff/gibres.toml`` on commit 29d1425, before the fixed part of R_T moved to n+ diffusion (the datasheet holds the figures of the circuit as it stands, from b4731a4), with gibres_array and gibres_bdpair extracted from their layouts and every other block on the schematic, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1

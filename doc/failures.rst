@@ -317,7 +317,7 @@ The failures below were met while building the Verilog-A model, its parameter be
      - Fix
    * - With one C_F unit left out (the planted fault biquad_cf_unit), the transistors read 1085.2 Hz and the model 975.0 Hz, so model_fc missed by 10.2 %, although the parameter bench had measured the short side (6.00 pF).
      - The model card passed cfp and cfn while the module still had one parameter cf. ngspice warns "unrecognized parameter" and keeps the default, so the model ran on 7.5 pF and the clean run's 0.56 % agreement hid it.
-     - The module takes cfp and cfn, and every deck that gibres/trim.py or gibres/model.py runs fails on an unrecognized parameter (tests/test_trim.py). With the fault the model now reads 1078.7 Hz against 1085.2 Hz.
+     - The module takes cfp and cfn, and every deck that gibres/trim.py or gibres/model.py runs fails on an unrecognized parameter (tests/test_trim.py). With the fault the model now reads 1078.8 Hz against 1085.3 Hz (on 16deccf).
    * - OA2's pair placed as OA1's, with its larger half on mb, was planned as the tuning-loop fault. The array then reads far below 10 MΩ (the monitor 0.91 MΩ at code 15 at tt), and the trim search stops every full-chip deck on a dead chip.
      - Every full-chip bench trims first, so such a fault leaves the row with no value. signoff counts a run that gives no value as an error, which catches no fault.
      - The tuning-loop fault is OA2 left with one Miller capacitor (oa2_miller_cap). The chip still runs, and tuning_pm reads 24.9° at tt and 20.4° at ff_hot.
@@ -385,6 +385,9 @@ The trim bench at the four corners (``--samples 0``) then read the figures below
    * - Failure
      - Cause
      - Fix
+   * - res_trimmed_mc, attempt 5: the diffusion R_T, in the sign-off run on b4731a4.
+     - The misses at ff_hot (R2 at 8.93 MΩ in samples 12 and 19) were set partly by the fall of the tuned resistance from 27 °C to 70 °C, which the diffusion R_T removes. The fixed part of R_T now draws no poly mismatch, so every sample is a new draw.
+     - One of 240 values misses: R1 reads 11.02 MΩ at ff_hot sample 9, where the monitor reads 10.08 MΩ and R2 10.26 MΩ. The range over the corners is 9.10 MΩ to 11.02 MΩ. The row stays open in signoff/pending.
    * - With the diffusion R_T, mismatch sample 19 of the trim bench at tt gave no figure: "the trim search chose another code with the input sense apart".
      - Codes 7 and 8 read 9.80163 MΩ and 10.19834 MΩ, both 1.983 % from 10 MΩ. With the sense fed apart, code 7 read 9.80166 MΩ, and the search tipped to code 7. Both codes lie within trim_reach.
      - The run with the sense apart now holds the code that the first run chose, so both figures of sense_apart are taken at one code.

@@ -35,38 +35,42 @@ The CMFB holds the output common mode at vcmi, the sensed input common mode, so 
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/gibres.toml` on commit 29d1425, at the four corners of the specification. Later commits change only comments and documents, and a clean-clone run of `bash .ci/run` on commit ff201bd gave the same verdicts (SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/gibres.toml, exit 0, about 12 minutes on 8 cores). gibres_array and gibres_bdpair are extracted from their layouts (capacitance only), and every other block is simulated on the schematic. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor, with the inputs held at vcm, and then held. The corners are tt (1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). No figure comes from the model, which is not built yet.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the full characteristics, typical curves, trim procedure, integration notes, the drawn core, the Verilog-A model and the changes from the published design.
+
+The figures below come from `signoff run signoff/gibres.toml` on commit b4731a4, at the four corners of the specification. gibres_array and gibres_bdpair are extracted from their layouts (capacitance only), and every other block is simulated on the schematic. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor, with the inputs held at vcm, and then held. The corners are tt (1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). Only the model row comes from the Verilog-A model, compared there with the transistors. The run ended with SIGNOFF OPEN: every locked row is met, both planted circuit faults are caught, and the one row missed is the project's own res_trimmed_mc, listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|
-| -3 dB corner, typical | 950 Hz to 1050 Hz | 980.9 Hz | | | | met |
-| -3 dB corner, every corner | 750 Hz to 1250 Hz | 980.9 Hz | 852.5 Hz | 1174 Hz | 961.9 Hz | met |
-| Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C (extracted array) | 9 MΩ to 11 MΩ | 10.01 to 10.67 MΩ | 9.80 to 10.49 MΩ | 9.87 to 10.40 MΩ | 9.80 to 10.37 MΩ | met |
-| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | 10.67 MΩ worst | | | | missed (stretch) |
-| Slave resistance at code 8 (reported) | none | 10.42 to 11.10 MΩ | 11.63 to 12.41 MΩ | 9.15 to 9.66 MΩ | 10.20 to 10.80 MΩ | reported |
-| Well headroom from the nearer rail | at least 100 mV | 258.2 mV | 259.6 mV | 255.2 mV | 263.7 mV | met |
+| -3 dB corner, typical | 950 Hz to 1050 Hz | 981.0 Hz | | | | met |
+| -3 dB corner, every corner | 750 Hz to 1250 Hz | 981.0 Hz | 862.9 Hz | 1122.1 Hz | 979.0 Hz | met |
+| Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C (extracted array) | 9 MΩ to 11 MΩ | 10.21 to 10.48 MΩ | 10.05 to 10.37 MΩ | 10.28 to 10.50 MΩ | 9.99 to 10.19 MΩ | met |
+| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | 10.48 MΩ worst | 10.37 MΩ worst | 10.50 MΩ worst | 9.99 MΩ worst | met (stretch) |
+| Slave resistance at code 8 (reported) | none | 10.61 to 10.91 MΩ | 10.96 to 11.33 MΩ | 10.28 to 10.50 MΩ | 10.39 to 10.61 MΩ | reported |
+| Well headroom from the nearer rail | at least 100 mV | 258.3 mV | 259.8 mV | 255.5 mV | 263.8 mV | met |
 | Slave-to-slave mismatch, sigma of 30 samples (extracted array) | at most 3 % | 1.65 % | | | | met |
-| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -49.5 dB | -46.1 dB | -58.4 dB | -47.0 dB | met |
+| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -49.5 dB | -46.2 dB | -57.8 dB | -47.2 dB | met |
 | Differential output noise, 1 Hz to 1 kHz | at most 80 µV | 41.7 µV | | | | met |
 | Supply current | at most 2 µA | 1.356 µA | | | | met |
 | Tuning-loop phase margin, worst of the well and B loops | at least 45° | 58.7° | 62.4° | 55.0° | 59.1° | met |
-| Resistance settled to 1 % after a 100 µs ramp of supply and inputs | at most 5 ms | 2.60 ms | 3.36 ms | 1.74 ms | 3.82 ms | met |
-| PTAT current settled to 1 % after a 100 µs / 10 ms ramp | at most 5 ms | 0.005 / 0 ms | 0.015 / 0 ms | 0 / 0 ms | 0.022 / 0 ms | met |
-| Filter differential loop phase margin | at least 45° | 54.7° | 56.2° | 55.5° | 52.1° | met |
-| Filter common-mode loop phase margin | at least 45° | 61.3° | 65.3° | 57.2° | 61.9° | met |
-| Model -3 dB corner against the transistors | at most 5 % | | | | | not built, pending |
-| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 2.20 % | 2.32 % | 1.89 % | 2.07 % | met |
-| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 9.39 to 10.68 MΩ | 9.49 to 10.96 MΩ | 8.93 to 10.33 MΩ | 9.46 to 10.96 MΩ | missed at ff_hot (2 of 240), pending |
-| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 10.24 to 10.29 MΩ | 10.47 to 10.52 MΩ | 9.84 to 9.89 MΩ | 10.32 to 10.41 MΩ | met |
-| Change of in-situ R1 with the input sense fed apart | -0.5 % to 0.5 % | 0.000 % | -0.003 % | 0.002 % | 0.000 % | met |
+| Resistance settled to 1 % after a 100 µs ramp of supply and inputs | at most 5 ms | 2.60 ms | 3.31 ms | 1.80 ms | 4.20 ms | met |
+| PTAT current settled to 1 % after a 100 µs / 10 ms ramp | at most 5 ms | 0.002 / 0 ms | 0.018 / 0 ms | 0 / 0 ms | 0.024 / 0 ms | met |
+| Filter differential loop phase margin | at least 45° | 54.7° | 56.5° | 54.8° | 52.4° | met |
+| Filter common-mode loop phase margin | at least 45° | 61.3° | 65.4° | 57.0° | 62.1° | met |
+| Model -3 dB corner against the transistors (model) | at most 5 % | 0.59 % | 0.54 % | 0.99 % | 0.08 % | met |
+| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 2.09 % | 2.08 % | 1.81 % | 1.97 % | met |
+| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 9.21 to 10.72 MΩ | 9.48 to 10.90 MΩ | 9.10 to 11.02 MΩ | 9.25 to 10.87 MΩ | missed at ff_hot (1 of 240), pending |
+| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 10.24 to 10.29 MΩ | 10.34 to 10.39 MΩ | 10.29 to 10.35 MΩ | 10.14 to 10.22 MΩ | met |
+| Change of in-situ R1 with the input sense fed apart | -0.5 % to 0.5 % | 0.001 % | 0.002 % | 0.002 % | 0.000 % | met |
 | Output common-mode shift after a 5 mV input common-mode step | 4.5 mV to 5.5 mV | 4.998 mV | 4.997 mV | 4.997 mV | 4.997 mV | met |
 | Output common-mode overshoot after that step | at most 10 % | 0.0 % | 0.0 % | 0.0 % | 0.01 % | met |
 
-The last six rows are the project's own. No deck of the run reached its operating point through ngspice's transient fallback, which the trim bench also refuses. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, less the input sense's current, which the bench measures with ammeters at its own port pair. The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends. Both start-up benches fail unless the final value lies within 5 % of a live operating point solved separately at the same corner and code. In the mismatch row of R1 and R2, the two values outside the limit are R2 at ff_hot (8.93 MΩ at samples 12 and 19), set by the CMFB's residual offset and by the fall of the tuned resistance from 27 °C to 70 °C (doc/failures.rst, section 6).
+The last six rows are the project's own. No deck of the run reached its operating point through ngspice's transient fallback, which the trim bench also refuses. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, less the input sense's current, which the bench measures with ammeters at its own port pair. The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends. Both start-up benches fail unless the final value lies within 5 % of a live operating point solved separately at the same corner and code. The one value outside the mismatch row of R1 and R2 is R1 at ff_hot sample 9 (11.02 MΩ, with the monitor at 10.08 MΩ in that sample), set by the slaves' own mismatch and the CMFB's residual offset (doc/failures.rst, sections 6 and 8).
 
-`signoff run signoff/core.toml` judges the drawn core: zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match for both cells, the mismatch bench on the extracted array alone, a pair bench on the extracted gibres_bdpair alone (designed offset 15.56 mV at tt, 15.04 mV at ss_cold, 16.93 mV at ff_hot, 14.84 mV at sf_cold, within 13.8 mV to 18.7 mV), and a planted layout fault that LVS must catch. Its last line was SIGNOFF PASS.
+The run also plants two circuit faults, each a patch under tests/faults/ applied to a copy, and both were caught. biquad_cf_unit leaves out one C_F unit of one side (6.00 pF against 7.50 pF): the -3 dB corner at tt rises to 1085.7 Hz and fc_typical fails. The model reads C_F from the block and moves with it, from 974.8 Hz to 1078.8 Hz against the transistors' 1085.3 Hz, in `signoff sim signoff/gibres.toml model filter_ac --corner tt` on a copy of 16deccf with the patch applied. oa2_miller_cap leaves OA2 with one Miller capacitor: the B loop's phase margin falls to about 25° at tt and 20° at ff_hot, and tuning_pm fails.
 
-Every row not met and every part not built is listed in signoff/pending, which CI prints. The verdict of `signoff run signoff/gibres.toml` is therefore SIGNOFF OPEN, not SIGNOFF PASS.
+`signoff run signoff/core.toml` judges the drawn core: zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match for both cells, the mismatch bench on the extracted array alone, a pair bench on the extracted gibres_bdpair alone (designed offset within 13.8 mV to 18.7 mV at every corner), and a planted layout fault that LVS must catch. Its last line is SIGNOFF PASS in CI.
+
+RELEASE
 
 ## 3 Pins
 
@@ -99,7 +103,7 @@ Each block is one subcircuit in its own file under ip/. The drawn cells hold no 
 
 | File | Function |
 |---|---|
-| gibres_ptat.spice | self-biased PTAT, K = 8, res_high_po R_T of 0.91 MΩ to 1.71 MΩ over the codes, start-up |
+| gibres_ptat.spice | self-biased PTAT, K = 8, R_T of 0.91 MΩ to 1.71 MΩ over the codes (fixed part in n+ diffusion for its temperature coefficient, trim units in res_high_po), start-up |
 | gibres_bias.spice | cascode mirrors for ir (12.5 nA), irep (5 nA), ioa1 and ioa2 (20 nA), ifd (100 nA) |
 | gibres_bdpair.spice | unbalanced bulk-driven pMOS pair, 10:9 tiles of 80 µm x 9 µm, each in its own well (drawn) |
 | gibres_bdamp.spice | two-stage Miller op-amp around an external bdpair, output sink limited near 200 nA |
@@ -115,17 +119,27 @@ Each block is one subcircuit in its own file under ip/. The drawn cells hold no 
 
 layout/gibres_array.tcl and layout/gibres_bdpair.tcl each place the kit's pfet_01v8 generator and draw the straps by hand in Magic. `make layout` writes build/layout/*.gds, which is never committed. The array is one row of 26 devices in one n-well, mirror-symmetric about the monitor, with two dummies at each end, n-tap columns against latch-up and a substrate ring (82.8 µm x 44.8 µm). The pair is a row of 19 tiles, each in its own n-well island tied to wa or wb, interleaved on one centroid with a dummy tile at each end (264.5 µm x 87.5 µm). doc/gibres_array.png and doc/gibres_bdpair.png are made from the built GDS by `make layout-png` (layout/plot.py). The extraction puts 1.14 pF from wa and 1.03 pF from wb to the substrate in each pair and 0.43 pF on the array well.
 
-## 6 Use
+## 6 Verilog-A model
 
-The project needs ngspice, Magic, Netgen, KLayout, Python 3, the SKY130 kit under $PDK_ROOT and the `signoff` command, which is the project's sign-off. Only SIGNOFF PASS on the last line of `signoff run` is signed off. On a fresh machine, two commands are needed:
+model/gibres.va is one Verilog-A module of the tuned filter, gibres_filter: six subthreshold channels whose current is 2 v_s/R exp(k_cm (V_mean - V_icm)) sinh(V/(2 v_s)), the capacitors, and an op-amp with a DC gain and one pole. `make model` compiles it with OpenVAF into build/model/gibres.osdi, which signoff/gibres.toml loads through [spice] osdi. The model bench (`python3 -m gibres.model`) takes every parameter from simulations of the transistor blocks at the corner of the run (the in-situ R1 and R2 after the trim, gibres_array alone at the tuned well and gate, gibres_biquad alone, and the op-amp's own gain in the chip), runs the model and the transistors in one fixture and prints model.fc_error_pct. The datasheet lists its parameters at every corner.
+
+## 7 Use
+
+The project needs ngspice, OpenVAF, Magic, Netgen, KLayout, Python 3, the SKY130 kit under $PDK_ROOT and the `signoff` command, which is the project's sign-off. Only SIGNOFF PASS on the last line of `signoff run` is signed off. On a fresh machine, two commands are needed:
 
 ```
-make          # the layout, then the typical-corner benches side by side, printing the results table
+make          # the layout and the model, then the typical-corner benches side by side, printing the results table
 make check    # the tests and the whole sign-off of every configuration in signoff/
 ```
 
-`bash .ci/run` installs the Python packages, builds the layout and runs `make check`, as CI does. One bench at one corner runs with `signoff sim signoff/gibres.toml BENCH --corner tt`. `make crossings` runs each block's shortest bench at the crossed corners outside CI and writes doc/crossings.rst. `make records` runs the model and thd benches at the four corners, then the Verilog-A model's distortion against amplitude, a 1 s output spectrum at tt and the trim law, and writes doc/records.rst and doc/plots/long_spectrum.png. It is outside CI too.
+`bash .ci/run` installs the Python packages, builds the layout and the model and runs `make check`, as CI does. One bench at one corner runs with `signoff sim signoff/gibres.toml BENCH --corner tt`. Three targets run outside CI and write their results into doc/, failures too:
 
-## 7 What was not run
+| Target | What it writes |
+|---|---|
+| `make plots` | the datasheet's curves in doc/plots/ from the records of the last `signoff run signoff/gibres.toml`, and the layout figures |
+| `make records` | doc/records.rst and doc/plots/long_spectrum.png: the model's THD against amplitude from 2 mV to 100 mV at every corner, a 1 s output spectrum at tt and the trim law, each compared with the transistors at one point |
+| `make crossings` | doc/crossings.rst: each block's shortest bench at the crossed corners |
 
-The Verilog-A model, its agreement row, the two planted circuit faults and the datasheet are not built. The crossings were run on commit 29d1425 (doc/crossings.rst). Every crossed case converges and meets its rows except one sweep point of the trim bench, the code-8 operating point at ff with high passives, 70 °C, 1.1 V, which is reached only through ngspice's transient fallback and is listed in signoff/pending. The mismatch row of in-situ R1 and R2 is missed by 2 of 240 values and is listed there too. Only the array and the pair are drawn; the other blocks and the routing between blocks are not. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
+## 8 What was not run
+
+CROSSINGS The mismatch row of in-situ R1 and R2 is missed by 1 of 240 values and is listed in signoff/pending. Only the array and the pair are drawn; the other blocks and the routing between blocks are not. The model has no noise, start-up or tuning loop, so noise, start-up and stability figures come from the transistors only. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
