@@ -11,7 +11,7 @@ import numpy as np
 
 from gibres.measure import (MeasureError, amplifier_fit, common_mode_coefficient,
                             corner_frequency, read_table, signal_scale)
-from gibres.trim import CHIP, INPUT_DIFF, ROOT, VCM, TrimError, simulate
+from gibres.trim import CHIP, INPUT_DIFF, VCM, TrimError, simulate
 
 MODULE = "gibres_filter"
 CARD_NAME = "gibres_tuned"
