@@ -388,7 +388,7 @@ The trim bench at the four corners (``--samples 0``) then read the figures below
    * - res_trimmed_mc, attempt 5: the diffusion R_T, in the sign-off run on b4731a4.
      - The misses at ff_hot (R2 at 8.93 MΩ in samples 12 and 19) were set partly by the fall of the tuned resistance from 27 °C to 70 °C, which the diffusion R_T removes. The fixed part of R_T now draws no poly mismatch, so every sample is a new draw.
      - One of 240 values misses: R1 reads 11.02 MΩ at ff_hot sample 9, where the monitor reads 10.08 MΩ and R2 10.26 MΩ. The range over the corners is 9.10 MΩ to 11.02 MΩ. The row stays open in signoff/pending.
-   * - With the diffusion R_T, the trim bench at ff with high passives, 70 °C, 1.1 V (crossing ff_hot_high, ``make crossings`` on 7dcbcda) still gives no figure.
+   * - With the diffusion R_T, the trim bench at ff with high passives, 70 °C, 1.1 V (crossing ff_hot_high, ``make crossings`` on 16deccf) still gives no figure.
      - The run with the input sense at inp and inn now converges there (R1 10.22 MΩ at code 2), but with the sense fed apart the trim search's first operating point, at code 8, falls back to the transient after dynamic gmin, true gmin and source stepping fail.
      - Open, listed in signoff/pending. Every other crossed case converges and meets its binding rows.
    * - With the diffusion R_T, mismatch sample 19 of the trim bench at tt gave no figure: "the trim search chose another code with the input sense apart".
