@@ -453,7 +453,7 @@ The published tuning circuit (section 5 of "New circuit principles for low-volta
    * - OA1's sink limited, a well clamp and a level-detected precharge
      - Without them the well fell to vss during start-up at sf, 0 °C, 1.1 V, the array junctions clamped the filter nodes, and the chip stayed there with 27 µA from the supply.
    * - 4-bit trim of R_T at 27 °C
-     - The untrimmed resistance spreads 9.2 MΩ to 12.4 MΩ over process and temperature, outside the ±10 % row.
+     - At code 8 the slave resistance spreads 10.28 MΩ to 11.33 MΩ over the four corners alone and 8.53 MΩ to 13.08 MΩ over their 120 mismatch samples (run b4731a4), outside the ±10 % row. The trim search picks codes 3 to 14 over those samples.
 
 10 Verification status
 ----------------------
@@ -468,14 +468,14 @@ The sign-off is ``signoff run`` on the two configurations in signoff/, which CI 
      - Result
    * - ``signoff run signoff/gibres.toml`` on b4731a4
      - SIGNOFF OPEN. Every locked row is met at the four corners with the array and pair extracted, and both planted circuit faults are caught. The project's row res_trimmed_mc misses by 1 of 240 values and is listed in signoff/pending.
-   * - ``signoff run signoff/gibres.toml --release``
-     - RELEASEVERDICT
+   * - ``signoff run signoff/gibres.toml --release`` on ecd01b8
+     - SIGNOFF FAIL, exit 1. The figures equal those of b4731a4 and both faults are caught. The open row res_trimmed_mc fails a release, so GIBRES is not released.
    * - ``signoff run signoff/core.toml`` (in CI)
      - SIGNOFF PASS: DRC, LVS and the block rows of the drawn array and pair, and the planted layout fault.
    * - ``make records`` on 16deccf
      - doc/records.rst, with no failed figure.
-   * - ``make crossings``
-     - CROSSINGSRESULT
+   * - ``make crossings`` on 16deccf
+     - doc/crossings.rst: each block's shortest bench at six crossed corners. Every case converges and meets its binding rows except the trim bench at ff with high passives, 70 °C, 1.1 V, whose run with the input sense fed apart reaches its first operating point only through ngspice's transient fallback (open, in signoff/pending). The stretch row misses at three crossed corners (10.51 MΩ to 10.54 MΩ).
 
 The two planted circuit faults are patches under tests/faults/ that the sign-off applies to a copy. biquad_cf_unit leaves out one C_F unit of one side, which moves the -3 dB corner at tt to 1085.7 Hz, and the model with it (1078.8 Hz), so fc_typical fails. oa2_miller_cap leaves OA2 with one Miller capacitor, so the B loop's margin falls to about 25° at tt and tuning_pm fails.
 

@@ -70,7 +70,7 @@ The run also plants two circuit faults, each a patch under tests/faults/ applied
 
 `signoff run signoff/core.toml` judges the drawn core: zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match for both cells, the mismatch bench on the extracted array alone, a pair bench on the extracted gibres_bdpair alone (designed offset within 13.8 mV to 18.7 mV at every corner), and a planted layout fault that LVS must catch. Its last line is SIGNOFF PASS in CI.
 
-RELEASE
+`signoff run signoff/gibres.toml --release` on commit ecd01b8 ended with **SIGNOFF FAIL** (exit 1). Its figures equal those above, both faults were caught, and the one failing item is the open row res_trimmed_mc, which a release does not allow. The design is therefore not released.
 
 ## 3 Pins
 
@@ -142,4 +142,4 @@ make check    # the tests and the whole sign-off of every configuration in signo
 
 ## 8 What was not run
 
-CROSSINGS The mismatch row of in-situ R1 and R2 is missed by 1 of 240 values and is listed in signoff/pending. Only the array and the pair are drawn; the other blocks and the routing between blocks are not. The model has no noise, start-up or tuning loop, so noise, start-up and stability figures come from the transistors only. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
+The crossings were run on commit 16deccf (doc/crossings.rst). Every crossed case converges and meets its binding rows except one sweep point of the trim bench at ff with high passives, 70 °C, 1.1 V, where the run with the input sense fed apart reaches its first operating point only through ngspice's transient fallback; it is listed in signoff/pending. The mismatch row of in-situ R1 and R2 is missed by 1 of 240 values and is listed in signoff/pending. Only the array and the pair are drawn; the other blocks and the routing between blocks are not. The model has no noise, start-up or tuning loop, so noise, start-up and stability figures come from the transistors only. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
