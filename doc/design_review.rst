@@ -28,8 +28,8 @@ The plan was reviewed before any design work by reading and hand calculation, an
    * - R3
      - Conductance moves about 4 %/mV with common mode, so CMFB and input common-mode errors move R.
      - serious
-     - OA1 and OA2 reference vcms, the sensed output common mode. The trimmed figure is the in-situ R1.
-     - res_trimmed (in situ), fc_typical 1007.7 Hz, res_input_cm (project row, missed and pending, section 2).
+     - OA1 and OA2 reference vcms, the sensed output common mode. The trimmed figure is the in-situ R1. The model takes R as the in-situ R1 and R2 after the trim, at the filter's operating point.
+     - res_trimmed (in situ), fc_typical 1007.7 Hz, res_input_cm (project row, missed and pending, section 2). model_fc: 0.59 % at tt and 0.99 % worst over the four corners (``signoff run signoff/gibres.toml`` on b4731a4, array and pair extracted).
    * - R4
      - 20 µm² slave devices give a pair sigma of about 4.2 %.
      - serious
