@@ -11,7 +11,7 @@ import numpy as np
 
 from gibres.measure import (MeasureError, amplifier_fit, common_mode_coefficient,
                             corner_frequency, read_table, signal_scale)
-from gibres.trim import CHIP, INPUT_DIFF, VCM, TrimError, simulate
+from gibres.trim import IN_SITU_R1, IN_SITU_R2, INPUT_DIFF, VCM, TrimError, circuit, simulate
 
 MODULE = "gibres_filter"
 CARD_NAME = "gibres_tuned"
@@ -33,18 +33,7 @@ def chip_deck(header, netlist):
     half = INPUT_DIFF / 2
     return f"""GIBRES model parameters: tuned transistor chip
 {header}
-.include {netlist}
-.include {CHIP}
-
-vsup    vdd      0      dc {{vdd}}
-vdrp    drive_p  0      dc {VCM}  ac 0.5
-vdrn    drive_n  0      dc {VCM}  ac 0.5 180
-vsip    inp      sip    dc 0
-vsin    inn      sin    dc 0
-
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n
-+       well well mb mb outp outn cmi cmi sip sin gibres_core
-
+{circuit(netlist, drive_ac=True)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -53,8 +42,8 @@ alter vdrp dc = {VCM + half}
 alter vdrn dc = {VCM - half}
 op
 let current = (i(vdrn) - i(vdrp)) - (i(vsip) - i(vsin))
-let r1 = ((v(inp) - v(xdut.xp)) - (v(inn) - v(xdut.xn)))/current
-let r2 = ((v(xdut.xp) - v(outn)) - (v(xdut.xn) - v(outp)))/current
+let r1 = {IN_SITU_R1}
+let r2 = {IN_SITU_R2}
 echo "r1_ohm = $&r1"
 echo "r2_ohm = $&r2"
 
@@ -70,9 +59,8 @@ echo "level_v = $&level_v"
 
 ac {AC_SWEEP}
 let response = v(outp) - v(outn)
-let amplifier_out = v(outp) - v(outn)
 let amplifier_in = v(xdut.vip) - v(xdut.vin)
-wrdata chip_ac.txt response amplifier_out amplifier_in
+wrdata chip_ac.txt response amplifier_in
 .endc
 """
 
@@ -246,9 +234,10 @@ def main():
         simulate(biquad_deck(header, netlist), "biquad", folder)
         caps = capacitances(folder)
 
-        chip_ac = read_table(folder / "chip_ac.txt", ["frequency", "response", "amplifier_out", "amplifier_in"])
+        # The response is the amplifier's output too, since the drive is 1 V.
+        chip_ac = read_table(folder / "chip_ac.txt", ["frequency", "response", "amplifier_in"])
         freq = chip_ac["frequency"].real
-        a0, fu = amplifier_fit(freq, chip_ac["amplifier_out"] / chip_ac["amplifier_in"])
+        a0, fu = amplifier_fit(freq, chip_ac["response"] / chip_ac["amplifier_in"])
         transistor_fc = corner_frequency(freq, chip_ac["response"])
 
         # R3 carries no DC current in use, so its in-situ value is R1's scaled

@@ -29,13 +29,20 @@ class TrimError(RuntimeError):
 
 # ---- decks -----------------------------------------------------------------
 
-def circuit(netlist, sense_apart=False):
+# In-situ R1 and R2, both sides, once the deck has let current be R1's current
+IN_SITU_R1 = "((v(inp) - v(xdut.xp)) - (v(inn) - v(xdut.xn)))/current"
+IN_SITU_R2 = "((v(xdut.xp) - v(outn)) - (v(xdut.xn) - v(outp)))/current"
+
+
+def circuit(netlist, sense_apart=False, drive_ac=False):
     """The chip with its loops joined by shared node names, as in gibres.
 
     The input sense normally reaches inp and inn through ammeters, so that
     R1's current is the drive current less the sense current. Apart, it has
-    drives of its own and draws nothing through inp and inn.
+    drives of its own and draws nothing through inp and inn. With drive_ac the
+    drives carry a 1 V differential AC input.
     """
+    ac_p, ac_n = ("  ac 0.5", "  ac 0.5 180") if drive_ac else ("", "")
     if sense_apart:
         sense = f"""vdsp    sense_p  0      dc {VCM}
 vdsn    sense_n  0      dc {VCM}
@@ -49,8 +56,8 @@ vsin    inn      sin    dc 0"""
 .include {CHIP}
 
 vsup    vdd      0      dc {{vdd}}
-vdrp    drive_p  0      dc {VCM}
-vdrn    drive_n  0      dc {VCM}
+vdrp    drive_p  0      dc {VCM}{ac_p}
+vdrn    drive_n  0      dc {VCM}{ac_n}
 
 xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n
 +       well well mb mb outp outn cmi cmi sip sin gibres_core
@@ -74,8 +81,8 @@ def measure_deck(header, netlist, cases, vdd, sense_apart=False):
 {alters}
 op
 let current = (i(vdrn) - i(vdrp)) - {sense_current}
-let r1 = ((v(inp) - v(xdut.xp)) - (v(inn) - v(xdut.xn)))/current
-let r2 = ((v(xdut.xp) - v(outn)) - (v(xdut.xn) - v(outp)))/current
+let r1 = {IN_SITU_R1}
+let r2 = {IN_SITU_R2}
 let well = v(well)
 let headroom = 1000*min(well, {vdd} - well)
 echo "r1_{label} = $&r1"
