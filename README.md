@@ -70,7 +70,7 @@ The run also plants two circuit faults, each a patch under tests/faults/ applied
 
 `signoff run signoff/core.toml` judges the drawn core: zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match for both cells, the mismatch bench on the extracted array alone, a pair bench on the extracted gibres_bdpair alone (designed offset within 13.8 mV to 18.7 mV at every corner), and a planted layout fault that LVS must catch. Its last line is SIGNOFF PASS in CI.
 
-`signoff run signoff/gibres.toml --release` on commit ecd01b8 ended with **SIGNOFF FAIL** (exit 1). Its figures equal those above, both faults were caught, and the one failing item is the open row res_trimmed_mc, which a release does not allow. The design is therefore not released. A clean-clone run of `bash .ci/run` on commit b57fb27 (empty HOME, CI=true) ended with exit 0 after about 12 minutes on 8 cores: 94 tests passed, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/gibres.toml, with the same figures. Later commits change documents only.
+`signoff run signoff/gibres.toml --release` on commit ecd01b8 ended with **SIGNOFF FAIL** (exit 1). Its figures equal those above, both faults were caught, and the one failing item is the open row res_trimmed_mc, which a release does not allow. The design is therefore not released. A clean-clone run of `bash .ci/run` on commit 6649322 (empty HOME, CI=true) ended with exit 0 after about 14 minutes on 8 cores: 94 tests passed, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/gibres.toml, with the same figures.
 
 ## 3 Pins
 
