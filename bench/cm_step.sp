@@ -9,9 +9,10 @@ GIBRES cm_step: output common mode after a 5 mV input common-mode step
 vsup    vdd      0  dc {vdd}
 vdrp    drive_p  0  dc 0.8  pwl(0 0.8 2m 0.8 2.02m 0.805)
 vdrn    drive_n  0  dc 0.8  pwl(0 0.8 2m 0.8 2.02m 0.805)
+vpd     pd       0  dc 0
 
 * ---- device under test ---------------------------------------------------
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n pd gibres
 
 .save v(outp) v(outn) i(v.xio.vmonp) v(xio.code) v(trim_temp) v(trim_vdd) v(inp) v(inn) v(vcm)
 .control

@@ -8,9 +8,10 @@ GIBRES filter_ac: differential -3 dB corner
 vsup    vdd      0  dc {vdd}
 vdrp    drive_p  0  dc 0.8  ac 0.5
 vdrn    drive_n  0  dc 0.8  ac 0.5 180
+vpd     pd       0  dc 0
 
 * ---- device under test ---------------------------------------------------
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n pd gibres
 
 .control
 op

@@ -8,9 +8,10 @@ GIBRES filter_loop: differential and common-mode loop phase margins
 vsup    vdd      0  dc {vdd}
 vdrp    drive_p  0  dc 0.8
 vdrn    drive_n  0  dc 0.8
+vpd     pd       0  dc 0
 
 * ---- device under test, filter loops at their probes --------------------
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n pd
 +       well well mb mb oap oan cmo cmi inp inn gibres_core
 
 * ---- probes: voltage from driver to load, current into the driver -------

@@ -8,9 +8,10 @@ GIBRES idd: idle supply current after a supply ramp
 vsup    vdd      0  pwl(0 0 100u {vdd})
 vdrp    drive_p  0  dc 0.8  pwl(0 0 100u 0.8)
 vdrn    drive_n  0  dc 0.8  pwl(0 0 100u 0.8)
+vpd     pd       0  dc 0
 
 * ---- device under test ---------------------------------------------------
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n pd gibres
 
 .save i(vsup) v(outp) v(outn) i(v.xio.vmonp) v(xio.code) v(trim_temp) v(trim_vdd) v(inp) v(inn) v(vcm)
 .control

@@ -8,9 +8,10 @@ GIBRES noise: integrated differential output noise, 1 Hz to 1 kHz
 vsup    vdd      0  dc {vdd}
 vdrp    drive_p  0  dc 0.8  ac 1
 vdrn    drive_n  0  dc 0.8
+vpd     pd       0  dc 0
 
 * ---- device under test ---------------------------------------------------
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n pd gibres
 
 .control
 set wr_singlescale

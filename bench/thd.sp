@@ -8,9 +8,10 @@ GIBRES thd: 20 mV peak differential at 200 Hz
 vsup    vdd      0  dc {vdd}
 vdrp    drive_p  0  dc 0.8  sin(0.8  0.01 200)
 vdrn    drive_n  0  dc 0.8  sin(0.8 -0.01 200)
+vpd     pd       0  dc 0
 
 * ---- device under test ---------------------------------------------------
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n gibres
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n pd gibres
 
 .save v(outp) v(outn) i(v.xio.vmonp) v(xio.code) v(trim_temp) v(trim_vdd) v(inp) v(inn) v(vcm)
 .control

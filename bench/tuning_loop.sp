@@ -8,9 +8,10 @@ GIBRES tuning_loop: phase margins of the well loop and the B loop
 vsup    vdd      0  dc {vdd}
 vdrp    drive_p  0  dc 0.8
 vdrn    drive_n  0  dc 0.8
+vpd     pd       0  dc 0
 
 * ---- device under test, tuning loops at their probes --------------------
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n pd
 +       wo well bo mb outp outn cmi cmi inp inn gibres_core
 
 * ---- probes: voltage from driver to load, current into the driver -------

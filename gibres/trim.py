@@ -58,8 +58,9 @@ vsin    inn      sin    dc 0"""
 vsup    vdd      0      dc {{vdd}}
 vdrp    drive_p  0      dc {VCM}{ac_p}
 vdrn    drive_n  0      dc {VCM}{ac_n}
+vpd     pd       0      dc 0
 
-xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n
+xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n pd
 +       well well mb mb outp outn cmi cmi sip sin gibres_core
 {sense}
 """

@@ -9,10 +9,10 @@
 * current alone.
 
 .subckt gibres_core vdd vss inp inn outp outn vcm trim3 trim2 trim1 trim0
-+ mon_p mon_n wo well bo mb oap oan cmo cmi sip sin
++ mon_p mon_n pd wo well bo mb oap oan cmo cmi sip sin
 
 * ---- reference and bias --------------------------------------------------
-xptat   vdd vss trim3 trim2 trim1 trim0 iref            gibres_ptat
+xptat   vdd vss trim3 trim2 trim1 trim0 pd iref         gibres_ptat
 xbias   vdd vss iref ma irep ioa1 ioa2 ifd               gibres_bias
 
 * ---- tuning loop ---------------------------------------------------------
@@ -26,7 +26,7 @@ xarray  well vg ma mb
 +       mon_p mon_n vss                                  gibres_array
 
 * ---- filter amplifier and capacitors -------------------------------------
-xfd     vdd vss vip vin oap oan vcmi vcms ifd cmo cmi    gibres_fdamp
+xfd     vdd vss vip vin oap oan vcmi vcms ifd cmo cmi pd gibres_fdamp
 xbq     xp xn vip vin outp outn                          gibres_biquad
 
 * ---- common-mode senses ----------------------------------------------------
@@ -40,8 +40,9 @@ xsenseo oap oan vcms vss                                 gibres_cmsense
 xsensei sip sin vcmi vss                                 gibres_cmsense
 xsenset oap oan vcmt vss                                 gibres_refsense
 
-* vcmi, vcmt and both master ends are held at vcm until the bias is up.
-xpre    vdd vss iref vcm vcmi vcmt ma mb                 gibres_precharge
+* vcmi, vcmt, both master ends and the well are held at vcm until the bias is
+* up and throughout power-down, and the outputs throughout power-down.
+xpre    vdd vss iref vcm vcmi vcmt ma mb oap oan well pd gibres_precharge
 
 * vcmi is made slower than vcms, so the output common mode approaches an input
 * common-mode step from below.

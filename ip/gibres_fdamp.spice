@@ -2,7 +2,7 @@
 * gibres_fdamp.spice  Fully differential Miller op-amp with CMFB
 * ----------------------------------------------------------------------------
 
-.subckt gibres_fdamp vdd vss inp inn outp outn vref vcms ifd cmo cmi
+.subckt gibres_fdamp vdd vss inp inn outp outn vref vcms ifd cmo cmi pd
 
 * --------------------------------------------------------------------------
 * Bias mirror
@@ -34,8 +34,12 @@ xloadn2  fn       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad
 * --------------------------------------------------------------------------
 * Second stage
 * --------------------------------------------------------------------------
-xdrvp     outp      fp   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=1   ad=2.32  as=2.32  pd=8.58  ps=8.58  $ VSG leaves load headroom at ss
-xdrvn     outn      fn   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=1   ad=2.32  as=2.32  pd=8.58  ps=8.58  $ VSG leaves load headroom at ss
+* Each driver's source is switched by a standard-Vt device, because an lvt
+* driver leaks about 3 nA at ff, 70 C even with its gate at vdd.
+xhdp      hp        pd   vdd       vdd  sky130_fd_pr__pfet_01v8      w=8  l=0.15 ad=2.32  as=2.32  pd=8.58  ps=8.58  $ about 1 mV drop at 250 nA, pA off
+xhdn      hn        pd   vdd       vdd  sky130_fd_pr__pfet_01v8      w=8  l=0.15 ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xhdp
+xdrvp     outp      fp   hp        vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=1   ad=2.32  as=2.32  pd=8.58  ps=8.58  $ VSG leaves load headroom at ss
+xdrvn     outn      fn   hn        vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=1   ad=2.32  as=2.32  pd=8.58  ps=8.58  $ VSG leaves load headroom at ss
 xsinkp1a  m_sinkp1  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ 5 units, 250 nA
 xsinkp1b  outp      ifd  m_sinkp1  vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=4   ad=4.64  as=4.64  pd=16.58 ps=16.58  $ self-cascode raises output resistance
 xsinkp2a  m_sinkp2  ifd  vss       vss  sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ 5 units, 250 nA
@@ -103,5 +107,16 @@ xcmd1     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20
 xcmd2     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58    $ balances the pair drains
 xcmd3     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58    $ balances the pair drains
 xcmd4     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58    $ balances the pair drains
+
+* --------------------------------------------------------------------------
+* Power-down
+* --------------------------------------------------------------------------
+* fp and fn are pulled to vdd and ifd to vss, so the drivers, every tail and
+* every sink are off. The outputs are held at vcm by gibres_precharge.
+xpdi     pdb       pd    vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1      ps=1      $ minimum, standard Vt for low leakage
+xpdn     pdb       pd    vss       vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1      ps=1      $ minimum
+xofp     fp        pdb   vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=1    ad=0.1218 as=0.1218 pd=1      ps=1      $ standard Vt, pA into fp in use
+xofn     fn        pdb   vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=1    ad=0.1218 as=0.1218 pd=1      ps=1      $ same as xofp
+xofb     ifd       pd    vss       vss  sky130_fd_pr__nfet_01v8      w=0.42 l=1    ad=0.1218 as=0.1218 pd=1      ps=1      $ standard Vt, pA out of ifd in use
 
 .ends gibres_fdamp

@@ -2,7 +2,7 @@
 * gibres_ptat.spice  Trimmed subthreshold PTAT current reference
 * ----------------------------------------------------------------------------
 
-.subckt gibres_ptat vdd vss trim3 trim2 trim1 trim0 iref
+.subckt gibres_ptat vdd vss trim3 trim2 trim1 trim0 pd iref
 
 * pMOS mirror
 * The lvt pfet is used because the standard pfet needs about 1 V of gate drive at 50 nA.
@@ -77,10 +77,10 @@ xmip3    trimb3  trim3   vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.
 xmin3    trimb3  trim3   vss     vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1       ps=1       $ minimum
 
 * start-up
-* An always-on stack pulls kick up, and xmss holds it low once vbn is up. A
-* stack gated by vbn carried about 1 pA at ss, 0 C, too little for a DC
-* solution without ngspice's transient fallback.
-xmsu0    pull1   vss     vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ eight L=19.9 in series, 3 nA to 17 nA
+* A stack that is on while pd is low pulls kick up, and xmss holds it low once
+* vbn is up. A stack gated by vbn carried about 1 pA at ss, 0 C, too little for
+* a DC solution without ngspice's transient fallback.
+xmsu0    pull1   pd      vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ eight L=19.9 in series, 3 nA to 17 nA, opened by pd
 xmsu1    pull2   vss     pull1   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ eight L=19.9 in series, 3 nA to 17 nA
 xmsu2    pull3   vss     pull2   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ eight L=19.9 in series, 3 nA to 17 nA
 xmsu3    pull4   vss     pull3   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ eight L=19.9 in series, 3 nA to 17 nA
@@ -90,5 +90,15 @@ xmsu6    pull7   vss     pull6   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19
 xmsu7    kick    vss     pull7   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1       ps=1       $ eight L=19.9 in series, 3 nA to 17 nA
 xmss     kick    vbn     vss     vss   sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32    as=2.32    pd=8.58    ps=8.58    $ W/L=8 sinks several times the stack at the lowest vbn
 xmsj     vbp     kick    vss     vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1       ps=1       $ L=1 limits the start-up kick
+
+* ---- power-down ------------------------------------------------------------
+* pd opens the start-up stack at its top device, holds kick and vbn low and
+* vbp high, and pulls iref to vss, so every mirror of the bias is fully off.
+xmpdi    pdb     pd      vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1       ps=1       $ minimum, standard Vt for low leakage
+xmpdn    pdb     pd      vss     vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1       ps=1       $ minimum
+xmofp    vbp     pdb     vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1       ps=1       $ standard Vt, leaks pA into vbp in use
+xmofn    vbn     pd      vss     vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1       ps=1       $ standard Vt, leaks pA out of vbn in use
+xmofk    kick    pd      vss     vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1       ps=1       $ kick stays low while the stack is open
+xmofr    iref    pd      vss     vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1       ps=1       $ bias mirrors fully off
 
 .ends gibres_ptat
