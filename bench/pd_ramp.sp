@@ -19,7 +19,7 @@ xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n pd gibre
 .control
 tran 10u 3m
 meas tran supply_off avg i(vsup) from=2m to=3m
-let idd_off_na = -1e9*supply_off
+let idd_off_na = 1e9*abs(supply_off)
 echo "idd_off_na = $&idd_off_na"
 .endc
 .end

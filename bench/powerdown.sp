@@ -6,7 +6,7 @@ GIBRES powerdown: supply and input current in power-down, then wake-up
 
 * ---- supply, drive and power-down ----------------------------------------
 * The filter runs from a supply ramp, pd is high from 5 ms to 16 ms so that
-* every held node settles, and the monitor is read for 8 ms after wake-up.
+* every held node settles, and the monitor is read for 12 ms after wake-up.
 vsup    vdd      0      dc {vdd}  pwl(0 0 100u {vdd})
 vdrp    drive_p  0      dc 0.8  pwl(0 0 100u 0.8)
 vdrn    drive_n  0      dc 0.8  pwl(0 0 100u 0.8)
@@ -27,7 +27,7 @@ op
 let live = 0.01/abs(i(v.xio.vmonp))
 wrdata powerdown_live.txt live
 
-tran 10u 24m
+tran 10u 28m
 
 * currents over the last 2 ms of power-down, 9 ms after pd rises
 meas tran supply_pd avg i(vsup) from=14m to=16m
@@ -35,7 +35,7 @@ meas tran input_p_pd avg i(vdrp) from=14m to=16m
 meas tran input_n_pd avg i(vdrn) from=14m to=16m
 meas tran out_p_pd avg v(outp) from=14m to=16m
 meas tran out_n_pd avg v(outn) from=14m to=16m
-let idd_pd_na = -1e9*supply_pd
+let idd_pd_na = 1e9*abs(supply_pd)
 let iin_p_pa = 1e12*abs(input_p_pd)
 let iin_n_pa = 1e12*abs(input_n_pd)
 let out_pd_v = (out_p_pd + out_n_pd)/2
