@@ -394,3 +394,38 @@ The trim bench at the four corners (``--samples 0``) then read the figures below
    * - With the diffusion R_T, mismatch sample 19 of the trim bench at tt gave no figure: "the trim search chose another code with the input sense apart".
      - Codes 7 and 8 read 9.80163 MΩ and 10.19834 MΩ, both 1.983 % from 10 MΩ. With the sense fed apart, code 7 read 9.80166 MΩ, and the search tipped to code 7. Both codes lie within trim_reach.
      - The run with the sense apart now holds the code that the first run chose, so both figures of sense_apart are taken at one code.
+
+
+9 Power-down
+------------
+
+The pin pd switches every bias branch off: the PTAT's start-up stack is opened at its top device, vbp is pulled to vdd and vbn, kick and iref to vss, ifd is pulled to vss, and the gates of the filter op-amp's stage-1 outputs to vdd. gibres_precharge holds the outputs at vcm throughout power-down, and its detector is re-armed by pd, so vcmi, vcmt, ma, mb and the well are held at vcm until the PTAT current flows again, as after a supply ramp. The failures met on the way are kept below. Figures are from ``signoff sim`` runs of one bench, with gibres_array and gibres_bdpair extracted and the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Supply current in power-down 6.98 nA at ff_hot (powerdown), against a budget of 10 nA.
+     - An operating point with pd high and an ammeter in each block's supply gave 5.88 nA in gibres_fdamp, of which 2.91 nA in each lvt output driver with its gate at vdd.
+     - Each driver's source is switched by a standard-Vt pfet (W/L 8/0.15) on pd: 2.57 nA at ff_hot, 0.15 nA at tt.
+   * - settle 5.52 ms at sf_cold (startup) with the outputs held by pMOS switches from vcm on pg, and no figure with those switches on pdb (the record still moved at 8 ms).
+     - A pMOS switch from vcm conducts while vdd is still below vcm, whatever its gate, so it held the outputs through the early supply ramp. Removing only the two output switches gave 4.26 ms.
+     - The outputs are held by nMOS switches (lvt, W/L 1/1) on pd, which conduct only with pd high: settle 4.19 ms. The driver headers at W/L 4/0.5 then gave 6.91 ms, and at 8/0.15 3.18 ms, because their drop slowed the outputs while the CMFB pulled them up after the ramp.
+   * - Wake-up, attempt 1: the well pulled to vdd in power-down. No figure at sf_cold, the monitor still 1 % off at 8 ms after pd fell.
+     - The x nodes and the amplifier inputs floated to 0.88 V with the slaves off. On wake-up OA1 slewed the well from vdd to the clamp and back, ma and mb swung to 0.98 V, and the coupling through the pair wells left vcmt 17 mV high, which decays through gibres_refsense for several ms.
+     - The well is held at vcm instead (attempt 2).
+   * - Wake-up, attempt 2: the well held at vcm by an nMOS switch on pd. No figure at sf_cold.
+     - The slaves now hold every filter node at vcm, but the switch lets go when pd falls, before the precharge ends, and OA1 rails the well to vdd while ma is still held.
+     - The switch moved into gibres_precharge on pgb, so the well is held with ma and mb until the PTAT current flows (attempt 3).
+   * - Wake-up, attempt 3: the well held with the other precharged nodes. 6.08 ms at sf_cold with 12 ms of record after wake-up, 3.52 ms at ss_cold, 1.58 ms at tt and 1.45 ms at ff_hot.
+     - The precharge ends about 30 µs after the PTAT current flows, because the detector sees iref while the filter op-amp's bias ifd needs about 0.1 ms more. The CMFB tail then turns on after the release, its source falls about 0.3 V, and the outputs swing from 0.40 V to 0.84 V. The output senses and gibres_refsense keep part of that swing as offsets of about 15 mV, which decay for several ms at 0 °C.
+     - Kept: the row pd_wake stays open at sf_cold in signoff/pending.
+   * - Wake-up, attempt 4: a detector capacitor of 1.9 pF instead of 0.2 pF, so the precharge lasts about 0.4 ms.
+     - Wake-up reads 4.93 ms at sf_cold, but the precharge after a supply ramp lasts as long, and settle reads 5.12 ms at sf_cold, a locked row. 0.85 pF gave 5.01 ms and 0.45 pF 6.57 ms for settle.
+     - Reverted.
+   * - Wake-up, attempt 5: the detector on ifd instead of iref, so the precharge ends once the filter op-amp is biased.
+     - The CMFB swing now falls inside the precharge, which the nMOS output switches cannot hold, and vcmt, held by its 1.6 MΩ switch, followed it to 0.73 V and ended 55 mV high. No wake-up figure at sf_cold, settle 5.45 ms.
+     - Reverted. vcms held with the other nodes (with either detector capacitor) gave no wake-up figure either.

@@ -26,10 +26,10 @@ xtail2a  m_tail2  ifd  vss      vss  sky130_fd_pr__nfet_01v8      w=8   l=20  ad
 xtail2b  tail     ifd  m_tail2  vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=4   ad=4.64  as=4.64  pd=16.58  ps=16.58   $ self-cascode raises output resistance
 xinp     fp       inp  tail     vss  sky130_fd_pr__nfet_01v8_lvt  w=40  l=8   ad=11.6  as=11.6  pd=40.58  ps=40.58  $ area for flicker, lvt for tail headroom
 xinn     fn       inn  tail     vss  sky130_fd_pr__nfet_01v8_lvt  w=40  l=8   ad=11.6  as=11.6  pd=40.58  ps=40.58  $ area for flicker, lvt for tail headroom
-xloadp1  fp       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58    $ long L keeps gm/I low, W=4 keeps the gate load on cmi small
-xloadp2  fp       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58    $ long L keeps gm/I low, W=4 keeps the gate load on cmi small
-xloadn1  fn       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58    $ long L keeps gm/I low, W=4 keeps the gate load on cmi small
-xloadn2  fn       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58    $ long L keeps gm/I low, W=4 keeps the gate load on cmi small
+xloadp1  fp       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58    $ long L keeps gm/I low, W=8 trades cmi gate load for matching
+xloadp2  fp       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58    $ long L keeps gm/I low, W=8 trades cmi gate load for matching
+xloadn1  fn       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58    $ long L keeps gm/I low, W=8 trades cmi gate load for matching
+xloadn2  fn       cmi  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58    $ long L keeps gm/I low, W=8 trades cmi gate load for matching
 
 * --------------------------------------------------------------------------
 * Second stage
@@ -85,10 +85,11 @@ xccn1  zn6  outn  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ sets GBW near 100 kH
 * --------------------------------------------------------------------------
 * The pair shares one tail and has no degeneration. Any mismatch between the
 * load, cmo and tail units is a current that the pair must correct, so its
-* full transconductance keeps the output common mode close to vcmi (about
-* 0.8 mV sigma), and every slave's resistance with it. The CM loop then
-* crosses near 40 kHz, which the small load and cmo units allow by keeping
-* the pole of their gates on cmi above it.
+* full transconductance keeps the output common mode close to vcmi, and every
+* slave's resistance with it. A threshold step between the loads and the cmo
+* units reaches the output common mode twice over, because the pair splits
+* twice the current that it steers, so those units are W=8. The CM loop
+* crosses near 40 kHz, below the pole of their gates on cmi.
 xctail1a  m_ctail1  ifd   vss       vss  sky130_fd_pr__nfet_01v8      w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58   $ 4 units, 200 nA
 xctail1b  ctail     ifd   m_ctail1  vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=4   ad=4.64  as=4.64  pd=16.58  ps=16.58   $ self-cascode raises output resistance
 xctail2a  m_ctail2  ifd   vss       vss  sky130_fd_pr__nfet_01v8      w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58   $ 4 units, 200 nA
@@ -99,14 +100,14 @@ xctail4a  m_ctail4  ifd   vss       vss  sky130_fd_pr__nfet_01v8      w=8   l=20
 xctail4b  ctail     ifd   m_ctail4  vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=4   ad=4.64  as=4.64  pd=16.58  ps=16.58   $ self-cascode raises output resistance
 xcms      cmo       vcms  ctail     vss  sky130_fd_pr__nfet_01v8      w=20  l=20  ad=5.8   as=5.8   pd=20.58  ps=20.58  $ area for 1 mV offset at 3 sigma
 xcmr      cmd       vref  ctail     vss  sky130_fd_pr__nfet_01v8      w=20  l=20  ad=5.8   as=5.8   pd=20.58  ps=20.58  $ area for 1 mV offset at 3 sigma
-xcmo1     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58    $ 4 units carry the pair's 100 nA at the load density
-xcmo2     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58    $ 4 units carry the pair's 100 nA at the load density
-xcmo3     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58    $ 4 units carry the pair's 100 nA at the load density
-xcmo4     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58    $ 4 units carry the pair's 100 nA at the load density
-xcmd1     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58    $ balances the pair drains
-xcmd2     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58    $ balances the pair drains
-xcmd3     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58    $ balances the pair drains
-xcmd4     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=20  ad=1.16  as=1.16  pd=4.58   ps=4.58    $ balances the pair drains
+xcmo1     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58    $ 4 units carry the pair's 100 nA at the load density, W as the loads
+xcmo2     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58    $ 4 units carry the pair's 100 nA at the load density, W as the loads
+xcmo3     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58    $ 4 units carry the pair's 100 nA at the load density, W as the loads
+xcmo4     cmo       cmo   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58    $ 4 units carry the pair's 100 nA at the load density, W as the loads
+xcmd1     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58    $ balances the pair drains
+xcmd2     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58    $ balances the pair drains
+xcmd3     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58    $ balances the pair drains
+xcmd4     cmd       cmd   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=20  ad=2.32  as=2.32  pd=8.58   ps=8.58    $ balances the pair drains
 
 * --------------------------------------------------------------------------
 * Power-down
