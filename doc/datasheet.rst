@@ -67,6 +67,9 @@ The top-level subcircuit is ``gibres`` in ip/gibres.spice. Its pins are listed b
    * - mon_p, mon_n
      - analog
      - ends of the monitor resistor for the production trim, tied to vcm in use
+   * - pd
+     - input
+     - static power-down at vdd and vss levels, high powers the filter down, low runs it
 
 3 Electrical characteristics
 ----------------------------
@@ -277,7 +280,7 @@ The curves below are drawn by ``make plots`` (gibres/plots.py) from the records 
 5 Trim procedure
 ----------------
 
-The trim is one point at 27 °C and 1.2 V, and the code is then held over supply and temperature. R_T of gibres_ptat is 17 fixed LSB units of res_high_po plus one unit for each step of the code, so the code sets the tuned resistance from 0.68 to 1.28 times its value at code 8 in steps of 4 % of code 8. The procedure is:
+The trim is one point at 27 °C and 1.2 V, and the code is then held over supply and temperature. R_T of gibres_ptat is 17 fixed LSB units of n+ diffusion plus one res_high_po unit for each step of the code, so the code sets the tuned resistance from 0.68 to 1.28 times its value at code 8 in steps of 4 % of code 8. The range is 1.88:1, and a step is 5.9 % at code 0 and 3.1 % at code 15. With 16 mismatch samples at the corners whose passives are crossed against the process, the codes spread from 9 to 15 at ss with low passives and from 1 to 5 at ff with high passives, so the range covers them. A range of 1.96:1 was tried and made the steps too coarse at the codes the sign-off corners use (doc/failures.rst, section 10). The procedure is:
 
 1. Hold inp and inn at vcm within 0.25 mV, and apply vcm ± 5 mV to mon_p and mon_n.
 2. Step the code from 0 to 15 and measure the monitor current at each code. The monitor resistance is 10 mV divided by that current.
@@ -295,6 +298,49 @@ The benches drive inp and inn through 10 kΩ a side and load outp and outn with 
 After the supply rises, the PTAT start-up circuit brings up the bias, the precharge holds vcmi, vcmt and both master ends at vcm until the PTAT current flows, and the tuning loop then settles the well. The slave resistance is within 1 % of its final value at most 5 ms after a 100 µs ramp of the supply at every corner (figures in section 3). The inputs rise with the supply in that test, as the front end before the filter does.
 
 The trim pins must sit at the supply levels, because the trim inverters run from vdd. A code set with pins that float is undefined.
+
+With pd high every bias branch is off. The PTAT's start-up stack is opened, the bias mirrors and all three op-amps carry no current, and the filter op-amp's output drivers are cut from vdd by a header each. The outputs are held at vcm, and the precharge holds vcmi, vcmt, both master ends and the array's well at vcm, so the slaves keep every filter node at vcm and no junction of the array or the pairs is forward-biased. vcm, the trim pins and the inputs stay applied. When pd falls the chip wakes up through the same precharge as after a supply ramp, and a supply ramp with pd high keeps the chip off. The power-down figures are listed below, from ``signoff run signoff/gibres.toml`` on the commit named in the README, with the array and the pair extracted. The supply current is taken from a transient 9 ms after pd rises, and the extraction holds capacitance only, so n-well leakage to the substrate is in no figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+   * - Supply current, pd high for 9 ms
+     - at most 10 nA
+     - PD_TT
+     - PD_SS
+     - PD_FF
+     - PD_SF
+   * - Supply current after a supply ramp with pd high
+     - at most 10 nA
+     - RA_TT
+     - RA_SS
+     - RA_FF
+     - RA_SF
+   * - Current into each of inp and inn, held at vcm through 10 kΩ
+     - at most 1 nA
+     - IN_TT
+     - IN_SS
+     - IN_FF
+     - IN_SF
+   * - Output level in power-down
+     - vcm
+     - OU_TT
+     - OU_SS
+     - OU_FF
+     - OU_SF
+   * - Monitor within 1 % of its final value after pd falls
+     - at most 5 ms
+     - WA_TT
+     - WA_SS
+     - WA_FF
+     - WA_SF
 
 7 Drawn core
 ------------

@@ -202,3 +202,83 @@ The revised plan was reviewed again before the second work package. Its findings
      - serious
      - The PTAT start-up pull-up is always on, so the PTAT's DC solution no longer hangs on nodes that carry about 1 pA, and the new precharge switches are long enough that the DC solution at fs, 70 °C, 1.1 V converges too.
      - doc/crossings.rst, corner ss_cold_low: filter_ac reads 1085 Hz and no bench there falls back. The one fallback left at a crossed corner is the trim bench's code-8 point at ff with high passives, 70 °C, 1.1 V, listed in signoff/pending.
+
+5 Findings on the built specification and the plan beyond it
+-------------------------------------------------------------
+
+The built specification was reviewed, and then the plan for the work beyond it. Each finding is listed below with the run or test that covers it, or the work that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - R25
+     - THD at 20 mV fell from -62.9 dB in the first cut to -49.5 dB at tt and -46.2 dB at ss_cold.
+     - serious
+     - Not yet made. The mechanisms are to be separated first (R35).
+     - The locked thd row at every corner. The stretch rows at -55 dB and at 50 mV come with the linearity work that follows power-down.
+   * - R26
+     - The model reads its resistance from the whole chip.
+     - serious
+     - Not yet made. The tuning law from block simulations follows the linearity work.
+     - model_fc at every corner. The row model_r comes with that work.
+   * - R27
+     - The filter could not be switched off.
+     - serious
+     - Pin pd switches every bias branch off, holds the outputs, the well and the tuning nodes at vcm, and wakes through the power-on precharge.
+     - Project rows pd_supply_current, pd_input_current, pd_wake and pd_ramp_current at every corner, and the planted fault pd_startup_stack. pd_wake misses at sf_cold (6.08 ms) and is pending.
+   * - R28
+     - res_trimmed_mc missed by 1 of 240 values, which fails the release.
+     - minor
+     - The miss was decomposed, and the CMFB's loads and diodes doubled in width (doc/failures.rst, section 10).
+     - res_trimmed_mc at every corner with 30 samples.
+   * - R29
+     - Only the array and the pair are drawn.
+     - minor
+     - Not yet made. The biquad, the filter op-amp, the bulk-driven op-amp core and the PTAT are drawn next.
+     - core.toml with six cells, in that work.
+   * - R30
+     - The trim failed on some wafers at the crossed passive corners.
+     - serious
+     - The fallback does not recur on the current circuit, and the range covers both crossed corners with 16 samples.
+     - ``make crossings``, which now runs the trim bench with 16 samples at ss_cold_low and ff_hot_high (figures in doc/failures.rst, section 10).
+   * - R31
+     - Power-down did not re-arm the precharge.
+     - serious
+     - pd pulls pgb high through xarm, so the precharge holds its nodes throughout power-down. The wake bench holds pd for 11 ms.
+     - pd_wake at every corner.
+   * - R32
+     - The PTAT start-up stack alone exceeded the power-down budget.
+     - serious
+     - The stack's top device takes its gate from pd, and kick is held low.
+     - pd_supply_current and pd_ramp_current. With the stack left on (fault pd_startup_stack) the ramp figure reads 19.9 nA at ff_hot.
+   * - R33
+     - The filter op-amp's lvt drivers leak in power-down.
+     - minor
+     - A standard-Vt header on each driver's source. The drivers alone leaked 2.91 nA each at ff_hot.
+     - pd_supply_current at ff_hot.
+   * - R34
+     - The trim step is coarser at low codes.
+     - minor
+     - A 1.96:1 range missed trim_reach at three corners, so the 1.88:1 range is kept (doc/failures.rst, section 10).
+     - trim_reach at the four corners with 30 samples, and the crossings.
+   * - R35
+     - Slowing the tuning loops cannot restore the linearity.
+     - serious
+     - Not yet made, part of the linearity work.
+     - The failure notes of the separating runs, in that work.
+   * - R36
+     - The tuning law as first written reads 3 % to 6 % low.
+     - serious
+     - Not yet made, part of the model work.
+     - model_r and model_fc, in that work.
+   * - R37
+     - The biquad has no substrate port.
+     - minor
+     - Not yet made, part of the drawing work.
+     - LVS of the drawn gibres_biquad, in that work.

@@ -429,3 +429,29 @@ The pin pd switches every bias branch off: the PTAT's start-up stack is opened a
    * - Wake-up, attempt 5: the detector on ifd instead of iref, so the precharge ends once the filter op-amp is biased.
      - The CMFB swing now falls inside the precharge, which the nMOS output switches cannot hold, and vcmt, held by its 1.6 MΩ switch, followed it to 0.73 V and ended 55 mV high. No wake-up figure at sf_cold, settle 5.45 ms.
      - Reverted. vcms held with the other nodes (with either detector capacitor) gave no wake-up figure either.
+
+
+10 Trim on every wafer and the release row
+------------------------------------------
+
+The trim bench was run with 16 mismatch samples at the two corners whose passives are crossed against the process (``signoff sim`` of a configuration written by ``python3 -m gibres.crossings``, on 6b0ba32). At ss with low passives the codes spread from 9 to 15, and the sample at code 15 reads 10.03 MΩ on the monitor, so it is still in reach. trim_reach reads 1.65 % worst there. At ff with high passives the codes spread from 1 to 5, trim_reach reads 2.38 % worst, and no deck of the 42 simulations falls back to the transient operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Transient fallback of the trim sweep at ff with high passives, 70 °C, 1.1 V (crossing ff_hot_high), on ffc9a10.
+     - The fallback point is not a DC solution. The precharge detector is caught halfway (pgb 0.31 V with xdet at full current) and vcmt sits at 0.61 V. From code 3 upward the sweep then lands in a latched PTAT state with the start-up device on (kick 0.41 V), where the monitor reads 93.5 MΩ at every code. On 6b0ba32 the same decks converge, but 26 of 42 logs at that corner need true gmin stepping after plain Newton and dynamic gmin stepping fail. Restoring any single block of ffc9a10 did not bring the fallback back, so the DC solution around the PTAT start-up loop is ill-conditioned at ff and converges on Newton's path.
+     - Open as a finding. The crossing converges on the current circuit, so its pending row is removed.
+   * - Trim range, attempt 1 (R34): 16 fixed diffusion units and a poly LSB 1.1 times the old one, a range of 1.96:1.
+     - ss with low passives then uses codes 8 to 14 and ff with high passives 0 to 5, but the steps at the codes of the four corners grow to 4.8 % at code 6, and trim_reach missed at tt (2.56 %), ss_cold (2.94 %) and sf_cold (2.51 %) with 30 samples. The needed R_T has a mismatch sigma of about 7 % at the crossed corners, so covering them at 2.5 sigma needs about 2.1:1. A linear 4-bit trim over that range has a step of at least 6 % at the bottom of the band the four corners use, and the best monotonic weight set found by search leaves 2.69 % to 2.77 % worst.
+     - Reverted. The range stays 1.88:1 (17 units plus the code), which covers both crossed corners with the 16 samples run, and trim_reach keeps its limit of 2.5 %.
+   * - res_trimmed_mc, decomposition of the recorded miss (R1 11.02 MΩ at ff_hot sample 9, on 6649322).
+     - R1 reads 3.5 % above the monitor at equal bias from device mismatch, and the monitor itself drifts 3.5 % from 27 °C to 70 °C in that sample because OA1's and OA2's offsets leave the master's voltage 3 mV under its PTAT value. The CMFB offset pulls R1 down in that sample (1.9 %), so it is not the cause there. The power-down devices changed the mismatch draws, and the same row then missed at ff_hot sample 15 with R2 at 8.75 MΩ, where a 2.8 mV threshold step between the CMFB's load units and the cmo diodes gives 4.8 mV of output common-mode offset.
+     - Attempt 6 below.
+   * - res_trimmed_mc, attempt 6: the first-stage loads and the cmo and cmd diodes of gibres_fdamp are W = 8 µm instead of 4 µm.
+     - The load-to-diode mismatch falls by about 1/√2. At ff_hot the 30 samples read 9.05 MΩ to 10.78 MΩ and trim_reach 1.69 %, and the CM loop's margin falls from 53.4° to 49.0°.
+     - Kept. The figures at every corner are those of the sign-off run in the README.

@@ -84,6 +84,7 @@ The top-level subcircuit is `gibres` in ip/gibres.spice. Its pins are listed bel
 | vcm | input | 0.80 V reference from the host, independent of vdd, for the vg replica, the well clamp, the precharge and the production trim |
 | trim3..trim0 | input | static trim code at vdd/vss levels, R_T rises with the code, code 8 nominal |
 | mon_p, mon_n | analog | ends of the monitor resistor for production trim, tied to vcm in use |
+| pd | input | static power-down at vdd/vss levels, high powers the filter down, low runs it |
 
 The production trim searches the code at 27 °C and 1.2 V on the monitor at vcm ± 5 mV and keeps the code nearest 10 MΩ. The inputs must sit at vcm within 0.25 mV during the search, because the master follows the input common mode while the monitor sits at vcm. The trim snippet of the benches (bench/lib/trim_search.spice) stops the run when they do not, or when the monitor at the kept code lies outside 2 MΩ to 50 MΩ.
 
@@ -96,6 +97,8 @@ The production trim searches the code at 27 °C and 1.2 V on the monitor at vcm 
 | oap, outp and oan, outn | filter amplifier outputs, differential loop |
 | cmo, cmi | CMFB amplifier output to the controlled node, common-mode loop |
 | sip, sin | input common-mode sense to inp and inn |
+
+With pd high every bias branch is off, the outputs, the well and the tuning nodes are held at vcm, and the chip wakes up through the same precharge as after a supply ramp. The datasheet, section 6, gives the power-down figures.
 
 ## 4 Blocks
 
@@ -112,7 +115,7 @@ Each block is one subcircuit in its own file under ip/. The drawn cells hold no 
 | gibres_fdamp.spice | fully differential Miller op-amp with nulling resistors and a continuous-time CMFB |
 | gibres_cmsense.spice | high-resistance common-mode sense, used at the outputs (vcms) and at the inputs (vcmi) |
 | gibres_refsense.spice | low-resistance output common-mode sense for the tuning loop (vcmt) |
-| gibres_precharge.spice | holds vcmi, vcmt and both master ends at vcm until the PTAT current flows |
+| gibres_precharge.spice | holds vcmi, vcmt, both master ends and the well at vcm until the PTAT current flows and throughout power-down, and the outputs at vcm in power-down |
 | gibres_biquad.spice | C_F = 7.50 pF per side and C_X = 16.9 pF floating, on cap_mim_m3_1 |
 
 ## 5 Drawn core
