@@ -299,7 +299,7 @@ After the supply rises, the PTAT start-up circuit brings up the bias, the precha
 
 The trim pins must sit at the supply levels, because the trim inverters run from vdd. A code set with pins that float is undefined.
 
-With pd high every bias branch is off. The PTAT's start-up stack is opened, the bias mirrors and all three op-amps carry no current, and the filter op-amp's output drivers are cut from vdd by a header each. The outputs are held at vcm, and the precharge holds vcmi, vcmt, both master ends and the array's well at vcm, so the slaves keep every filter node at vcm and no junction of the array or the pairs is forward-biased. vcm, the trim pins and the inputs stay applied. When pd falls the chip wakes up through the same precharge as after a supply ramp, and a supply ramp with pd high keeps the chip off. The power-down figures are listed below, from ``signoff run signoff/gibres.toml`` on the commit named in the README, with the array and the pair extracted. The supply current is taken from a transient 9 ms after pd rises, and the extraction holds capacitance only, so n-well leakage to the substrate is in no figure.
+With pd high every bias branch is off. The PTAT's start-up stack is opened, the bias mirrors and all three op-amps carry no current, and the filter op-amp's output drivers are cut from vdd by a header each. The outputs are held at vcm, and the precharge holds vcmi, vcmt, both master ends and the array's well at vcm, so the slaves keep every filter node at vcm and no junction of the array or the pairs is forward-biased. vcm, the trim pins and the inputs stay applied. When pd falls the chip wakes up through the same precharge as after a supply ramp, and a supply ramp with pd high keeps the chip off. The power-down figures are listed below, from ``signoff run signoff/gibres.toml`` on 26a4dd7, with the array and the pair extracted and the other blocks on the schematic. The supply current is taken from a transient 9 ms after pd rises, and the extraction holds capacitance only, so n-well leakage to the substrate is in no figure. Wake-up misses its 5 ms at sf_cold and is listed in signoff/pending (doc/failures.rst, section 9).
 
 .. list-table::
    :header-rows: 1
@@ -313,34 +313,34 @@ With pd high every bias branch is off. The PTAT's start-up stack is opened, the 
      - sf_cold
    * - Supply current, pd high for 9 ms
      - at most 10 nA
-     - PD_TT
-     - PD_SS
-     - PD_FF
-     - PD_SF
+     - 0.15 nA
+     - 0.11 nA
+     - 2.57 nA
+     - 0.11 nA
    * - Supply current after a supply ramp with pd high
      - at most 10 nA
-     - RA_TT
-     - RA_SS
-     - RA_FF
-     - RA_SF
+     - 0.11 nA
+     - 0.007 nA
+     - 2.49 nA
+     - 0.04 nA
    * - Current into each of inp and inn, held at vcm through 10 kΩ
      - at most 1 nA
-     - IN_TT
-     - IN_SS
-     - IN_FF
-     - IN_SF
+     - 0.51 pA
+     - 0.49 pA
+     - 1.67 pA
+     - 0.22 pA
    * - Output level in power-down
      - vcm
-     - OU_TT
-     - OU_SS
-     - OU_FF
-     - OU_SF
+     - 0.800 V
+     - 0.800 V
+     - 0.800 V
+     - 0.799 V
    * - Monitor within 1 % of its final value after pd falls
      - at most 5 ms
-     - WA_TT
-     - WA_SS
-     - WA_FF
-     - WA_SF
+     - 1.57 ms
+     - 3.55 ms
+     - 1.45 ms
+     - 6.13 ms, missed
 
 7 Drawn core
 ------------
@@ -512,17 +512,19 @@ The sign-off is ``signoff run`` on the two configurations in signoff/, which CI 
 
    * - Run
      - Result
+   * - ``signoff run signoff/gibres.toml`` on 26a4dd7
+     - SIGNOFF FAIL, because the run read signoff/pending before the row pd_wake was added to it. Every locked row is met at the four corners with the array and pair extracted and pd at vss, and the three planted circuit faults are caught. Two project rows miss: res_trimmed_mc by 2 of 240 values (8.75 MΩ and 11.07 MΩ at sf_cold) and pd_wake at sf_cold (6.13 ms). Both are now listed in signoff/pending, and the clean-clone CI run named in the README ends SIGNOFF OPEN on them.
    * - ``signoff run signoff/gibres.toml`` on b4731a4
-     - SIGNOFF OPEN. Every locked row is met at the four corners with the array and pair extracted, and both planted circuit faults are caught. The project's row res_trimmed_mc misses by 1 of 240 values and is listed in signoff/pending.
-   * - ``signoff run signoff/gibres.toml --release`` on ecd01b8
-     - SIGNOFF FAIL, exit 1. The figures equal those of b4731a4 and both faults are caught. The open row res_trimmed_mc fails a release, so GIBRES is not released.
+     - SIGNOFF OPEN, for the circuit before power-down. Every locked row is met, and res_trimmed_mc missed by 1 of 240 values.
+   * - ``signoff run signoff/gibres.toml --release``
+     - Not run on the current circuit. Two rows stand in signoff/pending, and a release allows none, so GIBRES is not released. The last release run, on ecd01b8, ended SIGNOFF FAIL on res_trimmed_mc.
    * - ``signoff run signoff/core.toml`` (in CI)
      - SIGNOFF PASS: DRC, LVS and the block rows of the drawn array and pair, and the planted layout fault.
    * - ``make records`` on 16deccf
      - doc/records.rst, with no failed figure.
    * - ``make crossings`` on 16deccf
-     - doc/crossings.rst: each block's shortest bench at six crossed corners. Every case converges and meets its binding rows except the trim bench at ff with high passives, 70 °C, 1.1 V, whose run with the input sense fed apart reaches its first operating point only through ngspice's transient fallback (open, in signoff/pending). The stretch row misses at three crossed corners (10.51 MΩ to 10.54 MΩ).
+     - doc/crossings.rst: each block's shortest bench at six crossed corners, before power-down. ``make crossings`` now also runs the trim bench with 16 mismatch samples at the two crossed passive corners and the power-down bench, but it was not rerun on the current circuit. The trim bench alone was run with 16 samples at both crossed passive corners on 6b0ba32, with no transient fallback (doc/failures.rst, section 10).
 
-The two planted circuit faults are patches under tests/faults/ that the sign-off applies to a copy. biquad_cf_unit leaves out one C_F unit of one side, which moves the -3 dB corner at tt to 1085.7 Hz, and the model with it (1078.8 Hz), so fc_typical fails. oa2_miller_cap leaves OA2 with one Miller capacitor, so the B loop's margin falls to about 25° at tt and tuning_pm fails.
+The three planted circuit faults are patches under tests/faults/ that the sign-off applies to a copy. biquad_cf_unit leaves out one C_F unit of one side, which moves the -3 dB corner at tt to 1085.7 Hz, and the model with it (1078.8 Hz), so fc_typical fails. oa2_miller_cap leaves OA2 with one Miller capacitor, so the B loop's margin falls to about 25° at tt and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down, and the supply current after a ramp with pd high reads 19.9 nA at ff_hot, so pd_ramp_current fails.
 
 Only gibres_array and gibres_bdpair are drawn. The other blocks and the routing between blocks are schematic with estimated wire loads, so the chip's area and the parasitics of its routing are not known. The model holds no noise, start-up or tuning loop. Every design failure met on the way is kept with its cause and fix in doc/failures.rst, and the design review in doc/design_review.rst.

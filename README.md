@@ -37,40 +37,44 @@ The CMFB holds the output common mode at vcmi, the sensed input common mode, so 
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the full characteristics, typical curves, trim procedure, integration notes, the drawn core, the Verilog-A model and the changes from the published design.
 
-The figures below come from `signoff run signoff/gibres.toml` on commit b4731a4, at the four corners of the specification. gibres_array and gibres_bdpair are extracted from their layouts (capacitance only), and every other block is simulated on the schematic. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor, with the inputs held at vcm, and then held. The corners are tt (1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). Only the model row comes from the Verilog-A model, compared there with the transistors. The run ended with SIGNOFF OPEN: every locked row is met, both planted circuit faults are caught, and the one row missed is the project's own res_trimmed_mc, listed in signoff/pending.
+The figures below come from `signoff run signoff/gibres.toml` on commit 26a4dd7, at the four corners of the specification, with pd at vss except in the power-down rows. gibres_array and gibres_bdpair are extracted from their layouts (capacitance only), and every other block is simulated on the schematic. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor, with the inputs held at vcm, and then held. The corners are tt (1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). Only the model row comes from the Verilog-A model, compared there with the transistors. Every locked row is met and the three planted circuit faults are caught. Two of the project's own rows miss, both at sf_cold, and both are listed in signoff/pending: res_trimmed_mc by 2 of 240 values, and the wake-up time after power-down (6.13 ms against 5 ms). That run read signoff/pending before the wake-up row was added to it, so it ended SIGNOFF FAIL; the clean-clone CI run below ends SIGNOFF OPEN on the same figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|
-| -3 dB corner, typical | 950 Hz to 1050 Hz | 981.0 Hz | | | | met |
-| -3 dB corner, every corner | 750 Hz to 1250 Hz | 981.0 Hz | 862.9 Hz | 1122.1 Hz | 979.0 Hz | met |
-| Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C (extracted array) | 9 MΩ to 11 MΩ | 10.21 to 10.48 MΩ | 10.05 to 10.37 MΩ | 10.28 to 10.50 MΩ | 9.99 to 10.19 MΩ | met |
-| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | 10.48 MΩ worst | 10.37 MΩ worst | 10.50 MΩ worst | 9.99 MΩ worst | met (stretch) |
-| Slave resistance at code 8 (reported) | none | 10.61 to 10.91 MΩ | 10.96 to 11.33 MΩ | 10.28 to 10.50 MΩ | 10.39 to 10.61 MΩ | reported |
-| Well headroom from the nearer rail | at least 100 mV | 258.3 mV | 259.8 mV | 255.5 mV | 263.8 mV | met |
-| Slave-to-slave mismatch, sigma of 30 samples (extracted array) | at most 3 % | 1.65 % | | | | met |
-| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -49.5 dB | -46.2 dB | -57.8 dB | -47.2 dB | met |
-| Differential output noise, 1 Hz to 1 kHz | at most 80 µV | 41.7 µV | | | | met |
-| Supply current | at most 2 µA | 1.356 µA | | | | met |
+| -3 dB corner, typical | 950 Hz to 1050 Hz | 981.0 Hz |  |  |  | met |
+| -3 dB corner, every corner | 750 Hz to 1250 Hz | 981.0 Hz | 862.8 Hz | 1122.4 Hz | 978.9 Hz | met |
+| Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C (extracted array) | 9 MΩ to 11 MΩ | 10.14 to 10.45 MΩ | 10.01 to 10.34 MΩ | 10.16 to 10.43 MΩ | 9.96 to 10.16 MΩ | met |
+| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | 10.45 MΩ | 10.34 MΩ | 10.43 MΩ | 10.16 MΩ | met (stretch) |
+| Slave resistance at code 8 (reported) | none | 10.54 to 10.89 MΩ | 10.92 to 11.31 MΩ | 10.16 to 10.43 MΩ | 10.36 to 10.59 MΩ | reported |
+| Well headroom from the nearer rail | at least 100 mV | 259.2 mV | 260.4 mV | 257.7 mV | 264.3 mV | met |
+| Slave-to-slave mismatch, sigma of 30 samples (extracted array) | at most 3 % | 1.65 % |  |  |  | met |
+| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -49.5 dB | -46.2 dB | -57.7 dB | -47.2 dB | met |
+| Differential output noise, 1 Hz to 1 kHz | at most 80 µV | 41.7 µV |  |  |  | met |
+| Supply current | at most 2 µA | 1.356 µA |  |  |  | met |
 | Tuning-loop phase margin, worst of the well and B loops | at least 45° | 58.7° | 62.4° | 55.0° | 59.1° | met |
-| Resistance settled to 1 % after a 100 µs ramp of supply and inputs | at most 5 ms | 2.60 ms | 3.31 ms | 1.80 ms | 4.20 ms | met |
-| PTAT current settled to 1 % after a 100 µs / 10 ms ramp | at most 5 ms | 0.002 / 0 ms | 0.018 / 0 ms | 0 / 0 ms | 0.024 / 0 ms | met |
-| Filter differential loop phase margin | at least 45° | 54.7° | 56.5° | 54.8° | 52.4° | met |
-| Filter common-mode loop phase margin | at least 45° | 61.3° | 65.4° | 57.0° | 62.1° | met |
-| Model -3 dB corner against the transistors (model) | at most 5 % | 0.59 % | 0.54 % | 0.99 % | 0.08 % | met |
-| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 2.09 % | 2.08 % | 1.81 % | 1.97 % | met |
-| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 9.21 to 10.72 MΩ | 9.48 to 10.90 MΩ | 9.10 to 11.02 MΩ | 9.25 to 10.87 MΩ | missed at ff_hot (1 of 240), pending |
-| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 10.24 to 10.29 MΩ | 10.34 to 10.39 MΩ | 10.29 to 10.35 MΩ | 10.14 to 10.22 MΩ | met |
-| Change of in-situ R1 with the input sense fed apart | -0.5 % to 0.5 % | 0.001 % | 0.002 % | 0.002 % | 0.000 % | met |
-| Output common-mode shift after a 5 mV input common-mode step | 4.5 mV to 5.5 mV | 4.998 mV | 4.997 mV | 4.997 mV | 4.997 mV | met |
-| Output common-mode overshoot after that step | at most 10 % | 0.0 % | 0.0 % | 0.0 % | 0.01 % | met |
+| Resistance settled to 1 % after a 100 µs ramp of supply and inputs | at most 5 ms | 2.59 ms | 2.96 ms | 1.79 ms | 3.79 ms | met |
+| PTAT current settled to 1 % after a 100 µs or 10 ms ramp, worst | at most 5 ms | 0.008 ms | 0.021 ms | 0.000 ms | 0.023 ms | met |
+| Filter differential loop phase margin | at least 45° | 54.5° | 56.2° | 54.5° | 52.2° | met |
+| Filter common-mode loop phase margin | at least 45° | 54.0° | 58.5° | 49.0° | 55.5° | met |
+| Model -3 dB corner against the transistors (model) | at most 5 % | 0.47 % | 0.47 % | 0.47 % | 0.16 % | met |
+| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 2.01 % | 2.34 % | 1.69 % | 2.12 % | met |
+| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 9.11 to 10.76 MΩ | 9.14 to 10.96 MΩ | 9.05 to 10.78 MΩ | 8.75 to 11.07 MΩ | missed at sf_cold (2 of 240), pending |
+| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 10.20 to 10.25 MΩ | 10.32 to 10.37 MΩ | 10.13 to 10.18 MΩ | 10.12 to 10.20 MΩ | met |
+| Change of in-situ R1 with the input sense fed apart | -0.5 % to 0.5 % | -0.001 % | 0.000 % | 0.001 % | 0.000 % | met |
+| Output common-mode shift after a 5 mV input common-mode step | 4.5 mV to 5.5 mV | 4.998 mV | 4.997 mV | 4.998 mV | 4.997 mV | met |
+| Output common-mode overshoot after that step | at most 10 % | 0.00 % | 0.00 % | 0.00 % | 0.01 % | met |
+| Supply current with pd high, 9 ms after pd rises | at most 10 nA | 0.15 nA | 0.11 nA | 2.57 nA | 0.11 nA | met |
+| Current into each input with pd high, inputs at vcm through 10 kΩ | at most 1000 pA | 0.51 pA | 0.49 pA | 1.67 pA | 0.22 pA | met |
+| Resistance within 1 % of final after pd falls | at most 5 ms | 1.57 ms | 3.55 ms | 1.45 ms | 6.13 ms | missed at sf_cold, pending |
+| Supply current after a supply ramp with pd high | at most 10 nA | 0.109 nA | 0.007 nA | 2.494 nA | 0.039 nA | met |
 
-The last six rows are the project's own. No deck of the run reached its operating point through ngspice's transient fallback, which the trim bench also refuses. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, less the input sense's current, which the bench measures with ammeters at its own port pair. The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends. Both start-up benches fail unless the final value lies within 5 % of a live operating point solved separately at the same corner and code. The one value outside the mismatch row of R1 and R2 is R1 at ff_hot sample 9 (11.02 MΩ, with the monitor at 10.08 MΩ in that sample), set by the slaves' own mismatch and the CMFB's residual offset (doc/failures.rst, sections 6 and 8).
+The last ten rows are the project's own. No deck of the run reached its operating point through ngspice's transient fallback, which the trim bench also refuses. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, less the input sense's current, which the bench measures with ammeters at its own port pair. The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends. Both start-up benches fail unless the final value lies within 5 % of a live operating point solved separately at the same corner and code. The two values outside the mismatch row of R1 and R2 are R2 at sf_cold samples 15 and 24 (8.75 MΩ and 11.07 MΩ), set mostly by the CMFB's output common-mode offset (doc/failures.rst, section 10).
 
-The run also plants two circuit faults, each a patch under tests/faults/ applied to a copy, and both were caught. biquad_cf_unit leaves out one C_F unit of one side (6.00 pF against 7.50 pF): the -3 dB corner at tt rises to 1085.7 Hz and fc_typical fails. The model reads C_F from the block and moves with it, from 974.8 Hz to 1078.8 Hz against the transistors' 1085.3 Hz, in `signoff sim signoff/gibres.toml model filter_ac --corner tt` on a copy of 16deccf with the patch applied. oa2_miller_cap leaves OA2 with one Miller capacitor: the B loop's phase margin falls to about 25° at tt and 20° at ff_hot, and tuning_pm fails.
+The run also plants three circuit faults, each a patch under tests/faults/ applied to a copy, and all three were caught. biquad_cf_unit leaves out one C_F unit of one side (6.00 pF against 7.50 pF): the -3 dB corner at tt rises to 1085.7 Hz and fc_typical fails. The model reads C_F from the block and moves with it, from 974.8 Hz to 1078.8 Hz against the transistors' 1085.3 Hz, in `signoff sim signoff/gibres.toml model filter_ac --corner tt` on a copy of 16deccf with the patch applied. oa2_miller_cap leaves OA2 with one Miller capacitor: the B loop's phase margin falls to about 25° at tt and 20° at ff_hot, and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down: the supply current after a ramp with pd high reads 19.9 nA at ff_hot in `signoff sim` on a patched copy, and pd_ramp_current fails.
 
 `signoff run signoff/core.toml` judges the drawn core: zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match for both cells, the mismatch bench on the extracted array alone, a pair bench on the extracted gibres_bdpair alone (designed offset within 13.8 mV to 18.7 mV at every corner), and a planted layout fault that LVS must catch. Its last line is SIGNOFF PASS in CI.
 
-`signoff run signoff/gibres.toml --release` on commit ecd01b8 ended with **SIGNOFF FAIL** (exit 1). Its figures equal those above, both faults were caught, and the one failing item is the open row res_trimmed_mc, which a release does not allow. The design is therefore not released. A clean-clone run of `bash .ci/run` on commit 6649322 (empty HOME, CI=true) ended with exit 0 after about 14 minutes on 8 cores: 94 tests passed, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/gibres.toml, with the same figures.
+`signoff run signoff/gibres.toml --release` was not run on the current circuit. Two rows stand in signoff/pending and a release allows none, so the design is not released. The last release run, on commit ecd01b8 before power-down, ended with **SIGNOFF FAIL** on res_trimmed_mc. CLEANCLONE
 
 ## 3 Pins
 
@@ -145,4 +149,4 @@ make check    # the tests and the whole sign-off of every configuration in signo
 
 ## 8 What was not run
 
-The crossings were run on commit 16deccf (doc/crossings.rst). Every crossed case converges and meets its binding rows except one sweep point of the trim bench at ff with high passives, 70 °C, 1.1 V, where the run with the input sense fed apart reaches its first operating point only through ngspice's transient fallback; it is listed in signoff/pending. The mismatch row of in-situ R1 and R2 is missed by 1 of 240 values and is listed in signoff/pending. Only the array and the pair are drawn; the other blocks and the routing between blocks are not. The model has no noise, start-up or tuning loop, so noise, start-up and stability figures come from the transistors only. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
+The crossings (doc/crossings.rst) were last run whole on commit 16deccf, before power-down. `make crossings` now also runs the trim bench with 16 mismatch samples at the two crossed passive corners and the power-down bench at every crossed corner, but it was not rerun on the current circuit. The trim bench alone ran 16 samples at both crossed passive corners on 6b0ba32: every code was found (9 to 15 at ss with low passives, 1 to 5 at ff with high passives) and no deck fell back to ngspice's transient operating point (doc/failures.rst, section 10). The mismatch row of in-situ R1 and R2 misses by 2 of 240 values and the wake-up time misses at sf_cold, and both are listed in signoff/pending. A release run was not made. The THD stretch rows, the model's tuning law and the drawing of more blocks are later work. Only the array and the pair are drawn; the other blocks and the routing between blocks are not. The model has no noise, start-up or tuning loop, so noise, start-up and stability figures come from the transistors only. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
