@@ -231,12 +231,12 @@ The built specification was reviewed, and then the plan for the work beyond it. 
      - The filter could not be switched off.
      - serious
      - Pin pd switches every bias branch off, holds the outputs, the well and the tuning nodes at vcm, and wakes through the power-on precharge.
-     - Project rows pd_supply_current, pd_input_current, pd_wake and pd_ramp_current at every corner, and the planted fault pd_startup_stack. pd_wake misses at sf_cold (6.08 ms) and is pending.
+     - Project rows pd_supply_current, pd_input_current, pd_wake and pd_ramp_current at every corner, and the planted fault pd_startup_stack. On 26a4dd7 the power-down supply current is 2.57 nA worst (ff_hot), the input current 1.67 pA, and wake-up 1.45 ms to 3.55 ms except 6.13 ms at sf_cold, which is pending.
    * - R28
      - res_trimmed_mc missed by 1 of 240 values, which fails the release.
      - minor
      - The miss was decomposed, and the CMFB's loads and diodes doubled in width (doc/failures.rst, section 10).
-     - res_trimmed_mc at every corner with 30 samples.
+     - res_trimmed_mc at every corner with 30 samples: met at ff_hot (9.05 MΩ to 10.78 MΩ) on 26a4dd7, but the new draws miss twice at sf_cold (8.75 MΩ and 11.07 MΩ), which is pending.
    * - R29
      - Only the array and the pair are drawn.
      - minor
