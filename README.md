@@ -74,7 +74,7 @@ The run also plants three circuit faults, each a patch under tests/faults/ appli
 
 `signoff run signoff/core.toml` judges the drawn core: zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match for both cells, the mismatch bench on the extracted array alone, a pair bench on the extracted gibres_bdpair alone (designed offset within 13.8 mV to 18.7 mV at every corner), and a planted layout fault that LVS must catch. Its last line is SIGNOFF PASS in CI.
 
-`signoff run signoff/gibres.toml --release` was not run on the current circuit. Two rows stand in signoff/pending and a release allows none, so the design is not released. The last release run, on commit ecd01b8 before power-down, ended with **SIGNOFF FAIL** on res_trimmed_mc. CLEANCLONE
+`signoff run signoff/gibres.toml --release` was not run on the current circuit. Two rows stand in signoff/pending and a release allows none, so the design is not released. The last release run, on commit ecd01b8 before power-down, ended with **SIGNOFF FAIL** on res_trimmed_mc. A clean-clone run of `bash .ci/run` on commit cfef21d (empty HOME, CI=true) ended with exit 0 after about 16 minutes on 8 cores: 94 tests passed, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/gibres.toml, open on res_trimmed_mc and pd_wake with the figures above. The later commits change only documents and the wording of signoff/pending.
 
 ## 3 Pins
 
