@@ -40,10 +40,11 @@ xswb   mb   pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=8     ad=0.29
 xswp   outp pd    vcm  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=1     ad=0.29    as=0.29    pd=1.58  ps=1.58  $ beats nA of leakage at 0.3 V of VGS
 xswn   outn pd    vcm  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=1     ad=0.29    as=0.29    pd=1.58  ps=1.58  $ same as xswp
 
-* OA1 is up before the precharge ends and would rail the well while ma is held,
-* which kicks vcmt through the pair wells. The well is therefore held at vcm
-* with the other nodes. An nMOS switch on pgb conducts only once vdd is above
-* vcm, late in a supply ramp.
-xsww   well pgb   vcm  vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5   ad=0.58    as=0.58    pd=2.58  ps=2.58  $ outruns OA1's 60 nA pull-up
+* The well is held at vcm with the other nodes, so in power-down the slaves
+* keep every filter node at vcm and no array junction is biased. An nMOS
+* switch on pgb conducts only once vdd is above vcm, late in a supply ramp.
+* At 0.3 V of VGS it holds against leakage but not against OA1, which still
+* lifts the well in the last tens of us before the precharge ends.
+xsww   well pgb   vcm  vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5   ad=0.58    as=0.58    pd=2.58  ps=2.58  $ holds the well against leakage in power-down
 
 .ends gibres_precharge
