@@ -399,7 +399,7 @@ The trim bench at the four corners (``--samples 0``) then read the figures below
 9 Power-down
 ------------
 
-The pin pd switches every bias branch off: the PTAT's start-up stack is opened at its top device, vbp is pulled to vdd and vbn, kick and iref to vss, ifd is pulled to vss, and the gates of the filter op-amp's stage-1 outputs to vdd. gibres_precharge holds the outputs at vcm throughout power-down, and its detector is re-armed by pd, so vcmi, vcmt, ma, mb and the well are held at vcm until the PTAT current flows again, as after a supply ramp. The failures met on the way are kept below. Figures are from ``signoff sim`` runs of one bench, with gibres_array and gibres_bdpair extracted and the other blocks on the schematic.
+The pin pd switches every bias branch off: the PTAT's start-up stack is opened at its top device, vbp is pulled to vdd and vbn, kick and iref to vss, ifd is pulled to vss, and the gates of the filter op-amp's stage-1 outputs to vdd. gibres_precharge holds the outputs at vcm throughout power-down, and its detector is re-armed by pd, so vcmi, ma, mb and the well are held at vcm, and vcmt and vcms at the outputs, until the PTAT current flows again and about 0.3 ms after (at sf, 0 °C), as after a supply ramp. The failures met on the way are kept below. Figures are from ``signoff sim`` runs of one bench, with gibres_array and gibres_bdpair extracted and the other blocks on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -422,13 +422,28 @@ The pin pd switches every bias branch off: the PTAT's start-up stack is opened a
      - The switch moved into gibres_precharge on pgb, so the well is held with ma and mb until the PTAT current flows (attempt 3).
    * - Wake-up, attempt 3: the well held with the other precharged nodes. 6.08 ms at sf_cold with 12 ms of record after wake-up, 3.52 ms at ss_cold, 1.58 ms at tt and 1.45 ms at ff_hot.
      - The precharge ends about 30 µs after the PTAT current flows, because the detector sees iref while the filter op-amp's bias ifd needs about 0.1 ms more. The CMFB tail then turns on after the release, its source falls about 0.3 V, and the outputs swing from 0.40 V to 0.84 V. The output senses and gibres_refsense keep part of that swing as offsets of about 15 mV, which decay for several ms at 0 °C.
-     - Kept: the row pd_wake stays open at sf_cold in signoff/pending.
+     - Kept until attempt 6, with the row pd_wake open at sf_cold in signoff/pending.
    * - Wake-up, attempt 4: a detector capacitor of 1.9 pF instead of 0.2 pF, so the precharge lasts about 0.4 ms.
      - Wake-up reads 4.93 ms at sf_cold, but the precharge after a supply ramp lasts as long, and settle reads 5.12 ms at sf_cold, a locked row. 0.85 pF gave 5.01 ms and 0.45 pF 6.57 ms for settle.
      - Reverted.
    * - Wake-up, attempt 5: the detector on ifd instead of iref, so the precharge ends once the filter op-amp is biased.
      - The CMFB swing now falls inside the precharge, which the nMOS output switches cannot hold, and vcmt, held by its 1.6 MΩ switch, followed it to 0.73 V and ended 55 mV high. No wake-up figure at sf_cold, settle 5.45 ms.
      - Reverted. vcms held with the other nodes (with either detector capacitor) gave no wake-up figure either.
+   * - Wake-up, attempt 6, the cause traced with every node of the loops saved (6.13 ms at sf_cold before it).
+     - Three things moved the loops after the precharge ended. The well's nMOS switch took the slow node pgb, so it let go tens of µs before the pMOS switches on pg, and OA1 lifted the well to vdd meanwhile. Each tuning op-amp's stage 1 was still charging its mirror (5760 µm² of gate on a 20 nA tail), so its stage 2 was off, and on release ma and mb swung to 1.03 V and the well to 1.10 V. These swings and the CMFB tail's turn-on left vcmt 12 mV above the outputs and vcms and vcmi 20 mV under them, and gibres_refsense drains vcmt with a time constant of about 1.2 ms at 0 °C.
+     - The detector capacitor is 1.8 pF, so the precharge lasts about 0.3 ms at sf, 0 °C. The switches take two sharp copies of pgb (pg and hold), so all let go at one time. hold ties each tuning op-amp's stage-1 output to its mirror diode (gibres_tune, xrs1 and xrs2), and ties vcmt and vcms to both outputs instead of vcm (xswt1, xswt2, xsws1, xsws2). pd_wake reads 1.04 ms (tt), 1.54 ms (ss_cold), 1.04 ms (ff_hot) and 3.04 ms (sf_cold), and settle 1.85, 2.82, 1.54 and 3.50 ms.
+   * - Attempt 6, first cut: vcmt and vcms tied to the outputs by pMOS switches with their wells on vcmt and vcms.
+     - The DC operating point at ff, 70 °C, 1.3 V fell back to a transient after source stepping failed, and the trim search then stopped with the inputs 0.31 mV from vcm, because the pulled vcm sat 0.3 mV low.
+     - The switches' wells sit on the outputs, which are driven: no fallback at any corner.
+   * - Attempt 6 without the stage-1 resets.
+     - settle 6.17 ms at sf_cold, wake-up 3.42 ms.
+     - The resets are kept.
+   * - Attempt 6 with the 0.2 pF detector capacitor.
+     - The start-up record had not settled within 5 % of the live point at its end, and wake-up read 5.04 ms at sf_cold.
+     - 1.8 pF is kept.
+   * - Attempt 6 with the well held by a pMOS switch on pg from vcm.
+     - Wake-up 3.57 ms and settle 3.74 ms at sf_cold, against 3.18 ms and 3.43 ms with an nMOS switch on hold. A pMOS switch from vcm also conducts while vdd is below vcm and feeds vcm into the rising supply through OA1's load.
+     - The nMOS switch on hold is kept.
 
 
 10 Trim on every wafer and the release row

@@ -16,7 +16,7 @@ xptat   vdd vss trim3 trim2 trim1 trim0 pd iref         gibres_ptat
 xbias   vdd vss iref ma irep ioa1 ioa2 ifd               gibres_bias
 
 * ---- tuning loop ---------------------------------------------------------
-xtune   vdd vss vcm vcmt iref irep ioa1 ioa2 ma mb vg wo bo  gibres_tune
+xtune   vdd vss vcm vcmt iref irep ioa1 ioa2 ma mb vg wo bo pgb gibres_tune
 
 * ---- resistor array ------------------------------------------------------
 * r1 input to x, r2 x to the opposite output, r3 x to the amplifier input
@@ -40,9 +40,11 @@ xsenseo oap oan vcms vss                                 gibres_cmsense
 xsensei sip sin vcmi vss                                 gibres_cmsense
 xsenset oap oan vcmt vss                                 gibres_refsense
 
-* vcmi, vcmt, both master ends and the well are held at vcm until the bias is
-* up and throughout power-down, and the outputs throughout power-down.
-xpre    vdd vss iref vcm vcmi vcmt ma mb oap oan well pd gibres_precharge
+* vcmi, both master ends and the well are held at vcm, and vcmt and vcms at
+* the outputs, until the bias is up and throughout power-down; the outputs
+* are held at vcm throughout power-down. pgb, high during the precharge,
+* resets the tuning op-amps' stage 1 for the same time.
+xpre    vdd vss iref vcm vcmi vcmt vcms ma mb oap oan well pd pgb gibres_precharge
 
 * vcmi is made slower than vcms, so the output common mode approaches an input
 * common-mode step from below.

@@ -2,7 +2,7 @@
 * gibres_tune.spice  Well and B loop op-amps with vg replica
 * ----------------------------------------------------------------------------
 
-.subckt gibres_tune vdd vss vcm vcms nbias irep ioa1 ioa2 ma mb vg wo bo
+.subckt gibres_tune vdd vss vcm vcms nbias irep ioa1 ioa2 ma mb vg wo bo pgb
 
 * ---- OA1, well driver -------------------------------------------------------
 * The larger half senses ma and feeds the mirror diode, so ma is the inverting
@@ -22,6 +22,17 @@ xamp2   vdd   vss   d2m d2p s2   g2    bo   ioa2  nbias  gibres_bdamp
 xcc2a   d2p   bo   sky130_fd_pr__cap_mim_m3_1  w=30 l=30  $ with xcc2b and xcc2c, B loop near 1.4 kHz
 xcc2b   d2p   bo   sky130_fd_pr__cap_mim_m3_1  w=30 l=30  $ same as xcc2a
 xcc2c   d2p   bo   sky130_fd_pr__cap_mim_m3_1  w=30 l=30  $ same as xcc2a
+
+* ---- stage-1 resets ---------------------------------------------------------
+* During the precharge each stage-1 output is tied to its mirror diode, so
+* stage 2 runs near its working current while the tail charges the large
+* mirror, and each loop starts near balance when the precharge ends. Without
+* them start-up settled in 6.17 ms at sf_cold. The gates take the precharge
+* detector's node pgb, which falls slowly, and not its sharp inverted copy:
+* driven from that copy, the DC operating point at ff, 70 C fell back to a
+* transient in 5 of 30 mismatch samples, and from pgb in none.
+xrs1  d1p  pgb   d1m  vss  sky130_fd_pr__nfet_01v8_lvt  w=1  l=1  ad=0.29 as=0.29 pd=1.58 ps=1.58  $ 0.8 V of VGS when on, off with Vds near 0
+xrs2  d2p  pgb   d2m  vss  sky130_fd_pr__nfet_01v8_lvt  w=1  l=1  ad=0.29 as=0.29 pd=1.58 ps=1.58  $ same as xrs1
 
 * ---- well clamp --------------------------------------------------------------
 * With OA1's sink limited, this follower holds the well no lower than about
