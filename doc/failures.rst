@@ -399,7 +399,7 @@ The trim bench at the four corners (``--samples 0``) then read the figures below
 9 Power-down
 ------------
 
-The pin pd switches every bias branch off: the PTAT's start-up stack is opened at its top device, vbp is pulled to vdd and vbn, kick and iref to vss, ifd is pulled to vss, and the gates of the filter op-amp's stage-1 outputs to vdd. gibres_precharge holds the outputs at vcm throughout power-down, and its detector is re-armed by pd, so vcmi, ma, mb and the well are held at vcm, and vcmt and vcms at the outputs, until the PTAT current flows again and about 0.3 ms after (at sf, 0 °C), as after a supply ramp. The failures met on the way are kept below. Figures are from ``signoff sim`` runs of one bench, with gibres_array and gibres_bdpair extracted and the other blocks on the schematic.
+The pin pd switches every bias branch off: the PTAT's start-up stack is opened at its top device, vbp is pulled to vdd and vbn, kick and iref to vss, ifd is pulled to vss, and the gates of the filter op-amp's stage-1 outputs to vdd. gibres_precharge holds the outputs at vcm throughout power-down, and its detector is re-armed by pd, so vcmi, ma, mb and the well are held at vcm, and vcmt and vcms at the outputs, until about 0.55 ms after the PTAT current flows again (at sf, 0 °C), as after a supply ramp. The failures met on the way are kept below. Figures are from ``signoff sim`` runs of one bench, with gibres_array and gibres_bdpair extracted and the other blocks on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -431,19 +431,22 @@ The pin pd switches every bias branch off: the PTAT's start-up stack is opened a
      - Reverted. vcms held with the other nodes (with either detector capacitor) gave no wake-up figure either.
    * - Wake-up, attempt 6, the cause traced with every node of the loops saved (6.13 ms at sf_cold before it).
      - Three things moved the loops after the precharge ended. The well's nMOS switch took the slow node pgb, so it let go tens of µs before the pMOS switches on pg, and OA1 lifted the well to vdd meanwhile. Each tuning op-amp's stage 1 was still charging its mirror (5760 µm² of gate on a 20 nA tail), so its stage 2 was off, and on release ma and mb swung to 1.03 V and the well to 1.10 V. These swings and the CMFB tail's turn-on left vcmt 12 mV above the outputs and vcms and vcmi 20 mV under them, and gibres_refsense drains vcmt with a time constant of about 1.2 ms at 0 °C.
-     - The detector capacitor is 1.8 pF, so the precharge lasts about 0.3 ms at sf, 0 °C. The switches take two sharp copies of pgb (pg and hold), so all let go at one time. hold ties each tuning op-amp's stage-1 output to its mirror diode (gibres_tune, xrs1 and xrs2), and ties vcmt and vcms to both outputs instead of vcm (xswt1, xswt2, xsws1, xsws2). pd_wake reads 1.04 ms (tt), 1.54 ms (ss_cold), 1.04 ms (ff_hot) and 3.04 ms (sf_cold), and settle 1.85, 2.82, 1.54 and 3.50 ms.
+     - The detector capacitor is 3.5 pF, so the precharge outlasts the op-amps' bias turn-on. The switches take two sharp copies of pgb (pg and hold) and let go at one time. pgb ties each tuning op-amp's stage-1 output to its mirror diode (gibres_tune, xrs1 and xrs2). vcmt and vcms are tied to both outputs instead of vcm (xswt1, xswt2, xsws1, xsws2). pd_wake reads 1.38 ms (tt), 1.62 ms (ss_cold), 0.93 ms (ff_hot) and 1.66 ms (sf_cold), and settle 1.71, 2.34, 1.42 and 2.31 ms, on f20d5ef.
    * - Attempt 6, first cut: vcmt and vcms tied to the outputs by pMOS switches with their wells on vcmt and vcms.
      - The DC operating point at ff, 70 °C, 1.3 V fell back to a transient after source stepping failed, and the trim search then stopped with the inputs 0.31 mV from vcm, because the pulled vcm sat 0.3 mV low.
-     - The switches' wells sit on the outputs, which are driven: no fallback at any corner.
-   * - Attempt 6 without the stage-1 resets.
+     - Wells on the outputs: no fallback in the corner runs, but the trim bench at ff, 70 °C, 1.1 V fell back once, when its 5 mV differential input was applied. Wells on vdd, so no junction joins a sense to an output: no fallback in the 34 trim decks at ff_hot.
+   * - Attempt 6 without the stage-1 resets, detector capacitor 1.8 pF.
      - settle 6.17 ms at sf_cold, wake-up 3.42 ms.
      - The resets are kept.
-   * - Attempt 6 with the 0.2 pF detector capacitor.
+   * - Attempt 6 with a 0.2 pF detector capacitor.
      - The start-up record had not settled within 5 % of the live point at its end, and wake-up read 5.04 ms at sf_cold.
-     - 1.8 pF is kept.
+     - A larger capacitor.
+   * - Attempt 6 with the stage-1 resets on the sharp copy hold and a 1.8 pF detector capacitor.
+     - settle 3.50 ms and wake-up 3.04 ms at sf_cold, but in the trim bench with 30 mismatch samples at ff_hot the DC operating point fell back to a transient in 6 samples, after dynamic gmin, true gmin and source stepping had all failed. In one of them the transient left pgb at 0.71 V with 5.9 nA still flowing in xdet, so the in-situ R1 read 119.8 MΩ. Rerunning the 30 samples' trim decks (not the sense-apart decks) with the resets' gates on pgb gave no fallback, and with them on vss none either.
+     - The resets take pgb, which lets go of them before pg switches. With 1.8 pF settle then read 4.32 ms at sf_cold, and with 3.5 pF 2.31 ms.
    * - Attempt 6 with the well held by a pMOS switch on pg from vcm.
-     - Wake-up 3.57 ms and settle 3.74 ms at sf_cold, against 3.18 ms and 3.43 ms with an nMOS switch on hold. A pMOS switch from vcm also conducts while vdd is below vcm and feeds vcm into the rising supply through OA1's load.
-     - The nMOS switch on hold is kept.
+     - With the resets on hold: wake-up 3.57 ms and settle 3.74 ms at sf_cold, against 3.18 ms and 3.43 ms with the nMOS switch on hold. With the resets on pgb: settle 5.29 ms. A pMOS switch from vcm also conducts while vdd is below vcm and feeds vcm into the rising supply through OA1's load.
+     - The nMOS switch on hold is kept. At 0.3 V of VGS it does not hold the well against OA1 during the precharge, and a switch ten times wider did not either (settle 4.29 ms against 4.32 ms).
 
 
 10 Trim on every wafer and the release row

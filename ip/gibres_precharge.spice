@@ -7,15 +7,13 @@
 
 * ---- bias detector ---------------------------------------------------------
 * pgb follows the supply ramp through xcpor and falls once the PTAT current
-* flows in xdet, so the precharge ends when the bias is up, not after a time.
-* One 5 nA unit discharges xcpor to the inverter's threshold in about 0.4 ms.
+* flows in xdet, reaching the inverter's threshold 0.55 ms later at sf, 0 C.
 * By then the filter op-amp is biased and each tuning op-amp's stage 1 has
-* charged its large mirror, which a 20 nA tail takes about 0.3 ms to do, so
-* every loop leaves the precharge near its working point. pgb is a port,
-* because gibres_tune resets the tuning op-amps' stage 1 on it.
+* charged its large mirror, so every loop leaves the precharge near its
+* working point. gibres_tune resets the tuning op-amps' stage 1 on pgb.
 xdet   pgb  iref  vss  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ one 5 nA bias unit, outruns xpu
 xpu    pgb  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1     ps=1     $ off, pA leakage keeps pgb defined while the bias is off
-xcpor  pgb  vdd   sky130_fd_pr__cap_mim_m3_1  w=42  l=42  $ 3.5 pF; 1.8 pF settled start-up in 4.32 ms at sf_cold, 2.31 ms with this
+xcpor  pgb  vdd   sky130_fd_pr__cap_mim_m3_1  w=42  l=42  $ 3.5 pF, start-up settles in 2.31 ms at sf_cold against 4.32 ms with 1.8 pF
 
 * pd re-arms the detector, so power-down holds every node as a supply ramp
 * does and wake-up ends the precharge on the PTAT current, as power-on does.
@@ -46,13 +44,12 @@ xswb   mb   pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=8     ad=0.29
 * mode when the precharge ends and its capacitors hold no offset that its
 * slow devices would take ms to drain. With vcms free and vcmi held, the
 * CMFB tail's turn-on left vcms 16 mV under the outputs, and the CM loop
-* moved the outputs by as much (doc/failures.rst, section 9). Wells on the outputs,
-* so their leakage lands on driven nodes; wells on the senses made the DC
-* solution at ff, 70 C fall back to a transient.
-xswt1  vcmt pg    outp outp sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ about 100 kohm on against 7 pF, Vds near 0 when off
-xswt2  vcmt pg    outn outn sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ same as xswt1
-xsws1  vcms pg    outp outp sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ same as xswt1
-xsws2  vcms pg    outn outn sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ same as xswt1
+* moved the outputs by as much (doc/failures.rst, section 9). The wells sit
+* on vdd, so no junction joins a sense to an output.
+xswt1  vcmt pg    outp vdd sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ about 100 kohm on against 7 pF, Vds near 0 when off
+xswt2  vcmt pg    outn vdd sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ same as xswt1
+xsws1  vcms pg    outp vdd sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ same as xswt1
+xsws2  vcms pg    outn vdd sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ same as xswt1
 
 * ---- well hold -------------------------------------------------------------
 * The well is held at vcm with the other nodes, so in power-down the slaves
