@@ -32,8 +32,8 @@ The block diagram below shows the signal path (bottom) and the tuning path (top)
                |                               [ gibres_fdamp: FD Miller op-amp, CT CMFB ] --> outp, outn
                |                                      ^ vcmi     ^ vcms        |
                +--> [ gibres_cmsense, input ] --vcmi--+          +-- [ gibres_cmsense, output ]
-                     [ gibres_precharge ] holds vcmi, vcmt,          [ gibres_refsense ] --vcmt--> gibres_tune
-                     ma and mb at vcm until the bias is up
+                     [ gibres_precharge ] holds vcmi, ma, mb         [ gibres_refsense ] --vcmt--> gibres_tune
+                     and the well at vcm, vcmt and vcms at the outputs, until the bias is up
 
 Per side, R1 runs from the input to the node x, R2 from x to the opposite output and R3 from x to the op-amp input. C_F (7.50 pF a side) feeds back from each output to the opposite op-amp input, and C_X (16.9 pF) floats between the two x nodes. The CMFB holds the output common mode at vcmi, the sensed input common mode, so every filter node and the master sit at the input common mode. The tuning loop takes its reference vcmt from a third, low-resistance sense at the outputs, which also carries the wells of one half of each bulk-driven pair.
 
@@ -295,11 +295,11 @@ The host supplies vcm at 0.80 V, independent of vdd. vcm biases the vg replica, 
 
 The benches drive inp and inn through 10 kΩ a side and load outp and outn with 2 pF a side. Each input feeds R1 and the input common-mode sense only, so a source impedance of 10 kΩ adds about 0.1 % to R1. The output stage sinks 250 nA a side. No resistive load was simulated, so only a capacitive load of about 2 pF a side is characterised.
 
-After the supply rises, the PTAT start-up circuit brings up the bias, the precharge holds vcmi, vcmt and both master ends at vcm until the PTAT current flows, and the tuning loop then settles the well. The slave resistance is within 1 % of its final value at most 5 ms after a 100 µs ramp of the supply at every corner (figures in section 3). The inputs rise with the supply in that test, as the front end before the filter does.
+After the supply rises, the PTAT start-up circuit brings up the bias. The precharge holds vcmi, both master ends and the well at vcm and ties vcmt and vcms to the outputs, while the op-amps' bias comes up and each tuning op-amp's stage 1 is reset. It ends a fixed charge after the PTAT current flows, 0.55 ms at sf, 0 °C, and the tuning loop then settles the well. The slave resistance is within 1 % of its final value at most 5 ms after a 100 µs ramp of the supply at every corner (figures in section 3). The inputs rise with the supply in that test, as the front end before the filter does.
 
 The trim pins must sit at the supply levels, because the trim inverters run from vdd. A code set with pins that float is undefined.
 
-With pd high every bias branch is off. The PTAT's start-up stack is opened, the bias mirrors and all three op-amps carry no current, and the filter op-amp's output drivers are cut from vdd by a header each. The outputs are held at vcm, and the precharge holds vcmi, vcmt, both master ends and the array's well at vcm, so the slaves keep every filter node at vcm and no junction of the array or the pairs is forward-biased. vcm, the trim pins and the inputs stay applied. When pd falls the chip wakes up through the same precharge as after a supply ramp, and a supply ramp with pd high keeps the chip off. The power-down figures are listed below, from ``signoff run signoff/gibres.toml`` on 26a4dd7, with the array and the pair extracted and the other blocks on the schematic. The supply current is taken from a transient 9 ms after pd rises, and the extraction holds capacitance only, so n-well leakage to the substrate is in no figure. Wake-up misses its 5 ms at sf_cold and is listed in signoff/pending (doc/failures.rst, section 9).
+With pd high every bias branch is off. The PTAT's start-up stack is opened, the bias mirrors and all three op-amps carry no current, and the filter op-amp's output drivers are cut from vdd by a header each. The outputs are held at vcm, and the precharge holds vcmi, both master ends and the array's well at vcm and ties vcmt and vcms to the outputs, so the slaves keep every filter node at vcm and no junction of the array or the pairs is forward-biased. vcm, the trim pins and the inputs stay applied. When pd falls the chip wakes up through the same precharge as after a supply ramp, and a supply ramp with pd high keeps the chip off. The power-down figures are listed below, from ``signoff run signoff/gibres.toml`` on 26a4dd7, with the array and the pair extracted and the other blocks on the schematic. The supply current is taken from a transient 9 ms after pd rises, and the extraction holds capacitance only, so n-well leakage to the substrate is in no figure. Wake-up misses its 5 ms at sf_cold and is listed in signoff/pending (doc/failures.rst, section 9).
 
 .. list-table::
    :header-rows: 1

@@ -41,7 +41,8 @@ RECORD_STEP = 10e-6
 TOP_HZ = 20e3
 LINE_GUARD_HZ = 2.0
 
-FIXED_UNITS = 17
+FIXED_UNITS = 22
+BIT3_GAIN = 30 / 22
 CODES = range(16)
 COMPARED_CODES = (0, 8, 15)
 
@@ -288,9 +289,14 @@ def transistor_harmonics(path):
 
 # ---- trim law --------------------------------------------------------------
 
+def trim_units(code):
+    """R_T in LSB: FIXED_UNITS plus bits 0 to 2, times BIT3_GAIN when bit 3 is set."""
+    return (FIXED_UNITS + (code & 7)) * (BIT3_GAIN if code & 8 else 1.0)
+
+
 def trim_law(code, anchor_code, anchor_ohm):
-    """R(code) when R_T is FIXED_UNITS fixed LSB units plus code units."""
-    return anchor_ohm * (FIXED_UNITS + code) / (FIXED_UNITS + anchor_code)
+    """R(code) when R is proportional to R_T."""
+    return anchor_ohm * trim_units(code) / trim_units(anchor_code)
 
 
 def trim_monitor(path):
@@ -447,8 +453,8 @@ def document(run, cards, transistor, thd, long, tt_transistor, trims, plot_note)
             law, measured, error = trim["rows"][compared]
             cells.append(f"{law / 1e6:.4f} / {measured / 1e6:.4f} ({error:+.2f} %)")
         trim_rows.append(cells)
-    parts.append(section(5, "Trim law", f"The trim law R(code) = R(k) (17 + code)/(17 + k), with R_T of 17 fixed "
-                         "LSB units plus code units, is anchored at the trimmed code k and compared below with "
+    parts.append(section(5, "Trim law", f"The trim law R(code) = R(k) R_T(code)/R_T(k), with R_T of 22 fixed "
+                         "LSB units plus bits 0 to 2, times 30/22 when bit 3 is set, is anchored at the trimmed code k and compared below with "
                          "the transistor monitor sweep (trim_monitor.txt of the model bench, 27 C and 1.2 V) of "
                          f"run {run['commit']}. Each cell gives the law and the transistors in Mohm and the law's "
                          "error.",

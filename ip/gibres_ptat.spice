@@ -23,48 +23,61 @@ xmn2_7   vbp     vbn     rt      vss   sky130_fd_pr__nfet_01v8      w=8     l=4 
 
 * R_T fixed part
 * The fixed part is n+ diffusion (tc1 1.42e-3/K against 0.51e-3/K for the poly), so
-* R_T rises about 0.64e-3/K faster at code 7. That cancels the fall of V_os/V_PTAT,
-* which left the tuned resistance 4.4 % lower at 70 C than at 0 C.
-xrb0     rt      rb1     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb1     rb1     rb2     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb2     rb2     rb3     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb3     rb3     rb4     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb4     rb4     rb5     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb5     rb5     rb6     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb6     rb6     rb7     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb7     rb7     rb8     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb8     rb8     rb9     vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb9     rb9     rb10    vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb10    rb10    rb11    vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb11    rb11    rb12    vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb12    rb12    rb13    vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb13    rb13    rb14    vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb14    rb14    rb15    vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb15    rb15    rb16    vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
-xrb16    rb16    t0      vss   sky130_fd_pr__res_generic_nd w=0.42  l=194    $ one LSB, 53.3 kohm at 27 C like the poly units
+* R_T rises about 0.6e-3/K faster than poly alone near the middle code. That cancels
+* the fall of V_os/V_PTAT, which left the tuned resistance 4.4 % lower at 70 C than
+* at 0 C.
+xrb0    rt      rb1     vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb1    rb1     rb2     vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb2    rb2     rb3     vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb3    rb3     rb4     vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb4    rb4     rb5     vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb5    rb5     rb6     vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb6    rb6     rb7     vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb7    rb7     rb8     vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb8    rb8     rb9     vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb9    rb9     rb10    vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb10   rb10    rb11    vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb11   rb11    rb12    vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb12   rb12    rb13    vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb13   rb13    rb14    vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb14   rb14    rb15    vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb15   rb15    rb16    vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb16   rb16    rb17    vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
+xrb17   rb17    t0      vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
 
 * R_T trim segments
-* The segments sit next to vss, so every switch has the full gate drive. A switch is on
-* when its bit is low, which makes R_T rise with the code.
-xrs0_0   t0      t1      vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
-xms0     t0      trimb0  t1      vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=4.58    ps=4.58    $ Ron 0.3 kohm to 0.45 kohm, under 1 % of the LSB
-xrs1_0   t1      s1_1    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
-xrs1_1   s1_1    t2      vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
-xms1     t1      trimb1  t2      vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=4.58    ps=4.58    $ Ron 0.3 kohm to 0.45 kohm, under 1 % of the LSB
-xrs2_0   t2      s2_1    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
-xrs2_1   s2_1    s2_2    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
-xrs2_2   s2_2    s2_3    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
-xrs2_3   s2_3    t3      vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
-xms2     t2      trimb2  t3      vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=4.58    ps=4.58    $ Ron 0.3 kohm to 0.45 kohm, under 1 % of the LSB
-xrs3_0   t3      s3_1    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
-xrs3_1   s3_1    s3_2    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
-xrs3_2   s3_2    s3_3    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
-xrs3_3   s3_3    s3_4    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
-xrs3_4   s3_4    s3_5    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
-xrs3_5   s3_5    s3_6    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
-xrs3_6   s3_6    s3_7    vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
-xrs3_7   s3_7    vss     vss   sky130_fd_pr__res_high_po w=0.69  l=112    $ one LSB
-xms3     t3      trimb3  vss     vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=4.58    ps=4.58    $ Ron 0.3 kohm to 0.45 kohm, under 1 % of the LSB
+* Bits 0 to 2 add 1, 2 and 4 LSB to 22. Bit 3 switches in a second string of
+* 8 LSB with its own 0.36, 0.73 and 1.45 LSB segments on bits 0 to 2, so it
+* multiplies R_T by 30/22 whatever the lower bits. A step is then at most
+* 1/22 of R_T (4.5 %) at any code, against 1/17 (5.9 %) with four binary
+* segments over about the same range (1.80:1). The segments sit next to vss,
+* so every switch has the full gate drive. A switch is on when its bit is low,
+* which makes R_T rise with the code.
+xrs0_0   t0      t1      vss   sky130_fd_pr__res_high_po w=0.69  l=91     $ one LSB, 43.4 kohm
+xms0     t0      trimb0  t1      vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=4.58    ps=4.58    $ Ron 0.3 kohm to 0.45 kohm, 1 % of the LSB
+xrs1_0   t1      s1_1    vss   sky130_fd_pr__res_high_po w=0.69  l=91     $ one LSB
+xrs1_1   s1_1    t2      vss   sky130_fd_pr__res_high_po w=0.69  l=91     $ one LSB
+xms1     t1      trimb1  t2      vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=4.58    ps=4.58    $ same as xms0
+xrs2_0   t2      s2_1    vss   sky130_fd_pr__res_high_po w=0.69  l=91     $ one LSB
+xrs2_1   s2_1    s2_2    vss   sky130_fd_pr__res_high_po w=0.69  l=91     $ one LSB
+xrs2_2   s2_2    s2_3    vss   sky130_fd_pr__res_high_po w=0.69  l=91     $ one LSB
+xrs2_3   s2_3    t3      vss   sky130_fd_pr__res_high_po w=0.69  l=91     $ one LSB
+xms2     t2      trimb2  t3      vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=4.58    ps=4.58    $ same as xms0
+xrs3_0   t3      s3_1    vss   sky130_fd_pr__res_high_po w=0.69  l=91     $ one LSB, 8 LSB fixed part of the bit-3 string
+xrs3_1   s3_1    s3_2    vss   sky130_fd_pr__res_high_po w=0.69  l=91     $ one LSB, 8 LSB fixed part of the bit-3 string
+xrs3_2   s3_2    s3_3    vss   sky130_fd_pr__res_high_po w=0.69  l=91     $ one LSB, 8 LSB fixed part of the bit-3 string
+xrs3_3   s3_3    s3_4    vss   sky130_fd_pr__res_high_po w=0.69  l=91     $ one LSB, 8 LSB fixed part of the bit-3 string
+xrs3_4   s3_4    s3_5    vss   sky130_fd_pr__res_high_po w=0.69  l=91     $ one LSB, 8 LSB fixed part of the bit-3 string
+xrs3_5   s3_5    s3_6    vss   sky130_fd_pr__res_high_po w=0.69  l=91     $ one LSB, 8 LSB fixed part of the bit-3 string
+xrs3_6   s3_6    s3_7    vss   sky130_fd_pr__res_high_po w=0.69  l=91     $ one LSB, 8 LSB fixed part of the bit-3 string
+xrs3_7   s3_7    u0      vss   sky130_fd_pr__res_high_po w=0.69  l=91     $ one LSB, 8 LSB fixed part of the bit-3 string
+xru0     u0      u1      vss   sky130_fd_pr__res_high_po w=0.69  l=33     $ 8/22 LSB
+xmsb0    u0      trimb0  u1      vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=4.58    ps=4.58    $ same as xms0, 3 % of this segment
+xru1     u1      u2      vss   sky130_fd_pr__res_high_po w=0.69  l=66     $ 16/22 LSB
+xmsb1    u1      trimb1  u2      vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=4.58    ps=4.58    $ same as xms0
+xru2     u2      vss     vss   sky130_fd_pr__res_high_po w=0.69  l=132    $ 32/22 LSB
+xmsb2    u2      trimb2  vss     vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=4.58    ps=4.58    $ same as xms0
+xms3     t3      trimb3  vss     vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=4.58    ps=4.58    $ shorts the bit-3 string, same as xms0
 
 * trim inverters
 xmip0    trimb0  trim0   vdd     vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1       ps=1       $ minimum, standard Vt for low leakage

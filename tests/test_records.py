@@ -104,11 +104,17 @@ def test_spectrum_rejects_uneven_record():
 
 # ---- trim law --------------------------------------------------------------
 
-@pytest.mark.parametrize("code", [0, 7, 15])
-def test_trim_law_anchor_and_ends(code):
+@pytest.mark.parametrize("code, units", [(0, 22), (7, 29), (8, 30), (15, 29 * 30 / 22)])
+def test_trim_law_anchor_and_ends(code, units):
     assert records.trim_law(code, code, 10e6) == pytest.approx(10e6)
-    assert records.trim_law(0, code, 10e6) == pytest.approx(10e6 * 17 / (17 + code))
-    assert records.trim_law(15, code, 10e6) == pytest.approx(10e6 * 32 / (17 + code))
+    assert records.trim_law(0, code, 10e6) == pytest.approx(10e6 * 22 / units)
+    assert records.trim_law(15, code, 10e6) == pytest.approx(10e6 * 29 * 30 / 22 / units)
+
+
+def test_trim_law_step_is_at_most_one_in_22():
+    steps = [records.trim_units(code + 1) / records.trim_units(code) - 1 for code in range(15)]
+    assert min(steps) > 0
+    assert max(steps) == pytest.approx(1 / 22)
 
 
 def test_trim_monitor_needs_every_code(tmp_path):

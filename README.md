@@ -27,8 +27,8 @@ Every block is a hand-written SPICE subcircuit. The resistor array (gibres_array
             |                               [ gibres_fdamp: FD Miller op-amp, CT CMFB ] --> outp, outn
             |                                      ^ vcmi     ^ vcms        |
             +--> [ gibres_cmsense, input ] --vcmi--+          +-- [ gibres_cmsense, output ]
-                  [ gibres_precharge ] holds vcmi, vcmt,          [ gibres_refsense ] --vcmt--> gibres_tune
-                  ma and mb at vcm until the bias is up
+                  [ gibres_precharge ] holds vcmi, ma, mb         [ gibres_refsense ] --vcmt--> gibres_tune
+                  and the well at vcm, vcmt and vcms at the outputs, until the bias is up
 ```
 
 The CMFB holds the output common mode at vcmi, the sensed input common mode, so every filter node and the master sit at the input common mode. The tuning loop takes its reference vcmt from a third, low-resistance sense at the outputs, which also carries the wells of one half of each bulk-driven pair.
@@ -102,7 +102,7 @@ The production trim searches the code at 27 °C and 1.2 V on the monitor at vcm 
 | cmo, cmi | CMFB amplifier output to the controlled node, common-mode loop |
 | sip, sin | input common-mode sense to inp and inn |
 
-With pd high every bias branch is off, the outputs, the well and the tuning nodes are held at vcm, and the chip wakes up through the same precharge as after a supply ramp. The datasheet, section 6, gives the power-down figures.
+With pd high every bias branch is off, the outputs, the well, vcmi and both master ends are held at vcm, vcmt and vcms at the outputs, and the chip wakes up through the same precharge as after a supply ramp. The datasheet, section 6, gives the power-down figures.
 
 ## 4 Blocks
 
@@ -114,12 +114,12 @@ Each block is one subcircuit in its own file under ip/. The drawn cells hold no 
 | gibres_bias.spice | cascode mirrors for ir (12.5 nA), irep (5 nA), ioa1 and ioa2 (20 nA), ifd (100 nA) |
 | gibres_bdpair.spice | unbalanced bulk-driven pMOS pair, 10:9 tiles of 80 µm x 9 µm, each in its own well (drawn) |
 | gibres_bdamp.spice | two-stage Miller op-amp around an external bdpair, output sink limited near 200 nA |
-| gibres_tune.spice | OA1 and OA2 with opposite offsets (about 15.5 mV each), vg replica, well clamp |
+| gibres_tune.spice | OA1 and OA2 with opposite offsets (about 15.5 mV each), stage-1 resets for the precharge, vg replica, well clamp |
 | gibres_array.spice | master, six slave resistors, monitor and dummies, 26 devices of 40 µm x 1.5 µm, one n-well (drawn) |
 | gibres_fdamp.spice | fully differential Miller op-amp with nulling resistors and a continuous-time CMFB |
 | gibres_cmsense.spice | high-resistance common-mode sense, used at the outputs (vcms) and at the inputs (vcmi) |
 | gibres_refsense.spice | low-resistance output common-mode sense for the tuning loop (vcmt) |
-| gibres_precharge.spice | holds vcmi, vcmt, both master ends and the well at vcm until the PTAT current flows and throughout power-down, and the outputs at vcm in power-down |
+| gibres_precharge.spice | holds vcmi, both master ends and the well at vcm, and ties vcmt and vcms to the outputs, until 0.55 ms after the PTAT current flows (sf, 0 °C) and throughout power-down, and holds the outputs at vcm in power-down |
 | gibres_biquad.spice | C_F = 7.50 pF per side and C_X = 16.9 pF floating, on cap_mim_m3_1 |
 
 ## 5 Drawn core
