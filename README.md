@@ -110,7 +110,7 @@ Each block is one subcircuit in its own file under ip/. The drawn cells hold no 
 
 | File | Function |
 |---|---|
-| gibres_ptat.spice | self-biased PTAT, K = 8, R_T of 0.91 MΩ to 1.71 MΩ over the codes (fixed part in n+ diffusion for its temperature coefficient, trim units in res_high_po), start-up |
+| gibres_ptat.spice | self-biased PTAT, K = 8, R_T of 0.95 MΩ to 1.72 MΩ over the codes with steps of at most 4.5 % (fixed part in n+ diffusion for its temperature coefficient, trim units in res_high_po, bit 3 a ×30/22 string), start-up |
 | gibres_bias.spice | cascode mirrors for ir (12.5 nA), irep (5 nA), ioa1 and ioa2 (20 nA), ifd (100 nA) |
 | gibres_bdpair.spice | unbalanced bulk-driven pMOS pair, 10:9 tiles of 80 µm x 9 µm, each in its own well (drawn) |
 | gibres_bdamp.spice | two-stage Miller op-amp around an external bdpair, output sink limited near 200 nA |
