@@ -74,7 +74,7 @@ The top-level subcircuit is ``gibres`` in ip/gibres.spice. Its pins are listed b
 3 Electrical characteristics
 ----------------------------
 
-The figures below come from ``signoff run signoff/gibres.toml`` on commit b4731a4 at the four corners of the specification: tt (tt, 1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). In that run gibres_array and gibres_bdpair are simulated from their extracted layouts (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. Each full-chip bench first searches the trim code as in section 5 and then holds it. The source column says which view a figure comes from.
+The figures below come from ``signoff run signoff/gibres.toml --release`` on commit 74c86bf at the four corners of the specification: tt (tt, 1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C), with pd at vss. In that run gibres_array and gibres_bdpair are simulated from their extracted layouts (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. Each full-chip bench first searches the trim code as in section 5 and then holds it. The source column says which view a figure comes from.
 
 .. list-table::
    :header-rows: 1
@@ -89,10 +89,10 @@ The figures below come from ``signoff run signoff/gibres.toml`` on commit b4731a
      - Source
    * - -3 dB corner
      - 950 Hz to 1050 Hz at tt, 750 Hz to 1250 Hz
-     - 981.0 Hz
-     - 862.9 Hz
-     - 1122.1 Hz
-     - 979.0 Hz
+     - 996.4 Hz
+     - 875.7 Hz
+     - 1137 Hz
+     - 995.4 Hz
      - extracted core
    * - Trim code found
      - none
@@ -102,130 +102,130 @@ The figures below come from ``signoff run signoff/gibres.toml`` on commit b4731a
      - 7
      - extracted core
    * - Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C
-     - 9 MΩ to 11 MΩ (stretch 9.5 MΩ to 10.5 MΩ)
-     - 10.21 to 10.48 MΩ
-     - 10.05 to 10.37 MΩ
-     - 10.28 to 10.50 MΩ
-     - 9.99 to 10.19 MΩ
+     - 9 MΩ to 11 MΩ, stretch 9.5 MΩ to 10.5 MΩ
+     - 9.99 to 10.27 MΩ
+     - 9.89 to 10.18 MΩ
+     - 10.03 to 10.27 MΩ
+     - 9.82 to 10.01 MΩ
      - extracted core
    * - Slave resistance at code 8, same points
-     - reported
-     - 10.61 to 10.91 MΩ
-     - 10.96 to 11.33 MΩ
-     - 10.28 to 10.50 MΩ
-     - 10.39 to 10.61 MΩ
+     - none
+     - 10.33 to 10.63 MΩ
+     - 10.63 to 10.98 MΩ
+     - 10.03 to 10.27 MΩ
+     - 10.15 to 10.35 MΩ
      - extracted core
    * - Well headroom from the nearer rail, same points
      - at least 100 mV
-     - 258.3 mV
-     - 259.8 mV
-     - 255.5 mV
-     - 263.8 mV
+     - 259.2 mV
+     - 260.3 mV
+     - 257.6 mV
+     - 264.2 mV
      - extracted core
    * - Slave-to-slave mismatch, sigma of 30 samples
      - at most 3 %
      - 1.65 %
-     -
-     -
-     -
+     - 
+     - 
+     - 
      - extracted array
    * - THD, 20 mV peak differential at 200 Hz
      - at most -40 dB
-     - -49.5 dB
-     - -46.2 dB
-     - -57.8 dB
-     - -47.2 dB
+     - -49.7 dB
+     - -46.4 dB
+     - -57.9 dB
+     - -47.4 dB
      - extracted core
    * - Differential output noise, 1 Hz to 1 kHz
-     - at most 80 µV rms
-     - 41.7 µV
-     -
-     -
-     -
+     - at most 80 µV
+     - 41.4 µV
+     - 
+     - 
+     - 
      - extracted core
    * - Supply current
      - at most 2 µA
-     - 1.356 µA
-     -
-     -
-     -
+     - 1.378 µA
+     - 
+     - 
+     - 
      - extracted core
    * - Tuning-loop phase margin, worse of the well and B loops
      - at least 45°
      - 58.7°
      - 62.4°
      - 55.0°
-     - 59.1°
+     - 59.2°
      - extracted core
    * - Slave resistance within 1 % of final after a 100 µs supply ramp
      - at most 5 ms
-     - 2.60 ms
-     - 3.31 ms
-     - 1.80 ms
-     - 4.20 ms
+     - 1.69 ms
+     - 2.30 ms
+     - 1.40 ms
+     - 2.27 ms
      - extracted core
    * - PTAT current within 1 % of final after a 100 µs or 10 ms ramp
      - at most 5 ms
-     - 0.002 ms
-     - 0.018 ms
-     - 0 ms
-     - 0.024 ms
+     - 0.004 ms
+     - 0.023 ms
+     - 0.000 ms
+     - 0.028 ms
      - extracted core
    * - Filter amplifier differential loop phase margin
      - at least 45°
-     - 54.7°
-     - 56.5°
      - 54.8°
-     - 52.4°
+     - 56.5°
+     - 54.7°
+     - 52.5°
      - extracted core
    * - Filter amplifier common-mode loop phase margin
      - at least 45°
-     - 61.3°
-     - 65.4°
-     - 57.0°
-     - 62.1°
+     - 54.1°
+     - 58.7°
+     - 49.1°
+     - 55.7°
      - extracted core
    * - Model -3 dB corner against the transistors
      - at most 5 %
-     - 0.59 %
-     - 0.54 %
-     - 0.99 %
-     - 0.08 %
-     - model and extracted core
+     - 0.48 %
+     - 0.41 %
+     - 0.48 %
+     - 0.20 %
+     - model
    * - Monitor error after the trim, every one of 30 mismatch samples
      - at most 2.5 %
-     - 2.09 %
-     - 2.08 %
-     - 1.81 %
-     - 1.97 %
+     - 1.82 %
+     - 2.17 %
+     - 1.87 %
+     - 1.99 %
      - extracted core
    * - In-situ R1 and R2 after the trim, every one of 30 mismatch samples
      - 9 MΩ to 11 MΩ
-     - 9.21 to 10.72 MΩ
-     - 9.48 to 10.90 MΩ
-     - 9.10 to 11.02 MΩ
-     - 9.25 to 10.87 MΩ
+     - 9.15 to 10.65 MΩ
+     - 9.43 to 10.82 MΩ
+     - 9.00 to 10.57 MΩ
+     - 9.39 to 10.58 MΩ
      - extracted core
    * - In-situ R1 after the trim, input common mode at vcm ± 5 mV
      - 9 MΩ to 11 MΩ
-     - 10.24 to 10.29 MΩ
-     - 10.34 to 10.39 MΩ
-     - 10.29 to 10.35 MΩ
-     - 10.14 to 10.22 MΩ
+     - 10.04 to 10.09 MΩ
+     - 10.16 to 10.21 MΩ
+     - 10.00 to 10.05 MΩ
+     - 9.93 to 10.01 MΩ
      - extracted core
    * - Change of in-situ R1 with the input sense fed apart
      - -0.5 % to 0.5 %
+     - 0.000 %
+     - 0.000 %
      - 0.001 %
-     - 0.002 %
-     - 0.002 %
      - 0.000 %
      - extracted core
    * - Output common-mode shift after a 5 mV input common-mode step
      - 4.5 mV to 5.5 mV
-     - 4.998 mV
-     - 4.997 mV
-     - 4.997 mV
-     - 4.997 mV
+     - 4.999 mV
+     - 4.999 mV
+     - 4.999 mV
+     - 5.002 mV
      - extracted core
    * - Output common-mode overshoot after that step
      - at most 10 %
@@ -235,12 +235,12 @@ The figures below come from ``signoff run signoff/gibres.toml`` on commit b4731a
      - 0.01 %
      - extracted core
 
-"Extracted core" means the whole chip as transistors with the array and the pair extracted. The last six rows are the project's own. Every figure meets its limit except one of the 240 in-situ R1 and R2 values, 11.02 MΩ (R1 of ff_hot sample 9, with the monitor at 10.08 MΩ and R2 at 10.26 MΩ in that sample), which stays open in signoff/pending. The slave resistance is the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)), with a 5 mV DC differential input, less the current of the input sense. The start-up benches fail unless the final value lies within 5 % of a live operating point solved at the same corner and code, and no deck of the run reached its operating point through ngspice's transient fallback. The PTAT figure is 0 ms where the current is within 1 % before the ramp ends.
+"Extracted core" means the whole chip as transistors with the array and the pair extracted. The last six rows are the project's own, and the power-down rows are in section 6. Every figure meets its limit, and the run ended SIGNOFF PASS. The lowest in-situ value, 9.0007 MΩ at ff_hot sample 2, lies 0.01 % inside its limit, so that row is not robust to new mismatch draws. The slave resistance is the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)), with a 5 mV DC differential input, less the current of the input sense. The start-up benches fail unless the final value lies within 5 % of a live operating point solved at the same corner and code, and no deck of the run reached its operating point through ngspice's transient fallback. The PTAT figure is 0 ms where the current is within 1 % before the ramp ends.
 
 4 Typical curves
 ----------------
 
-The curves below are drawn by ``make plots`` (gibres/plots.py) from the records of the sign-off run on b4731a4 named in section 3, except the long spectrum, which ``make records`` draws from the model (doc/records.rst). Each plot names its run in a footnote.
+The curves below are drawn by ``make plots`` (gibres/plots.py) from the records of the release run on 74c86bf named in section 3, except the long spectrum, which ``make records`` draws from the model (doc/records.rst). Each plot names its run in a footnote.
 
 .. figure:: plots/frequency_response.png
    :width: 100%
@@ -280,7 +280,7 @@ The curves below are drawn by ``make plots`` (gibres/plots.py) from the records 
 5 Trim procedure
 ----------------
 
-The trim is one point at 27 °C and 1.2 V, and the code is then held over supply and temperature. R_T of gibres_ptat is 22 fixed LSB of n+ diffusion, and bits 0 to 2 add 1, 2 and 4 LSB of res_high_po. Bit 3 switches in a second string of 8 LSB with its own segments on bits 0 to 2, so it multiplies R_T by 30/22 whatever the lower bits. The code sets the tuned resistance from about 0.73 to 1.32 times its value at code 8, a range of 1.80:1, and a step is at most 1/22 of R_T (4.5 %) at any code, 4.3 % of the monitor at codes 0 and 8 at tt. A linear 4-bit trim over the same range has steps of 5.9 % at code 0, which left up to 2.7 % after the trim (doc/failures.rst, section 10). With 16 mismatch samples at the corners whose passives are crossed against the process, the range covers them (figures in doc/crossings.rst). The procedure is:
+The trim is one point at 27 °C and 1.2 V, and the code is then held over supply and temperature. R_T of gibres_ptat is 22 fixed LSB of n+ diffusion, and bits 0 to 2 add 1, 2 and 4 LSB of res_high_po. Bit 3 switches in a second string of 8 LSB with its own segments on bits 0 to 2, so it multiplies R_T by 30/22 whatever the lower bits. The code sets the tuned resistance from about 0.73 to 1.32 times its value at code 8, a range of 1.80:1, and a step is at most 1/22 of R_T (4.5 %) at any code, 4.3 % of the monitor at codes 0 and 8 at tt. A linear 4-bit trim over the same range has steps of 5.9 % at code 0, which left up to 2.7 % after the trim (doc/failures.rst, section 10). With 16 mismatch samples at the corners whose passives are crossed against the process, the range covers 30 of the 32 samples. At ff with high passives two samples need less R_T than code 0 gives and read 11.82 MΩ and 10.83 MΩ there (doc/crossings.rst). Those draws need about 2.06:1, which a 4-bit trim with steps under 5 % cannot span. The procedure is:
 
 1. Hold inp and inn at vcm within 0.25 mV, and apply vcm ± 5 mV to mon_p and mon_n.
 2. Step the code from 0 to 15 and measure the monitor current at each code. The monitor resistance is 10 mV divided by that current.
@@ -299,7 +299,7 @@ After the supply rises, the PTAT start-up circuit brings up the bias. The precha
 
 The trim pins must sit at the supply levels, because the trim inverters run from vdd. A code set with pins that float is undefined.
 
-With pd high every bias branch is off. The PTAT's start-up stack is opened, the bias mirrors and all three op-amps carry no current, and the filter op-amp's output drivers are cut from vdd by a header each. The outputs are held at vcm, and the precharge holds vcmi, both master ends and the array's well at vcm and ties vcmt and vcms to the outputs, so the slaves keep every filter node at vcm and no junction of the array or the pairs is forward-biased. vcm, the trim pins and the inputs stay applied. When pd falls the chip wakes up through the same precharge as after a supply ramp, and a supply ramp with pd high keeps the chip off. The power-down figures are listed below, from ``signoff run signoff/gibres.toml`` on 26a4dd7, with the array and the pair extracted and the other blocks on the schematic. The supply current is taken from a transient 9 ms after pd rises, and the extraction holds capacitance only, so n-well leakage to the substrate is in no figure. Wake-up misses its 5 ms at sf_cold and is listed in signoff/pending (doc/failures.rst, section 9).
+With pd high every bias branch is off. The PTAT's start-up stack is opened, the bias mirrors and all three op-amps carry no current, and the filter op-amp's output drivers are cut from vdd by a header each. The outputs are held at vcm, and the precharge holds vcmi, both master ends and the array's well at vcm and ties vcmt and vcms to the outputs, so the slaves keep every filter node at vcm and no junction of the array or the pairs is forward-biased. vcm, the trim pins and the inputs stay applied. When pd falls the chip wakes up through the same precharge as after a supply ramp, and a supply ramp with pd high keeps the chip off. The power-down figures are listed below, from ``signoff run signoff/gibres.toml --release`` on 74c86bf, with the array and the pair extracted and the other blocks on the schematic. The supply current is taken from a transient 9 ms after pd rises, and the extraction holds capacitance only, so n-well leakage to the substrate is in no figure. The outputs sit a few mV under vcm in power-down, because the senses' leakage loads the output holds through the sense resets.
 
 .. list-table::
    :header-rows: 1
@@ -313,34 +313,34 @@ With pd high every bias branch is off. The PTAT's start-up stack is opened, the 
      - sf_cold
    * - Supply current, pd high for 9 ms
      - at most 10 nA
-     - 0.15 nA
-     - 0.11 nA
+     - 0.16 nA
+     - 0.12 nA
      - 2.57 nA
-     - 0.11 nA
+     - 0.12 nA
    * - Supply current after a supply ramp with pd high
      - at most 10 nA
      - 0.11 nA
-     - 0.007 nA
-     - 2.49 nA
-     - 0.04 nA
+     - 0.030 nA
+     - 2.50 nA
+     - 0.038 nA
    * - Current into each of inp and inn, held at vcm through 10 kΩ
      - at most 1 nA
      - 0.51 pA
-     - 0.49 pA
-     - 1.67 pA
-     - 0.22 pA
+     - 0.29 pA
+     - 1.65 pA
+     - 0.03 pA
    * - Output level in power-down
      - vcm
-     - 0.800 V
-     - 0.800 V
-     - 0.800 V
      - 0.799 V
+     - 0.794 V
+     - 0.800 V
+     - 0.796 V
    * - Monitor within 1 % of its final value after pd falls
      - at most 5 ms
-     - 1.57 ms
-     - 3.55 ms
-     - 1.45 ms
-     - 6.13 ms, missed
+     - 1.36 ms
+     - 1.59 ms
+     - 0.92 ms
+     - 1.66 ms
 
 7 Drawn core
 ------------
@@ -512,19 +512,17 @@ The sign-off is ``signoff run`` on the two configurations in signoff/, which CI 
 
    * - Run
      - Result
-   * - ``signoff run signoff/gibres.toml`` on 26a4dd7
-     - SIGNOFF FAIL, because the run read signoff/pending before the row pd_wake was added to it. Every locked row is met at the four corners with the array and pair extracted and pd at vss, and the three planted circuit faults are caught. Two project rows miss: res_trimmed_mc by 2 of 240 values (8.75 MΩ and 11.07 MΩ at sf_cold) and pd_wake at sf_cold (6.13 ms). Both are now listed in signoff/pending, and the clean-clone CI run named in the README ends SIGNOFF OPEN on them.
+   * - ``signoff run signoff/gibres.toml --release`` on 74c86bf
+     - SIGNOFF PASS. Every locked row and every project row is met at the four corners with the array and pair extracted, and the three planted circuit faults are caught. The figures of sections 3 and 6 come from this run. The clean-clone CI run named in the README ended SIGNOFF PASS on the same commit with the same figures.
    * - ``signoff run signoff/gibres.toml`` on b4731a4
      - SIGNOFF OPEN, for the circuit before power-down. Every locked row is met, and res_trimmed_mc missed by 1 of 240 values.
-   * - ``signoff run signoff/gibres.toml --release``
-     - Not run on the current circuit. Two rows stand in signoff/pending, and a release allows none, so GIBRES is not released. The last release run, on ecd01b8, ended SIGNOFF FAIL on res_trimmed_mc.
    * - ``signoff run signoff/core.toml`` (in CI)
      - SIGNOFF PASS: DRC, LVS and the block rows of the drawn array and pair, and the planted layout fault.
    * - ``make records`` on 16deccf
      - doc/records.rst, with no failed figure.
-   * - ``make crossings`` on 16deccf
-     - doc/crossings.rst: each block's shortest bench at six crossed corners, before power-down. ``make crossings`` now also runs the trim bench with 16 mismatch samples at the two crossed passive corners and the power-down bench, but it was not rerun on the current circuit. The trim bench alone was run with 16 samples at both crossed passive corners on 6b0ba32, with no transient fallback (doc/failures.rst, section 10).
+   * - ``make crossings`` on eb109dc (the circuit of 74c86bf)
+     - doc/crossings.rst: each block's shortest bench and the power-down bench at six crossed corners, and the trim bench with 16 mismatch samples at the two crossed passive corners, with no transient fallback. Every case meets its rows except the trim at ff with high passives, where 2 of 16 samples need less R_T than code 0 gives (11.82 MΩ and 10.83 MΩ at code 0). That stays open in signoff/pending (doc/failures.rst, section 10).
 
-The three planted circuit faults are patches under tests/faults/ that the sign-off applies to a copy. biquad_cf_unit leaves out one C_F unit of one side, which moves the -3 dB corner at tt to 1085.7 Hz, and the model with it (1078.8 Hz), so fc_typical fails. oa2_miller_cap leaves OA2 with one Miller capacitor, so the B loop's margin falls to about 25° at tt and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down, and the supply current after a ramp with pd high reads 19.9 nA at ff_hot, so pd_ramp_current fails.
+The three planted circuit faults are patches under tests/faults/ that the sign-off applies to a copy. In the release run on 74c86bf, biquad_cf_unit leaves out one C_F unit of one side, which moves the -3 dB corner at tt to 1102.8 Hz, so fc_typical fails. oa2_miller_cap leaves OA2 with one Miller capacitor, so the B loop's margin falls to 20.5° at ff_hot and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down, and the supply current after a ramp with pd high reads 19.9 nA at ff_hot, so pd_ramp_current fails.
 
 Only gibres_array and gibres_bdpair are drawn. The other blocks and the routing between blocks are schematic with estimated wire loads, so the chip's area and the parasitics of its routing are not known. The model holds no noise, start-up or tuning loop. Every design failure met on the way is kept with its cause and fix in doc/failures.rst, and the design review in doc/design_review.rst.

@@ -230,13 +230,13 @@ The built specification was reviewed, and then the plan for the work beyond it. 
    * - R27
      - The filter could not be switched off.
      - serious
-     - Pin pd switches every bias branch off, holds the outputs, the well and the tuning nodes at vcm, and wakes through the power-on precharge.
-     - Project rows pd_supply_current, pd_input_current, pd_wake and pd_ramp_current at every corner, and the planted fault pd_startup_stack. On 26a4dd7 the power-down supply current is 2.57 nA worst (ff_hot), the input current 1.67 pA, and wake-up 1.45 ms to 3.55 ms except 6.13 ms at sf_cold, which is pending.
+     - Pin pd switches every bias branch off, holds the outputs, the well, vcmi and the master ends at vcm and ties vcmt and vcms to the outputs, and wakes through the power-on precharge, which now lasts until the op-amps are biased and resets the tuning op-amps' stage 1 (doc/failures.rst, section 9).
+     - Project rows pd_supply_current, pd_input_current, pd_wake and pd_ramp_current at every corner, and the planted fault pd_startup_stack. Figures of the CI run named in the README, and the power-down bench at the six crossed corners in doc/crossings.rst.
    * - R28
      - res_trimmed_mc missed by 1 of 240 values, which fails the release.
      - minor
      - The miss was decomposed, and the CMFB's loads and diodes doubled in width (doc/failures.rst, section 10).
-     - res_trimmed_mc at every corner with 30 samples: met at ff_hot (9.05 MΩ to 10.78 MΩ) on 26a4dd7, but the new draws miss twice at sf_cold (8.75 MΩ and 11.07 MΩ), which is pending.
+     - res_trimmed_mc at every corner with 30 samples, met on eb109dc's draws (9.00 MΩ to 10.82 MΩ), with one value 0.01 % inside the limit, so the row is not robust to new draws.
    * - R29
      - Only the array and the pair are drawn.
      - minor
@@ -245,8 +245,8 @@ The built specification was reviewed, and then the plan for the work beyond it. 
    * - R30
      - The trim failed on some wafers at the crossed passive corners.
      - serious
-     - The fallback does not recur on the current circuit, and the range covers both crossed corners with 16 samples.
-     - ``make crossings``, which now runs the trim bench with 16 samples at ss_cold_low and ff_hot_high (figures in doc/failures.rst, section 10).
+     - The DC fallback does not recur in any crossed case. The range covers the four corners with 30 samples each, but not 2 of 16 samples at ff with high passives.
+     - ``make crossings`` on eb109dc, which runs the trim bench with 16 samples at ss_cold_low and ff_hot_high. Open in signoff/pending (crossings-ff_hot_high).
    * - R31
      - Power-down did not re-arm the precharge.
      - serious
@@ -265,8 +265,8 @@ The built specification was reviewed, and then the plan for the work beyond it. 
    * - R34
      - The trim step is coarser at low codes.
      - minor
-     - A 1.96:1 range missed trim_reach at three corners, so the 1.88:1 range is kept (doc/failures.rst, section 10).
-     - trim_reach at the four corners with 30 samples, and the crossings.
+     - Bit 3 switches in a second string that multiplies R_T by 30/22, so a step is at most 1/22 of R_T (4.5 %) at any code over a range of 1.80:1. A 1.96:1 linear range was tried first and missed trim_reach at three corners (doc/failures.rst, section 10).
+     - trim_reach at the four corners with 30 samples: 1.82 % to 2.17 % worst on eb109dc, against 2.68 % at ss_cold with the linear trim.
    * - R35
      - Slowing the tuning loops cannot restore the linearity.
      - serious

@@ -37,44 +37,44 @@ The CMFB holds the output common mode at vcmi, the sensed input common mode, so 
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the full characteristics, typical curves, trim procedure, integration notes, the drawn core, the Verilog-A model and the changes from the published design.
 
-The figures below come from `signoff run signoff/gibres.toml` on commit 26a4dd7, at the four corners of the specification, with pd at vss except in the power-down rows. gibres_array and gibres_bdpair are extracted from their layouts (capacitance only), and every other block is simulated on the schematic. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor, with the inputs held at vcm, and then held. The corners are tt (1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). Only the model row comes from the Verilog-A model, compared there with the transistors. Every locked row is met and the three planted circuit faults are caught. Two of the project's own rows miss, both at sf_cold, and both are listed in signoff/pending: res_trimmed_mc by 2 of 240 values, and the wake-up time after power-down (6.13 ms against 5 ms). That run read signoff/pending before the wake-up row was added to it, so it ended SIGNOFF FAIL; the clean-clone CI run below ends SIGNOFF OPEN on the same figures.
+The figures below come from `signoff run signoff/gibres.toml --release` on commit 74c86bf, at the four corners of the specification, with pd at vss except in the power-down rows. gibres_array and gibres_bdpair are extracted from their layouts (capacitance only), and every other block is simulated on the schematic. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor, with the inputs held at vcm, and then held. The corners are tt (1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). Only the model row comes from the Verilog-A model, compared there with the transistors. Every locked row and every project row is met, and the three planted circuit faults are caught. The run ended SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|
-| -3 dB corner, typical | 950 Hz to 1050 Hz | 981.0 Hz |  |  |  | met |
-| -3 dB corner, every corner | 750 Hz to 1250 Hz | 981.0 Hz | 862.8 Hz | 1122.4 Hz | 978.9 Hz | met |
-| Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C (extracted array) | 9 MΩ to 11 MΩ | 10.14 to 10.45 MΩ | 10.01 to 10.34 MΩ | 10.16 to 10.43 MΩ | 9.96 to 10.16 MΩ | met |
-| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | 10.45 MΩ | 10.34 MΩ | 10.43 MΩ | 10.16 MΩ | met (stretch) |
-| Slave resistance at code 8 (reported) | none | 10.54 to 10.89 MΩ | 10.92 to 11.31 MΩ | 10.16 to 10.43 MΩ | 10.36 to 10.59 MΩ | reported |
-| Well headroom from the nearer rail | at least 100 mV | 259.2 mV | 260.4 mV | 257.7 mV | 264.3 mV | met |
+| -3 dB corner, typical | 950 Hz to 1050 Hz | 996.4 Hz |  |  |  | met |
+| -3 dB corner, every corner | 750 Hz to 1250 Hz | 996.4 Hz | 875.7 Hz | 1137 Hz | 995.4 Hz | met |
+| Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C (extracted array) | 9 MΩ to 11 MΩ | 9.99 to 10.27 MΩ | 9.89 to 10.18 MΩ | 10.03 to 10.27 MΩ | 9.82 to 10.01 MΩ | met |
+| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | 10.27 MΩ | 10.18 MΩ | 10.27 MΩ | 9.82 MΩ | met (stretch) |
+| Slave resistance at code 8 (reported) | none | 10.33 to 10.63 MΩ | 10.63 to 10.98 MΩ | 10.03 to 10.27 MΩ | 10.15 to 10.35 MΩ | reported |
+| Well headroom from the nearer rail | at least 100 mV | 259.2 mV | 260.3 mV | 257.6 mV | 264.2 mV | met |
 | Slave-to-slave mismatch, sigma of 30 samples (extracted array) | at most 3 % | 1.65 % |  |  |  | met |
-| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -49.5 dB | -46.2 dB | -57.7 dB | -47.2 dB | met |
-| Differential output noise, 1 Hz to 1 kHz | at most 80 µV | 41.7 µV |  |  |  | met |
-| Supply current | at most 2 µA | 1.356 µA |  |  |  | met |
-| Tuning-loop phase margin, worst of the well and B loops | at least 45° | 58.7° | 62.4° | 55.0° | 59.1° | met |
-| Resistance settled to 1 % after a 100 µs ramp of supply and inputs | at most 5 ms | 2.59 ms | 2.96 ms | 1.79 ms | 3.79 ms | met |
-| PTAT current settled to 1 % after a 100 µs or 10 ms ramp, worst | at most 5 ms | 0.008 ms | 0.021 ms | 0.000 ms | 0.023 ms | met |
-| Filter differential loop phase margin | at least 45° | 54.5° | 56.2° | 54.5° | 52.2° | met |
-| Filter common-mode loop phase margin | at least 45° | 54.0° | 58.5° | 49.0° | 55.5° | met |
-| Model -3 dB corner against the transistors (model) | at most 5 % | 0.47 % | 0.47 % | 0.47 % | 0.16 % | met |
-| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 2.01 % | 2.34 % | 1.69 % | 2.12 % | met |
-| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 9.11 to 10.76 MΩ | 9.14 to 10.96 MΩ | 9.05 to 10.78 MΩ | 8.75 to 11.07 MΩ | missed at sf_cold (2 of 240), pending |
-| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 10.20 to 10.25 MΩ | 10.32 to 10.37 MΩ | 10.13 to 10.18 MΩ | 10.12 to 10.20 MΩ | met |
-| Change of in-situ R1 with the input sense fed apart | -0.5 % to 0.5 % | -0.001 % | 0.000 % | 0.001 % | 0.000 % | met |
-| Output common-mode shift after a 5 mV input common-mode step | 4.5 mV to 5.5 mV | 4.998 mV | 4.997 mV | 4.998 mV | 4.997 mV | met |
+| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -49.7 dB | -46.4 dB | -57.9 dB | -47.4 dB | met |
+| Differential output noise, 1 Hz to 1 kHz | at most 80 µV | 41.4 µV |  |  |  | met |
+| Supply current | at most 2 µA | 1.378 µA |  |  |  | met |
+| Tuning-loop phase margin, worst of the well and B loops | at least 45° | 58.7° | 62.4° | 55.0° | 59.2° | met |
+| Resistance settled to 1 % after a 100 µs ramp of supply and inputs | at most 5 ms | 1.69 ms | 2.30 ms | 1.40 ms | 2.27 ms | met |
+| PTAT current settled to 1 % after a 100 µs or 10 ms ramp, worst | at most 5 ms | 0.004 ms | 0.023 ms | 0.000 ms | 0.028 ms | met |
+| Filter differential loop phase margin | at least 45° | 54.8° | 56.5° | 54.7° | 52.5° | met |
+| Filter common-mode loop phase margin | at least 45° | 54.1° | 58.7° | 49.1° | 55.7° | met |
+| Model -3 dB corner against the transistors (model) | at most 5 % | 0.48 % | 0.41 % | 0.48 % | 0.20 % | met |
+| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 1.82 % | 2.17 % | 1.87 % | 1.99 % | met |
+| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 9.15 to 10.65 MΩ | 9.43 to 10.82 MΩ | 9.00 to 10.57 MΩ | 9.39 to 10.58 MΩ | met |
+| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 10.04 to 10.09 MΩ | 10.16 to 10.21 MΩ | 10.00 to 10.05 MΩ | 9.93 to 10.01 MΩ | met |
+| Change of in-situ R1 with the input sense fed apart | -0.5 % to 0.5 % | 0.000 % | 0.000 % | 0.001 % | 0.000 % | met |
+| Output common-mode shift after a 5 mV input common-mode step | 4.5 mV to 5.5 mV | 4.999 mV | 4.999 mV | 4.999 mV | 5.002 mV | met |
 | Output common-mode overshoot after that step | at most 10 % | 0.00 % | 0.00 % | 0.00 % | 0.01 % | met |
-| Supply current with pd high, 9 ms after pd rises | at most 10 nA | 0.15 nA | 0.11 nA | 2.57 nA | 0.11 nA | met |
-| Current into each input with pd high, inputs at vcm through 10 kΩ | at most 1000 pA | 0.51 pA | 0.49 pA | 1.67 pA | 0.22 pA | met |
-| Resistance within 1 % of final after pd falls | at most 5 ms | 1.57 ms | 3.55 ms | 1.45 ms | 6.13 ms | missed at sf_cold, pending |
-| Supply current after a supply ramp with pd high | at most 10 nA | 0.109 nA | 0.007 nA | 2.494 nA | 0.039 nA | met |
+| Supply current with pd high, 9 ms after pd rises | at most 10 nA | 0.16 nA | 0.12 nA | 2.57 nA | 0.12 nA | met |
+| Current into each input with pd high, inputs at vcm through 10 kΩ | at most 1000 pA | 0.51 pA | 0.29 pA | 1.65 pA | 0.03 pA | met |
+| Resistance within 1 % of final after pd falls | at most 5 ms | 1.36 ms | 1.59 ms | 0.92 ms | 1.66 ms | met |
+| Supply current after a supply ramp with pd high | at most 10 nA | 0.109 nA | 0.030 nA | 2.502 nA | 0.038 nA | met |
 
-The last ten rows are the project's own. No deck of the run reached its operating point through ngspice's transient fallback, which the trim bench also refuses. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, less the input sense's current, which the bench measures with ammeters at its own port pair. The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends. Both start-up benches fail unless the final value lies within 5 % of a live operating point solved separately at the same corner and code. The two values outside the mismatch row of R1 and R2 are R2 at sf_cold samples 15 and 24 (8.75 MΩ and 11.07 MΩ), set mostly by the CMFB's output common-mode offset (doc/failures.rst, section 10).
+The last ten rows are the project's own. No deck of the run reached its operating point through ngspice's transient fallback, which the trim bench also refuses. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, less the input sense's current, which the bench measures with ammeters at its own port pair. The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends. Both start-up benches fail unless the final value lies within 5 % of a live operating point solved separately at the same corner and code. The mismatch row of R1 and R2 is met on these draws, but its lowest value (9.0007 MΩ at ff_hot sample 2) lies 0.01 % inside the limit, and every added device reshuffles the draws, so the row is not robust (doc/failures.rst, section 10).
 
-The run also plants three circuit faults, each a patch under tests/faults/ applied to a copy, and all three were caught. biquad_cf_unit leaves out one C_F unit of one side (6.00 pF against 7.50 pF): the -3 dB corner at tt rises to 1085.7 Hz and fc_typical fails. The model reads C_F from the block and moves with it, from 974.8 Hz to 1078.8 Hz against the transistors' 1085.3 Hz, in `signoff sim signoff/gibres.toml model filter_ac --corner tt` on a copy of 16deccf with the patch applied. oa2_miller_cap leaves OA2 with one Miller capacitor: the B loop's phase margin falls to about 25° at tt and 20° at ff_hot, and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down: the supply current after a ramp with pd high reads 19.9 nA at ff_hot in `signoff sim` on a patched copy, and pd_ramp_current fails.
+The run also plants three circuit faults, each a patch under tests/faults/ applied to a copy, and all three were caught. biquad_cf_unit leaves out one C_F unit of one side (6.00 pF against 7.50 pF): the -3 dB corner at tt rises to 1102.8 Hz and fc_typical fails. On 16deccf the model, which reads C_F from the block, moved with it from 974.8 Hz to 1078.8 Hz (`signoff sim signoff/gibres.toml model filter_ac --corner tt` on a patched copy). oa2_miller_cap leaves OA2 with one Miller capacitor: the B loop's phase margin falls to 20.5° at ff_hot, and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down: the supply current after a ramp with pd high reads 19.9 nA at ff_hot, and pd_ramp_current fails.
 
 `signoff run signoff/core.toml` judges the drawn core: zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match for both cells, the mismatch bench on the extracted array alone, a pair bench on the extracted gibres_bdpair alone (designed offset within 13.8 mV to 18.7 mV at every corner), and a planted layout fault that LVS must catch. Its last line is SIGNOFF PASS in CI.
 
-`signoff run signoff/gibres.toml --release` was not run on the current circuit. Two rows stand in signoff/pending and a release allows none, so the design is not released. The last release run, on commit ecd01b8 before power-down, ended with **SIGNOFF FAIL** on res_trimmed_mc. A clean-clone run of `bash .ci/run` on commit cfef21d (empty HOME, CI=true) ended with exit 0 after about 16 minutes on 8 cores: 94 tests passed, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/gibres.toml, open on res_trimmed_mc and pd_wake with the figures above. The later commits change only documents and the wording of signoff/pending.
+The run above is the release run, `signoff run signoff/gibres.toml --release` on 74c86bf, and it ended **SIGNOFF PASS**. A clean-clone run of `bash .ci/run` on the same commit (empty HOME, CI=true) ended with exit 0 after about 19 minutes on 8 cores: 96 tests passed, and both signoff/core.toml and signoff/gibres.toml ended SIGNOFF PASS with the same figures. signoff/pending holds one item outside the sign-off, the trim at the crossed corner ff_hot_high (section 8). The later commits change only documents.
 
 ## 3 Pins
 
@@ -149,4 +149,4 @@ make check    # the tests and the whole sign-off of every configuration in signo
 
 ## 8 What was not run
 
-The crossings (doc/crossings.rst) were last run whole on commit 16deccf, before power-down. `make crossings` now also runs the trim bench with 16 mismatch samples at the two crossed passive corners and the power-down bench at every crossed corner, but it was not rerun on the current circuit. The trim bench alone ran 16 samples at both crossed passive corners on 6b0ba32: every code was found (9 to 15 at ss with low passives, 1 to 5 at ff with high passives) and no deck fell back to ngspice's transient operating point (doc/failures.rst, section 10). The mismatch row of in-situ R1 and R2 misses by 2 of 240 values and the wake-up time misses at sf_cold, and both are listed in signoff/pending. A release run was not made. The THD stretch rows, the model's tuning law and the drawing of more blocks are later work. Only the array and the pair are drawn; the other blocks and the routing between blocks are not. The model has no noise, start-up or tuning loop, so noise, start-up and stability figures come from the transistors only. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
+`make crossings` was run on eb109dc, whose circuit equals 74c86bf's (doc/crossings.rst): each block's shortest bench at six crossed corners, the power-down bench at each, and the trim bench with 16 mismatch samples at the two crossed passive corners. No deck fell back to ngspice's transient operating point. Every crossed case meets its rows except the trim at ff with high passives, where 2 of 16 samples need less R_T than code 0 gives (the monitor reads 11.82 MΩ and 10.83 MΩ there). These draws need a trim range of about 2.06:1, and a 4-bit trim whose steps keep the monitor within 2.5 % spans about 1.80:1, so this stays open in signoff/pending (doc/failures.rst, section 10). `make plots` was rerun on the release run of 74c86bf. `make records` was not rerun, so doc/records.rst still shows the circuit of 16deccf. The THD stretch rows, the model's tuning law and the drawing of more blocks are later work. Only the array and the pair are drawn; the other blocks and the routing between blocks are not. The model has no noise, start-up or tuning loop, so noise, start-up and stability figures come from the transistors only. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
