@@ -454,7 +454,8 @@ def document(run, cards, transistor, thd, long, tt_transistor, trims, plot_note)
             cells.append(f"{law / 1e6:.4f} / {measured / 1e6:.4f} ({error:+.2f} %)")
         trim_rows.append(cells)
     parts.append(section(5, "Trim law", f"The trim law R(code) = R(k) R_T(code)/R_T(k), with R_T of 22 fixed "
-                         "LSB units plus bits 0 to 2, times 30/22 when bit 3 is set, is anchored at the trimmed code k and compared below with "
+                         "LSB units plus bits 0 to 2, times 30/22 when bit 3 is set, is anchored at the trimmed code k "
+                         "and compared below with "
                          "the transistor monitor sweep (trim_monitor.txt of the model bench, 27 C and 1.2 V) of "
                          f"run {run['commit']}. Each cell gives the law and the transistors in Mohm and the law's "
                          "error.",

@@ -23,7 +23,7 @@ xarm   pgb  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.12
 
 * ---- inverters -------------------------------------------------------------
 * pg is low and hold is high during the precharge. pgb falls slowly, so the
-* switches take these two sharp copies and let go at one time.
+* switches below take these two sharp copies and let go at one time.
 xinvp  pg   pgb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1     ps=1     $ minimum, standard Vt for low leakage
 xinvn  pg   pgb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1     ps=1     $ minimum
 xholp  hold pg    vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1     ps=1     $ minimum, standard Vt for low leakage

@@ -23,7 +23,7 @@ xmn2_7   vbp     vbn     rt      vss   sky130_fd_pr__nfet_01v8      w=8     l=4 
 
 * R_T fixed part
 * The fixed part is n+ diffusion (tc1 1.42e-3/K against 0.51e-3/K for the poly), so
-* R_T rises about 0.6e-3/K faster than poly alone near the middle code. That cancels
+* R_T rises about 0.7e-3/K faster than poly alone near the middle code. That cancels
 * the fall of V_os/V_PTAT, which left the tuned resistance 4.4 % lower at 70 C than
 * at 0 C.
 xrb0    rt      rb1     vss   sky130_fd_pr__res_generic_nd w=0.42  l=193    $ 22 LSB in 18 units, 53.0 kohm each at 27 C
