@@ -231,7 +231,7 @@ The built specification was reviewed, and then the plan for the work beyond it. 
      - The filter could not be switched off.
      - serious
      - Pin pd switches every bias branch off, holds the outputs, the well, vcmi and the master ends at vcm and ties vcmt and vcms to the outputs, and wakes through the power-on precharge, which now lasts until the op-amps are biased and resets the tuning op-amps' stage 1 (doc/failures.rst, section 9).
-     - Project rows pd_supply_current, pd_input_current, pd_wake and pd_ramp_current at every corner, and the planted fault pd_startup_stack. Figures of the CI run named in the README, and the power-down bench at the six crossed corners in doc/crossings.rst.
+     - Project rows pd_supply_current, pd_input_current, pd_wake and pd_ramp_current at every corner, and the planted fault pd_startup_stack. Figures of the release run on 74c86bf named in the README, and the power-down bench at the six crossed corners in doc/crossings.rst.
    * - R28
      - res_trimmed_mc missed by 1 of 240 values, which fails the release.
      - minor

@@ -477,7 +477,7 @@ The trim bench was run with 16 mismatch samples at the two corners whose passive
      - ss_cold sample 18 needs a code between 2 and 3, where one step of 17 units plus the code moves the monitor 5.5 %, and the monitor reads 2.68 % from 10 MΩ. The same run missed res_trimmed_mc once (8.97 MΩ at ff_hot sample 18). The linear 4-bit trim leaves up to half of 5.9 % at code 0 whatever the draws.
      - Trim range, attempt 2 below.
    * - Trim range, attempt 2 (R34): 22 fixed LSB, bits 0 to 2 add 1, 2 and 4 LSB, and bit 3 switches in a second string of 8 LSB with its own 8/22, 16/22 and 32/22 LSB segments on bits 0 to 2, so it multiplies R_T by 30/22. The range is 1.80:1 and a step is at most 1/22 (4.5 %) of R_T.
-     - The range spans about the same R_T as before (17.9 to 32.2 old LSB against 17 to 32), so both crossed passive corners stay covered. On the monitor at tt a step is 4.3 % at codes 0 and 8 and 3.4 % at 7 to 8, against 5.6 % at code 0 before. With 30 samples at each corner trim_reach reads 1.82 % (tt), 2.17 % (ss_cold), 1.87 % (ff_hot) and 1.99 % (sf_cold) worst, and res_trimmed_mc 9.00 MΩ to 10.82 MΩ, on eb109dc's circuit (``signoff sim`` of the trim bench).
+     - The range spans about the same R_T as before (17.9 to 32.2 old LSB against 17 to 32), one old LSB less at the bottom. On the monitor at tt a step is 4.3 % at codes 0 and 8 and 3.4 % at 7 to 8, against 5.6 % at code 0 before. With 30 samples at each corner trim_reach reads 1.82 % (tt), 2.17 % (ss_cold), 1.87 % (ff_hot) and 1.99 % (sf_cold) worst, and res_trimmed_mc 9.00 MΩ to 10.82 MΩ, on eb109dc's circuit (``signoff sim`` of the trim bench).
      - Kept. res_trimmed_mc is met on these draws, with 9.0007 MΩ at ff_hot sample 2 as its nearest value to the limit, so the row is not robust to new draws.
    * - ``make crossings`` on eb109dc, trim with 16 samples at the crossed passive corners.
      - At ff with high passives 2 of 16 samples need less R_T than code 0 gives: the monitor reads 11.82 MΩ and 10.83 MΩ there. At ss with low passives one sample needs code 15 (10.15 MΩ). These 32 draws span about 2.06:1 in the monitor. A 4-bit trim whose steps keep trim_reach under 2.5 % spans about 1.80:1 with the bit-3 string and 1.71:1 with binary segments, and a geometric set of 15 steps over 2.06:1 would need 4.9 % steps.
