@@ -280,7 +280,7 @@ The curves below are drawn by ``make plots`` (gibres/plots.py) from the records 
 5 Trim procedure
 ----------------
 
-The trim is one point at 27 °C and 1.2 V, and the code is then held over supply and temperature. R_T of gibres_ptat is 22 fixed LSB of n+ diffusion, and bits 0 to 2 add 1, 2 and 4 LSB of res_high_po. Bit 3 switches in a second string of 8 LSB with its own segments on bits 0 to 2, so it multiplies R_T by 30/22 whatever the lower bits. The code sets the tuned resistance from about 0.73 to 1.32 times its value at code 8, a range of 1.80:1, and a step is at most 1/22 of R_T (4.5 %) at any code, 4.3 % of the monitor at codes 0 and 8 at tt. A linear 4-bit trim over the same range has steps of 5.9 % at code 0, which left up to 2.7 % after the trim (doc/failures.rst, section 10). With 16 mismatch samples at the corners whose passives are crossed against the process, the range covers 30 of the 32 samples. At ff with high passives two samples need less R_T than code 0 gives and read 11.82 MΩ and 10.83 MΩ there (doc/crossings.rst). Those draws need about 2.06:1, which a 4-bit trim with steps under 5 % cannot span. The procedure is:
+The trim is one point at 27 °C and 1.2 V, and the code is then held over supply and temperature. R_T of gibres_ptat is 22 fixed LSB of n+ diffusion, and bits 0 to 2 add 1, 2 and 4 LSB of res_high_po. Bit 3 switches in a second string of 8 LSB with its own segments on bits 0 to 2, so it multiplies R_T by 30/22 whatever the lower bits. The code sets the tuned resistance from about 0.73 to 1.32 times its value at code 8, a range of 1.80:1, and a step is at most 1/22 of R_T (4.5 %) at any code, 4.3 % of the monitor at codes 0 and 8 at tt. A linear 4-bit trim over the same range has steps of 5.9 % at code 0, which left up to 2.7 % after the trim (doc/failures.rst, section 10). With 16 mismatch samples at the corners whose passives are crossed against the process, the range covers 30 of the 32 samples. At ff with high passives two samples need less R_T than code 0 gives and read 11.82 MΩ and 10.83 MΩ there (doc/crossings.rst). Those draws need about 2.06:1, which a 4-bit trim with steps under 5 % cannot span: a near-geometric trim over 2.05:1 missed trim_reach at ff_hot (2.74 %) with 30 samples and ran out of codes in one sample at ss with low passives (doc/failures.rst, section 10). The spread comes mostly from the mismatch of the tuning op-amps' V_os. The procedure is:
 
 1. Hold inp and inn at vcm within 0.25 mV, and apply vcm ± 5 mV to mon_p and mon_n.
 2. Step the code from 0 to 15 and measure the monitor current at each code. The monitor resistance is 10 mV divided by that current.

@@ -245,8 +245,8 @@ The built specification was reviewed, and then the plan for the work beyond it. 
    * - R30
      - The trim failed on some wafers at the crossed passive corners.
      - serious
-     - The DC fallback does not recur in any crossed case. The range covers the four corners with 30 samples each, but not 2 of 16 samples at ff with high passives.
-     - ``make crossings`` on eb109dc, which runs the trim bench with 16 samples at ss_cold_low and ff_hot_high. Open in signoff/pending (crossings-ff_hot_high).
+     - The DC fallback does not recur in any crossed case. The range covers the four corners with 30 samples each, but not 2 of 16 samples at ff with high passives. The spread comes mostly from the tuning op-amps' V_os mismatch, and a near-geometric 4-bit trim over 2.05:1 (attempt 3) missed trim_reach at ff_hot and still ran out of codes at ss_cold_low (doc/failures.rst, section 10).
+     - ``make crossings`` on eb109dc, which runs the trim bench with 16 samples at ss_cold_low and ff_hot_high. Open in signoff/pending (crossings-ff_hot_high) after three recorded attempts at the range.
    * - R31
      - Power-down did not re-arm the precharge.
      - serious
@@ -265,7 +265,7 @@ The built specification was reviewed, and then the plan for the work beyond it. 
    * - R34
      - The trim step is coarser at low codes.
      - minor
-     - Bit 3 switches in a second string that multiplies R_T by 30/22, so a step is at most 1/22 of R_T (4.5 %) at any code over a range of 1.80:1. A 1.96:1 linear range was tried first and missed trim_reach at three corners (doc/failures.rst, section 10).
+     - Bit 3 switches in a second string that multiplies R_T by 30/22, so a step is at most 1/22 of R_T (4.5 %) at any code over a range of 1.80:1. A 1.96:1 linear range was tried first and missed trim_reach at three corners, and a near-geometric 2.05:1 trim last, which missed trim_reach at ff_hot (2.74 %) (doc/failures.rst, section 10).
      - trim_reach at the four corners with 30 samples: 1.82 % to 2.17 % worst on eb109dc, against 2.68 % at ss_cold with the linear trim.
    * - R35
      - Slowing the tuning loops cannot restore the linearity.

@@ -482,3 +482,9 @@ The trim bench was run with 16 mismatch samples at the two corners whose passive
    * - ``make crossings`` on eb109dc, trim with 16 samples at the crossed passive corners.
      - At ff with high passives 2 of 16 samples need less R_T than code 0 gives: the monitor reads 11.82 MΩ and 10.83 MΩ there. At ss with low passives one sample needs code 15 (10.15 MΩ). These 32 draws span about 2.06:1 in the monitor. A 4-bit trim whose steps keep trim_reach under 2.5 % spans about 1.80:1 with the bit-3 string and 1.71:1 with binary segments, and a geometric set of 15 steps over 2.06:1 would need 4.9 % steps.
      - Open, listed in signoff/pending. Every other crossed case meets its rows, and no deck fell back to the transient operating point.
+   * - Where the spread comes from, on eb109dc's draws at the crossed corners (the 16 sample decks of ``make crossings`` rerun at 27 °C and 1.2 V, code 8, with signoff's ngspice start-up file, and the monitor's log regressed on the master voltage V_AB = V_os1 + V_os2 and the master current).
+     - The monitor's log varies with a sigma of 0.085 at ff_hot_high and 0.073 at ss_cold_low. The master voltage explains most of it: V_os of each tuning op-amp varies with a sigma of 0.87 mV to 1.05 mV about a 31 mV sum, and the monitor goes with V_AB to the power 1.4, a part of 0.069 to 0.083. The master current adds 0.035 (PTAT 0.023, the bias mirror to ir 0.025) and what is left, the array's own mismatch, 0.028. In sample 2, the extreme at ff_hot_high, V_AB reads 34.7 mV against a mean of 30.7 mV, which alone raises the monitor by about 18 %.
+     - Only area in the bulk-driven op-amps (already 6480 µm² a side in the pair and 2880 µm² a side in the mirror) or a larger designed offset would narrow the spread; neither fits a trim repair.
+   * - Trim range, attempt 3 (R34): a near-geometric 4-bit trim. Four strings in series, each a scaled copy of the first: R_T = (19 + b0 + 2 b1) (23/19)^b2 (23/19)^(2 b3) units, every string 15/19 n+ diffusion, a range of 2.05:1 with steps of 4.7 % to 5.2 % at every code.
+     - First as a study on the recorded monitor sweeps of 152 draws (the 120 of the release run's trim bench and the 32 of ``make crossings``, each sweep interpolated in R_T): every law of this form that covers the 32 crossed draws lowers res_trimmed_mc to 8.80 MΩ to 8.90 MΩ at ff_hot, and with a 5 % step (2.07:1) no placement covers both crossed corners. Then simulated (``signoff sim`` of the trim bench, which draws anew because the PTAT gained devices): at ff_hot with 30 samples trim_reach reads 2.74 % (sample 27) and res_trimmed_mc 9.28 MΩ to 10.98 MΩ; at ff_hot_high the 16 samples use codes 4 to 10 and trim_reach reads 2.11 %; at ss_cold_low sample 10 runs out of codes (its code-8 R1 reads 6.43 MΩ, the monitor 8.85 MΩ at code 15), and res_trimmed_mc reads 8.89 MΩ.
+     - Reverted. A 4-bit trim whose step keeps trim_reach under 2.5 % spans at most about 2.07:1, and the crossed corners with mismatch need 2.1:1 or more, while every step over 4.5 % takes margin from res_trimmed_mc. The crossing stays in signoff/pending after three recorded attempts, with the 30/22 string kept: at ff_hot_high, sample 2 reads 11.82 MΩ on the monitor at code 0.

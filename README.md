@@ -149,4 +149,4 @@ make check    # the tests and the whole sign-off of every configuration in signo
 
 ## 8 What was not run
 
-`make crossings` was run on eb109dc, whose circuit equals 74c86bf's (doc/crossings.rst): each block's shortest bench at six crossed corners, the power-down bench at each, and the trim bench with 16 mismatch samples at the two crossed passive corners. No deck fell back to ngspice's transient operating point. Every crossed case meets its rows except the trim at ff with high passives, where 2 of 16 samples need less R_T than code 0 gives (the monitor reads 11.82 MΩ and 10.83 MΩ there). These draws need a trim range of about 2.06:1, and a 4-bit trim whose steps keep the monitor within 2.5 % spans about 1.80:1, so this stays open in signoff/pending (doc/failures.rst, section 10). `make plots` was rerun on the release run of 74c86bf. `make records` was not rerun, so doc/records.rst still shows the circuit of 16deccf. The THD stretch rows, the model's tuning law and the drawing of more blocks are later work. Only the array and the pair are drawn; the other blocks and the routing between blocks are not. The model has no noise, start-up or tuning loop, so noise, start-up and stability figures come from the transistors only. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
+`make crossings` was run on eb109dc, whose circuit equals 74c86bf's (doc/crossings.rst): each block's shortest bench at six crossed corners, the power-down bench at each, and the trim bench with 16 mismatch samples at the two crossed passive corners. No deck fell back to ngspice's transient operating point. Every crossed case meets its rows except the trim at ff with high passives, where 2 of 16 samples need less R_T than code 0 gives (the monitor reads 11.82 MΩ and 10.83 MΩ there). These draws need a trim range of about 2.06:1, the kept 4-bit trim spans 1.80:1, and a near-geometric 4-bit trim over 2.05:1, simulated as the third attempt, missed the 2.5 % trim_reach row at ff_hot (2.74 %) and still ran out of codes at ss with low passives. The spread comes mostly from the mismatch of the tuning op-amps' V_os, so this stays open in signoff/pending after three recorded attempts (doc/failures.rst, section 10). `make plots` was rerun on the release run of 74c86bf. `make records` was not rerun, so doc/records.rst still shows the circuit of 16deccf. The THD stretch rows, the model's tuning law and the drawing of more blocks are later work. Only the array and the pair are drawn; the other blocks and the routing between blocks are not. The model has no noise, start-up or tuning loop, so noise, start-up and stability figures come from the transistors only. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
