@@ -42,7 +42,8 @@ TOP_HZ = 20e3
 LINE_GUARD_HZ = 2.0
 
 FIXED_UNITS = 22
-BIT3_GAIN = 30 / 22
+BIT3_UNITS = 8                    # fixed LSB of the bit-3 string
+BIT3_GAIN = (FIXED_UNITS + BIT3_UNITS) / FIXED_UNITS
 CODES = range(16)
 COMPARED_CODES = (0, 8, 15)
 
@@ -453,8 +454,9 @@ def document(run, cards, transistor, thd, long, tt_transistor, trims, plot_note)
             law, measured, error = trim["rows"][compared]
             cells.append(f"{law / 1e6:.4f} / {measured / 1e6:.4f} ({error:+.2f} %)")
         trim_rows.append(cells)
-    parts.append(section(5, "Trim law", f"The trim law R(code) = R(k) R_T(code)/R_T(k), with R_T of 22 fixed "
-                         "LSB units plus bits 0 to 2, times 30/22 when bit 3 is set, is anchored at the trimmed code k "
+    parts.append(section(5, "Trim law", f"The trim law R(code) = R(k) R_T(code)/R_T(k), with R_T of {FIXED_UNITS} fixed "
+                         f"LSB units plus bits 0 to 2, times {FIXED_UNITS + BIT3_UNITS}/{FIXED_UNITS} when bit 3 is "
+                         "set, is anchored at the trimmed code k "
                          "and compared below with "
                          "the transistor monitor sweep (trim_monitor.txt of the model bench, 27 C and 1.2 V) of "
                          f"run {run['commit']}. Each cell gives the law and the transistors in Mohm and the law's "
