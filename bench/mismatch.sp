@@ -18,9 +18,10 @@ vbp     bp    0  dc {vcm_v + 2.5m}
 vbn     bn    0  dc {vcm_v - 2.5m}
 vrest   rest  0  dc {vcm_v}
 
-xarray  well vg rest rest
+xarray  well vg vg rest rest
 +       ap an  rest rest  rest rest
 +       bp bn  rest rest  rest rest
++       vg vg  vg vg  vg vg
 +       rest rest 0                                       gibres_array
 
 .control

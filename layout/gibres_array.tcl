@@ -116,10 +116,27 @@ ring $sub_x0 -$sub_y $sub_x1 $sub_y psd psc
 rect $well_x -$gate_top [expr {[strip_x dl2 1] + 0.115}] $gate_top m1
 rect [expr {[strip_x dr1 -1] - 0.115}] -$gate_top $right_x $gate_top m1
 
-# ---- gate strap ------------------------------------------------------------
-set vg_x0 [expr {[center 2] - 0.73}]
-set vg_x1 [expr {[center [expr {$last - 2}]] + 0.73}]
-rect $vg_x0 $gate_bottom $vg_x1 $gate_top m1
+# ---- gate straps -----------------------------------------------------------
+foreach {net first second} {
+    g1p      r1pa r1pb   g2p      r2pa r2pb   g3p      r3pa r3pb
+    gm_left  m1a  m2b    vg       mona monb   gm_right m3b  m4a
+    g3n      r3nb r3na   g2n      r2nb r2na   g1n      r1nb r1na
+} {
+    set gate_x0($net) [expr {[center [lsearch $row $first]] - 0.73}]
+    set gate_x1($net) [expr {[center [lsearch $row $second]] + 0.73}]
+    rect $gate_x0($net) $gate_bottom $gate_x1($net) $gate_top m1
+}
+
+# The master halves sit on either side of the monitor and are joined by met2
+# over its segment. met3 and met4 are kept free for the gate capacitors.
+set jumper_bottom [expr {$gate_bottom + 0.065}]
+set jumper_top    [expr {$jumper_bottom + 0.26}]
+rect [expr {[center [lsearch $row m2b]] - 0.73}] $gate_bottom \
+     [expr {[center [lsearch $row m3b]] + 0.73}] $gate_top m2
+foreach name {m2b m3b} {
+    set x [center [lsearch $row $name]]
+    rect [expr {$x - 0.6}] $jumper_bottom [expr {$x + 0.6}] $jumper_top via1
+}
 
 # ---- midpoints -------------------------------------------------------------
 for {set index 2} {$index < $last - 2} {incr index 2} {
@@ -147,7 +164,18 @@ foreach {name side port} {
     set x [strip_x $name $side]
     pin $port m1 [expr {$x - 0.115}] -1 [expr {$x + 0.115}] 1
 }
-pin vg   m1 $vg_x0 $gate_bottom [expr {$vg_x0 + 1}] $gate_top
+foreach net {g1p g2p g3p} {
+    set x $gate_x0($net)
+    pin $net m1 $x $gate_bottom [expr {$x + 1}] $gate_top
+}
+foreach net {g3n g2n g1n} {
+    set x $gate_x1($net)
+    pin $net m1 [expr {$x - 1}] $gate_bottom $x $gate_top
+}
+set x $gate_x0(gm_left)
+pin gm   m1 $x $gate_bottom [expr {$x + 1}] $gate_top
+set x [expr {($gate_x0(vg) + $gate_x1(vg)) / 2.0}]
+pin vg   m1 [expr {$x - 0.5}] $gate_bottom [expr {$x + 0.5}] $gate_top
 pin ma   m2 $master_x0 [expr {$ma_y - 0.5}] [expr {$master_x0 + 1}] [expr {$ma_y + 0.5}]
 pin mb   m2 $master_x0 [expr {$mb_y - 0.5}] [expr {$master_x0 + 1}] [expr {$mb_y + 0.5}]
 pin well m1 [expr {$well_x - 0.115}] -1 [expr {$well_x + 0.115}] 1
