@@ -1,13 +1,15 @@
-GIBRES thd: 20 mV peak differential at 200 Hz
+GIBRES thd: THD at 200 Hz, amplitude peak differential
 * ----------------------------------------------------------------------------
 * thd.sp  Output spectrum over four settled periods
 * ----------------------------------------------------------------------------
 .include bench/lib/chip.spice
 
+.param amplitude=20m
+
 * ---- supply and drive ----------------------------------------------------
 vsup    vdd      0  dc {vdd}
-vdrp    drive_p  0  dc 0.8  sin(0.8  0.01 200)
-vdrn    drive_n  0  dc 0.8  sin(0.8 -0.01 200)
+vdrp    drive_p  0  dc 0.8  sin(0.8 { amplitude/2} 200)
+vdrn    drive_n  0  dc 0.8  sin(0.8 {-amplitude/2} 200)
 vpd     pd       0  dc 0
 
 * ---- device under test ---------------------------------------------------

@@ -91,7 +91,7 @@ vmona   mon_a    0      dc {level}
 vmonb   mon_b    0      dc {level}
 {ammeters}
 
-xarray  well vg ma mb {ends} mon_a mon_b 0 gibres_array
+xarray  well vg vg ma mb {ends} vg vg vg vg vg vg mon_a mon_b 0 gibres_array
 
 .control
 set wr_singlescale

@@ -16,14 +16,34 @@ xptat   vdd vss trim3 trim2 trim1 trim0 pd iref         gibres_ptat
 xbias   vdd vss iref ma irep ioa1 ioa2 ifd               gibres_bias
 
 * ---- tuning loop ---------------------------------------------------------
-xtune   vdd vss vcm vcmt iref irep ioa1 ioa2 ma mb vg wo bo pgb gibres_tune
+xtune   vdd vss vcm vcmt iref irep ioa1 ioa2 ma mb vg wo bo pgb vb gibres_tune
 
 * ---- resistor array ------------------------------------------------------
 * r1 input to x, r2 x to the opposite output, r3 x to the amplifier input
-xarray  well vg ma mb
+xarray  well vg gm ma mb
 +       inp xp  xp outn  xp vip
 +       inn xn  xn outp  xn vin
++       g1p g2p g3p g1n g2n g3n
 +       mon_p mon_n vss                                  gibres_array
+
+* ---- gate bootstrap ----------------------------------------------------------
+* Each slave resistor's gate follows the mean of its ends at signal
+* frequencies, and so does the master's, so that neither the filter's own
+* common-mode swing nor the ripple of the tuning reference modulates the
+* slaves. The master takes two cells for its four parallel units. Its gate
+* follows mb alone, which carries the same reference ripple as ma: coupled
+* to ma as well, the gate raised the well loop's gain and left 46 deg at
+* ff_hot. The master's gate is held at vg on pgm until the tuning loops
+* have settled, because ma and mb swing by tens of mV as the loops take
+* over and the gate would keep that swing for tens of ms.
+xbt1p   inp  xp    g1p  vg vb pgb vss                     gibres_gateboot
+xbt2p   xp   outn  g2p  vg vb pgb vss                     gibres_gateboot
+xbt3p   xp   vip   g3p  vg vb pgb vss                     gibres_gateboot
+xbt1n   inn  xn    g1n  vg vb pgb vss                     gibres_gateboot
+xbt2n   xn   outp  g2n  vg vb pgb vss                     gibres_gateboot
+xbt3n   xn   vin   g3n  vg vb pgb vss                     gibres_gateboot
+xbtm1   mb   mb    gm   vg vb pgm vss                     gibres_gateboot
+xbtm2   mb   mb    gm   vg vb pgm vss                     gibres_gateboot
 
 * ---- filter amplifier and capacitors -------------------------------------
 xfd     vdd vss vip vin oap oan vcmi vcms ifd cmo cmi pd gibres_fdamp
@@ -44,7 +64,7 @@ xsenset oap oan vcmt vss                                 gibres_refsense
 * the outputs, until the bias is up and throughout power-down; the outputs
 * are held at vcm throughout power-down. pgb, high during the precharge,
 * resets the tuning op-amps' stage 1 for the same time.
-xpre    vdd vss iref vcm vcmi vcmt vcms ma mb oap oan well pd pgb gibres_precharge
+xpre    vdd vss iref vcm vcmi vcmt vcms ma mb oap oan well pd pgb vg pgm gibres_precharge
 
 * vcmi is made slower than vcms, so the output common mode approaches an input
 * common-mode step from below.

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt gibres_precharge vdd vss iref vcm vcmi vcmt vcms ma mb outp outn well
-+ pd pgb
++ pd pgb vg pgm
 
 * ---- bias detector ---------------------------------------------------------
 * pgb follows the supply ramp through xcpor and falls once the PTAT current
@@ -68,5 +68,30 @@ xsww   well hold  vcm  vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5   ad=0.58
 * start-up (settle 6.05 ms at sf_cold against 4.26 ms).
 xswp   outp pd    vcm  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=1     ad=0.29    as=0.29    pd=1.58  ps=1.58  $ beats nA of leakage at 0.3 V of VGS
 xswn   outn pd    vcm  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=1     ad=0.29    as=0.29    pd=1.58  ps=1.58  $ same as xswp
+
+* ---- gate reference pull-down ---------------------------------------------------
+* The gate bootstrap cells tie each array gate to vg until pgb falls, so the
+* 0.8 V rise of the filter nodes drives about 13 pC through their coupling
+* capacitors into vg, which only irep can sink. vg is therefore held at vss
+* until the PTAT current flows, and the replica then lifts vg and every gate
+* to their working level. pge is a faster copy of pgb for this. In
+* power-down pge is held low, because vg at vss would turn the slaves on and
+* let the inputs draw nA into the held nodes.
+xdete  pge  iref  vss  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ one 5 nA bias unit, as xdet
+xpue   pge  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1     ps=1     $ off, as xpu
+xcpe   pge  vdd   sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ about 1 pF, falls about 0.2 ms after the PTAT current flows
+xpde   pge  pd    vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1     ps=1     $ vg is left to the replica in power-down
+xswg   vg   pge   vss  vss  sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16    as=1.16    pd=4.58  ps=4.58  $ sinks the coupled charge, off while vg works
+
+* ---- master gate hold --------------------------------------------------------
+* pgm falls about four times later than pgb, once the tuning loops have
+* settled, and releases the master's gate bootstrap.
+xdetm1 pgm  iref  dm1  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ four bias units in series, about 1.25 nA
+xdetm2 dm1  iref  dm2  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ same as xdetm1
+xdetm3 dm2  iref  dm3  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ same as xdetm1
+xdetm4 dm3  iref  vss  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ same as xdetm1
+xpum   pgm  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1     ps=1     $ off, as xpu
+xcpm   pgm  vdd   sky130_fd_pr__cap_mim_m3_1  w=42  l=42  $ 3.5 pF, as xcpor
+xarmm  pgm  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1     ps=1     $ as xarm
 
 .ends gibres_precharge

@@ -2,7 +2,7 @@
 * gibres_tune.spice  Well and B loop op-amps with vg replica
 * ----------------------------------------------------------------------------
 
-.subckt gibres_tune vdd vss vcm vcms nbias irep ioa1 ioa2 ma mb vg wo bo pgb
+.subckt gibres_tune vdd vss vcm vcms nbias irep ioa1 ioa2 ma mb vg wo bo pgb vb
 
 * ---- OA1, well driver -------------------------------------------------------
 * The larger half senses ma and feeds the mirror diode, so ma is the inverting
@@ -48,5 +48,23 @@ xrep    vg    vg    vcm vcm  sky130_fd_pr__pfet_01v8  w=30 l=1.5  ad=8.70 as=8.7
 * The sink on irep reaches vg through this always-on device, which keeps irep
 * its own net for layout. Its drop is below 1 uV.
 xpass   vg    vdd   irep vss sky130_fd_pr__nfet_01v8  w=1  l=1    ad=0.29 as=0.29 pd=1.58  ps=1.58
+
+* ---- gate bootstrap bias -----------------------------------------------------
+* vb sits one diode above vg, so the bias devices of gibres_gateboot copy a
+* fixed fraction of a PTAT current. The diode's 1.4 nA flows into vg and the
+* replica gives up as much of irep, which lifts vg by about 10 mV. A single
+* narrow device in place of the stack carried 5 nA to 14 nA, more than irep,
+* and held vg near vcm with the array off.
+xbsrc0  bs1   ioa1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=4    l=19.9  ad=1.16  as=1.16  pd=4.58  ps=4.58  $ ten in series copy 1/14 of OA1's 20 nA diode
+xbsrc1  bs2   ioa1  bs1   vdd  sky130_fd_pr__pfet_01v8  w=4    l=19.9  ad=1.16  as=1.16  pd=4.58  ps=4.58  $ same as xbsrc0
+xbsrc2  bs3   ioa1  bs2   vdd  sky130_fd_pr__pfet_01v8  w=4    l=19.9  ad=1.16  as=1.16  pd=4.58  ps=4.58  $ same as xbsrc0
+xbsrc3  bs4   ioa1  bs3   vdd  sky130_fd_pr__pfet_01v8  w=4    l=19.9  ad=1.16  as=1.16  pd=4.58  ps=4.58  $ same as xbsrc0
+xbsrc4  bs5   ioa1  bs4   vdd  sky130_fd_pr__pfet_01v8  w=4    l=19.9  ad=1.16  as=1.16  pd=4.58  ps=4.58  $ same as xbsrc0
+xbsrc5  bs6   ioa1  bs5   vdd  sky130_fd_pr__pfet_01v8  w=4    l=19.9  ad=1.16  as=1.16  pd=4.58  ps=4.58  $ same as xbsrc0
+xbsrc6  bs7   ioa1  bs6   vdd  sky130_fd_pr__pfet_01v8  w=4    l=19.9  ad=1.16  as=1.16  pd=4.58  ps=4.58  $ same as xbsrc0
+xbsrc7  bs8   ioa1  bs7   vdd  sky130_fd_pr__pfet_01v8  w=4    l=19.9  ad=1.16  as=1.16  pd=4.58  ps=4.58  $ same as xbsrc0
+xbsrc8  bs9   ioa1  bs8   vdd  sky130_fd_pr__pfet_01v8  w=4    l=19.9  ad=1.16  as=1.16  pd=4.58  ps=4.58  $ same as xbsrc0
+xbsrc9  vb    ioa1  bs9   vdd  sky130_fd_pr__pfet_01v8  w=4    l=19.9  ad=1.16  as=1.16  pd=4.58  ps=4.58  $ same as xbsrc0
+xbdio    vb    vb    vg    vss  sky130_fd_pr__nfet_01v8  w=8    l=1     ad=2.32  as=2.32  pd=8.58  ps=8.58  $ 300 times a gateboot bias device
 
 .ends gibres_tune
