@@ -54,6 +54,20 @@ def settle_figures(name, file_name, start, live_file, live_range):
     return [f"{name} = {settle * 1e3:.4f}"]
 
 
+def settle_groups(words):
+    """NAME FILE START LIVE LOW HIGH, repeated."""
+    if len(words) % 6:
+        raise MeasureError(f"settle takes groups of six words, got {len(words)}")
+    groups = []
+    for index in range(0, len(words), 6):
+        name, file_name, start, live, low, high = words[index:index + 6]
+        try:
+            groups.append((name, file_name, float(start), live, float(low), float(high)))
+        except ValueError:
+            raise MeasureError(f"settle group {name!r}: start, low and high must be numbers") from None
+    return groups
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gibres.post")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -62,13 +76,9 @@ def main(argv=None):
     distortion = commands.add_parser("thd", help="THD from an fft record")
     distortion.add_argument("file")
     distortion.add_argument("fundamental", type=float)
-    settle = commands.add_parser("settle", help="settling time after a start")
-    settle.add_argument("name")
-    settle.add_argument("file")
-    settle.add_argument("start", type=float)
-    settle.add_argument("live")
-    settle.add_argument("low", type=float, help="least live value of a running circuit")
-    settle.add_argument("high", type=float, help="greatest live value of a running circuit")
+    settle = commands.add_parser("settle", help="settling time after a start, one group of six a record")
+    settle.add_argument("groups", nargs="+", metavar="NAME FILE START LIVE LOW HIGH",
+                        help="LOW and HIGH bound the live value of a running circuit")
     arguments = parser.parse_args(argv)
 
     try:
@@ -77,8 +87,9 @@ def main(argv=None):
         elif arguments.command == "thd":
             lines = distortion_figures(arguments.file, arguments.fundamental)
         else:
-            lines = settle_figures(arguments.name, arguments.file, arguments.start, arguments.live,
-                                   (arguments.low, arguments.high))
+            lines = []
+            for name, file_name, start, live, low, high in settle_groups(arguments.groups):
+                lines += settle_figures(name, file_name, start, live, (low, high))
     except MeasureError as error:
         print(f"post: {error}", file=sys.stderr)
         return 1

@@ -20,7 +20,7 @@ xtune   vdd vss vcm vcmt iref irep ioa1 ioa2 ma mb vg wo bo pgb vb gibres_tune
 
 * ---- resistor array ------------------------------------------------------
 * r1 input to x, r2 x to the opposite output, r3 x to the amplifier input
-xarray  well vg gm ma mb
+xarray  well gmon gm ma mb
 +       inp xp  xp outn  xp vip
 +       inn xn  xn outp  xn vin
 +       g1p g2p g3p g1n g2n g3n
@@ -33,17 +33,20 @@ xarray  well vg gm ma mb
 * slaves. The master takes two cells for its four parallel units. Its gate
 * follows mb alone, which carries the same reference ripple as ma: coupled
 * to ma as well, the gate raised the well loop's gain and left 46 deg at
-* ff_hot. The master's gate is held at vg on pgm until the tuning loops
-* have settled, because ma and mb swing by tens of mV as the loops take
-* over and the gate would keep that swing for tens of ms.
-xbt1p   inp  xp    g1p  vg vb pgb vss                     gibres_gateboot
-xbt2p   xp   outn  g2p  vg vb pgb vss                     gibres_gateboot
-xbt3p   xp   vip   g3p  vg vb pgb vss                     gibres_gateboot
-xbt1n   inn  xn    g1n  vg vb pgb vss                     gibres_gateboot
-xbt2n   xn   outp  g2n  vg vb pgb vss                     gibres_gateboot
-xbt3n   xn   vin   g3n  vg vb pgb vss                     gibres_gateboot
+* ff_hot. Every gate is held at vg on pgm until vg, the filter nodes and
+* the tuning loops have settled, because a gate keeps any later swing of its
+* ends for a few ms. Released on pgb, the slave gates sat 5 mV to 30 mV
+* from vg after the precharge. The monitor has a cell of its own, so its
+* gate carries the same leakage offset as the others during the trim.
+xbt1p   inp  xp    g1p  vg vb pgm vss                     gibres_gateboot
+xbt2p   xp   outn  g2p  vg vb pgm vss                     gibres_gateboot
+xbt3p   xp   vip   g3p  vg vb pgm vss                     gibres_gateboot
+xbt1n   inn  xn    g1n  vg vb pgm vss                     gibres_gateboot
+xbt2n   xn   outp  g2n  vg vb pgm vss                     gibres_gateboot
+xbt3n   xn   vin   g3n  vg vb pgm vss                     gibres_gateboot
 xbtm1   mb   mb    gm   vg vb pgm vss                     gibres_gateboot
 xbtm2   mb   mb    gm   vg vb pgm vss                     gibres_gateboot
+xbtmon  mon_p mon_n gmon vg vb pgm vss                    gibres_gateboot
 
 * ---- filter amplifier and capacitors -------------------------------------
 xfd     vdd vss vip vin oap oan vcmi vcms ifd cmo cmi pd gibres_fdamp

@@ -65,6 +65,6 @@ xbsrc6  bs7   ioa1  bs6   vdd  sky130_fd_pr__pfet_01v8  w=4    l=19.9  ad=1.16  
 xbsrc7  bs8   ioa1  bs7   vdd  sky130_fd_pr__pfet_01v8  w=4    l=19.9  ad=1.16  as=1.16  pd=4.58  ps=4.58  $ same as xbsrc0
 xbsrc8  bs9   ioa1  bs8   vdd  sky130_fd_pr__pfet_01v8  w=4    l=19.9  ad=1.16  as=1.16  pd=4.58  ps=4.58  $ same as xbsrc0
 xbsrc9  vb    ioa1  bs9   vdd  sky130_fd_pr__pfet_01v8  w=4    l=19.9  ad=1.16  as=1.16  pd=4.58  ps=4.58  $ same as xbsrc0
-xbdio    vb    vb    vg    vss  sky130_fd_pr__nfet_01v8  w=8    l=1     ad=2.32  as=2.32  pd=8.58  ps=8.58  $ 300 times a gateboot bias device
+xbdio    vb    vb    vg    vss  sky130_fd_pr__nfet_01v8  w=8    l=1     ad=2.32  as=2.32  pd=8.58  ps=8.58  $ wide, so the bias devices run far below it
 
 .ends gibres_tune

@@ -302,3 +302,31 @@ def test_post_fails_on_garbled_input(tmp_path, monkeypatch):
     assert post.main(["loop", "pm_deg=well"]) == 1
     assert post.main(["loop", "pm_deg=absent"]) == 1
     assert post.main(["thd", "absent.txt", "200"]) == 1
+
+
+def settle_record(path, tau, final):
+    time = np.linspace(0.0, 8e-3, 801)
+    value = final * (1 + np.exp(-time / tau))
+    path.write_text(" time value\n" + "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, value)) + "\n")
+    (path.parent / f"{path.stem}_live.txt").write_text(f" live\n {final:.9e}\n")
+
+
+def test_post_settle_prints_one_time_a_record(tmp_path, monkeypatch, capsys):
+    # exp(-t/tau) falls to 1 % at tau ln(100): 0.92 ms and 1.38 ms after t = 0
+    settle_record(tmp_path / "slow.txt", 0.3e-3, 10e6)
+    settle_record(tmp_path / "fast.txt", 0.2e-3, 20e6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["settle", "slow_ms", "slow.txt", "0", "slow_live.txt", "2e6", "50e6",
+                      "fast_ms", "fast.txt", "0", "fast_live.txt", "2e6", "50e6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["slow_ms"]) == pytest.approx(0.3 * math.log(100), abs=0.02)
+    assert float(printed["fast_ms"]) == pytest.approx(0.2 * math.log(100), abs=0.02)
+
+
+def test_post_settle_rejects_broken_groups(tmp_path, monkeypatch):
+    settle_record(tmp_path / "slow.txt", 0.3e-3, 10e6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["settle", "slow_ms", "slow.txt", "0", "slow_live.txt", "2e6"]) == 1
+    assert post.main(["settle", "slow_ms", "slow.txt", "zero", "slow_live.txt", "2e6", "50e6"]) == 1
+    assert post.main(["settle", "slow_ms", "slow.txt", "0", "slow_live.txt", "20e6", "50e6"]) == 1
+    assert post.main(["settle", "slow_ms", "absent.txt", "0", "slow_live.txt", "2e6", "50e6"]) == 1
