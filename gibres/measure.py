@@ -250,3 +250,35 @@ def signal_scale(voltage, current, conductance):
         else:
             high = middle
     return abs(voltage[k]) / (2 * (low + high) / 2)
+
+
+def gate_coefficient(gate, conductance):
+    """Fall of ln(conductance) per volt of gate, in 1/V, which must be positive for a pMOS channel."""
+    slope = common_mode_coefficient(gate, conductance)
+    if slope >= 0:
+        raise MeasureError(f"conductance rises with the gate ({slope:.4g} /V), so the channel is no pMOS")
+    return -slope
+
+
+def temperature_law(temperature, value, reference, relative=True):
+    """Quadratic in T - reference through three values at three temperatures.
+
+    It returns the value at the reference and the two coefficients, relative
+    to that value when relative is set, so that
+    value(T) = value_ref (1 + tc1 dT + tc2 dT^2), or absolute,
+    value(T) = value_ref + tc1 dT + tc2 dT^2.
+    """
+    temperature = np.asarray(temperature, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if temperature.size != 3 or value.size != 3:
+        raise MeasureError("a temperature law needs exactly three temperatures and three values")
+    if not (np.all(np.isfinite(temperature)) and np.all(np.isfinite(value))):
+        raise MeasureError("a temperature law needs finite temperatures and values")
+    if np.unique(temperature).size != 3:
+        raise MeasureError("a temperature law needs three different temperatures")
+    tc2, tc1, at_reference = np.polyfit(temperature - reference, value, 2)
+    if not relative:
+        return float(at_reference), float(tc1), float(tc2)
+    if at_reference <= 0:
+        raise MeasureError(f"a relative temperature law needs a positive value, not {at_reference:.4g}")
+    return float(at_reference), float(tc1 / at_reference), float(tc2 / at_reference)

@@ -13,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from gibres.measure import MeasureError, read_table, thd_db
-from gibres.model import CARD_NAME, MODULE
+from gibres.model import (BIT3_UNITS, CARD_NAME, CARD_PARAMETERS, COMPARED, FIXED_UNITS, MODULE, RECORDED,
+                          ModelError, poly_units, supply_card)
 from gibres.trim import FIGURE, ROOT, VCM, TrimError, simulate
 
 CONFIG = "signoff/gibres.toml"
@@ -26,8 +27,6 @@ OSDI = ROOT / "build/model/gibres.osdi"
 RECORD = ROOT / "doc/records.rst"
 PLOT = ROOT / "doc/plots/long_spectrum.png"
 
-CARD_PARAMETERS = ("r1", "r2", "r3", "kcm", "vsig", "cfp", "cfn", "cx", "cpx", "cpv", "a0", "fu")
-CARD = re.compile(rf"^\.model\s+{CARD_NAME}\s+{MODULE}\s+(.+)$")
 
 FUNDAMENTAL = 200.0
 AMPLITUDES_MV = (2, 5, 10, 20, 50, 100)
@@ -41,11 +40,11 @@ RECORD_STEP = 10e-6
 TOP_HZ = 20e3
 LINE_GUARD_HZ = 2.0
 
-FIXED_UNITS = 22
-BIT3_UNITS = 8                    # fixed LSB of the bit-3 string
-BIT3_GAIN = (FIXED_UNITS + BIT3_UNITS) / FIXED_UNITS
 CODES = range(16)
-COMPARED_CODES = (0, 8, 15)
+TRIM_SUPPLY = 1.2
+DRIFT_SUPPLIES = (1.1, 1.3)
+DRIFT_TEMPERATURES = (0, 10, 20, 27, 30, 40, 50, 60, 70)
+MEASURED_TEMPERATURES = (0, 27, 70)
 
 
 class RecordsError(RuntimeError):
@@ -63,7 +62,7 @@ class Failure:
 def attempt(function, *arguments):
     try:
         return function(*arguments)
-    except (RecordsError, TrimError, MeasureError, OSError) as error:
+    except (RecordsError, TrimError, MeasureError, ModelError, OSError) as error:
         return Failure(error)
 
 
@@ -77,7 +76,7 @@ def run_folder(bench, corner):
     return RUNS / bench / corner
 
 
-def read_card(path):
+def read_card(path, name=CARD_NAME):
     """The model line of a card file and its parameters; every parameter must be there, once."""
     path = Path(path)
     if not path.is_file():
@@ -85,19 +84,19 @@ def read_card(path):
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) != 1:
         raise RecordsError(f"{path.name}: {len(lines)} lines, not one .model line")
-    match = CARD.match(lines[0])
+    match = re.match(rf"^\.model\s+{name}\s+{MODULE}\s+(.+)$", lines[0])
     if not match:
-        raise RecordsError(f"{path.name}: not a .model {CARD_NAME} gibres_filter line")
+        raise RecordsError(f"{path.name}: not a .model {name} {MODULE} line")
     parameters = {}
     for item in match[1].split():
-        name, equals, value = item.partition("=")
-        if not equals or name in parameters:
+        key, equals, value = item.partition("=")
+        if not equals or key in parameters:
             raise RecordsError(f"{path.name}: garbled or repeated entry {item!r}")
         try:
-            parameters[name] = float(value)
+            parameters[key] = float(value)
         except ValueError:
             raise RecordsError(f"{path.name}: unparsed value {item!r}") from None
-        if not math.isfinite(parameters[name]):
+        if not math.isfinite(parameters[key]):
             raise RecordsError(f"{path.name}: non-finite value {item!r}")
     if set(parameters) != set(CARD_PARAMETERS):
         missing = sorted(set(CARD_PARAMETERS) - set(parameters))
@@ -150,7 +149,35 @@ def corner_card(corner):
     check_fallback(folder)
     line, parameters = read_card(folder / "model_card.spice")
     code = printed_figure(folder / "command.log", "trim_code")
-    return {"line": line, "parameters": parameters, "code": int(round(code))}
+    rslave = printed_figure(folder / "command.log", "model_rslave_mohm")
+    supplies = {vdd: read_card(folder / f"model_card_{supply_card(vdd)}.spice", supply_card(vdd))[0]
+                for vdd in (TRIM_SUPPLY, *DRIFT_SUPPLIES)}
+    return {"line": line, "parameters": parameters, "code": int(round(code)), "rslave": rslave * 1e6,
+            "supplies": supplies}
+
+
+def compared_points(path):
+    """Model and in-situ R1 of each point in the model bench's model_r.txt, by point name."""
+    path = Path(path)
+    names = [point.name for point in COMPARED + RECORDED]
+    if not path.is_file():
+        raise RecordsError(f"{path.name}: no such file")
+    rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+    points = {}
+    for row in rows:
+        if len(row) != 8 or row[0] not in names or row[0] in points:
+            raise RecordsError(f"{path.name}: garbled or repeated row {' '.join(row)!r}")
+        try:
+            model, insitu = float(row[5]), float(row[6])
+        except ValueError:
+            raise RecordsError(f"{path.name}: unparsed row {' '.join(row)!r}") from None
+        if not (model > 0 and insitu > 0):
+            raise RecordsError(f"{path.name}: non-positive resistance in {row[0]}")
+        points[row[0]] = {"temp": float(row[1]), "vdd": float(row[2]), "code": int(row[3]),
+                          "judged": row[4] == "1", "model": model, "insitu": insitu}
+    if set(points) != set(names):
+        raise RecordsError(f"{path.name}: no row for {sorted(set(names) - set(points))}")
+    return points
 
 
 # ---- model decks -------------------------------------------------------------
@@ -162,7 +189,7 @@ pre_osdi {osdi}
 .option method=gear"""
 
 
-def fixture(card, amplitude):
+def fixture(card, code, amplitude):
     """The model in the chip's fixture, each side driven by half the differential sine."""
     half = amplitude / 2
     return f"""{card}
@@ -173,13 +200,13 @@ rsp     drive_p  inp    10k
 rsn     drive_n  inn    10k
 clp     outp     0      2p
 cln     outn     0      2p
-ndut    inp inn outp outn {CARD_NAME}"""
+ndut    inp inn outp outn {CARD_NAME} code={code}"""
 
 
-def thd_deck(header, card, amplitude, record):
+def thd_deck(header, card, code, amplitude, record):
     return f"""GIBRES model thd: {amplitude * 1e3:g} mV peak differential at {FUNDAMENTAL:g} Hz
 {header}
-{fixture(card, amplitude)}
+{fixture(card, code, amplitude)}
 
 .control
 set wr_singlescale
@@ -196,11 +223,11 @@ wrdata {record} magnitude
 """
 
 
-def long_deck(header, card, amplitude, record):
+def long_deck(header, card, code, amplitude, record):
     """The settled record itself; ngspice's spec rejects 1 Hz bins over exactly 1 s, so numpy transforms it."""
     return f"""GIBRES model long spectrum: {amplitude * 1e3:g} mV peak differential at {FUNDAMENTAL:g} Hz
 {header}
-{fixture(card, amplitude)}
+{fixture(card, code, amplitude)}
 
 .control
 set wr_singlescale
@@ -214,16 +241,16 @@ wrdata {record} outd
 """
 
 
-def run_model(deck, name, folder):
+def run_model(deck, name, folder, cards=(CARD_NAME,)):
     """Run a model deck; any ngspice error, a card parameter that the model ignores among them, fails it."""
     try:
-        simulate(deck, name, folder, own_models=[CARD_NAME])
+        return simulate(deck, name, folder, own_models=list(cards))
     except TrimError as error:
         raise RecordsError(str(error)) from None
 
 
-def model_thd(header, card, amplitude, folder, name):
-    run_model(thd_deck(header, card, amplitude, f"{name}.txt"), name, folder)
+def model_thd(header, card, code, amplitude, folder, name):
+    run_model(thd_deck(header, card, code, amplitude, f"{name}.txt"), name, folder)
     table = read_table(folder / f"{name}.txt", ["frequency", "magnitude"])
     return thd_db(table["frequency"].real, table["magnitude"], FUNDAMENTAL)
 
@@ -270,9 +297,9 @@ def floor_level(freq, magnitude, top):
     return 20 * math.log10(max(float(np.median(magnitude[keep])), 1e-300) / first)
 
 
-def long_spectrum(header, card, folder):
+def long_spectrum(header, card, code, folder):
     name = "long_spectrum"
-    run_model(long_deck(header, card, REFERENCE_MV * 1e-3, f"{name}.txt"), name, folder)
+    run_model(long_deck(header, card, code, REFERENCE_MV * 1e-3, f"{name}.txt"), name, folder)
     table = read_table(folder / f"{name}.txt", ["time", "outd"])
     freq, magnitude = spectrum(table["time"].real, table["outd"].real)
     keep = freq <= TOP_HZ
@@ -288,17 +315,7 @@ def transistor_harmonics(path):
     return harmonic_levels(table["frequency"].real, np.abs(table["magnitude"]), COMPARED_HARMONICS)
 
 
-# ---- trim law --------------------------------------------------------------
-
-def trim_units(code):
-    """R_T in LSB: FIXED_UNITS plus bits 0 to 2, times BIT3_GAIN when bit 3 is set."""
-    return (FIXED_UNITS + (code & 7)) * (BIT3_GAIN if code & 8 else 1.0)
-
-
-def trim_law(code, anchor_code, anchor_ohm):
-    """R(code) when R is proportional to R_T."""
-    return anchor_ohm * trim_units(code) / trim_units(anchor_code)
-
+# ---- trim law and drift ------------------------------------------------------
 
 def trim_monitor(path):
     table = read_table(path, ["v-sweep", "monitor"], min_rows=len(CODES))
@@ -311,14 +328,53 @@ def trim_monitor(path):
     return dict(zip(CODES, monitor))
 
 
-def trim_comparison(corner, code):
-    monitor = trim_monitor(run_folder("model", corner) / "trim_monitor.txt")
-    anchor = monitor[code]
-    rows = {}
-    for compared in COMPARED_CODES:
-        law = trim_law(compared, code, anchor)
-        rows[compared] = (law, monitor[compared], 100 * (law / monitor[compared] - 1))
-    return {"anchor": anchor, "rows": rows}
+def law_deck(header, supplies, code):
+    """The model's slave resistance at every code on the trim's card, and over temperature at the code."""
+    lines = [f"vheld  held  0  dc {VCM}"]
+    instances = {f"nc{each}": (TRIM_SUPPLY, each) for each in CODES}
+    instances.update({f"nd{supply_card(vdd)}": (vdd, code) for vdd in DRIFT_SUPPLIES})
+    for name, (vdd, each) in instances.items():
+        lines.append(f"r{name}p  held  {name}_p  10k\nr{name}n  held  {name}_n  10k\n"
+                     f"{name}  {name}_p {name}_n {name}_op {name}_on {supply_card(vdd)} code={each}\n"
+                     f"c{name}p  {name}_op  0  2p\nc{name}n  {name}_on  0  2p")
+    steps = []
+    for temp in DRIFT_TEMPERATURES:
+        prints = [f'let rslave = @nd{supply_card(vdd)}[rslave]\necho "drift_{supply_card(vdd)}_{temp} = $&rslave"'
+                  for vdd in DRIFT_SUPPLIES]
+        if temp == 27:
+            prints += [f'let rslave = @nc{each}[rslave]\necho "code_{each} = $&rslave"' for each in CODES]
+        steps.append(f"option temp = {temp}\nop\n" + "\n".join(prints))
+    return f"""GIBRES model trim law and temperature drift at code {code}
+{header}
+{chr(10).join(supplies.values())}
+
+{chr(10).join(lines)}
+
+.control
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+def model_law(header, card, folder):
+    cards = [supply_card(vdd) for vdd in card["supplies"]]
+    values = run_model(law_deck(header, card["supplies"], card["code"]), "law", folder, cards)
+    names = [f"code_{each}" for each in CODES]
+    names += [f"drift_{supply_card(vdd)}_{temp}" for vdd in DRIFT_SUPPLIES for temp in DRIFT_TEMPERATURES]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RecordsError(f"the law deck printed no {', '.join(missing[:3])}")
+    return {"codes": {each: values[f"code_{each}"] for each in CODES},
+            "drift": {(vdd, temp): values[f"drift_{supply_card(vdd)}_{temp}"]
+                      for vdd in DRIFT_SUPPLIES for temp in DRIFT_TEMPERATURES}}
+
+
+def trim_comparison(header, card, corner, folder):
+    law = model_law(header, card, folder)
+    return {"code": card["code"], **law,
+            "monitor": trim_monitor(run_folder("model", corner) / "trim_monitor.txt"),
+            "points": compared_points(run_folder("model", corner) / "model_r.txt")}
 
 
 # ---- plot ------------------------------------------------------------------
@@ -391,17 +447,23 @@ def document(run, cards, transistor, thd, long, tt_transistor, trims, plot_note)
     for corner in CORNERS:
         card = cards[corner]
         if isinstance(card, Failure):
-            card_rows.append([corner, str(card)] + [""] * 8)
+            card_rows.append([corner, str(card)] + [""] * 11)
             continue
         values = card["parameters"]
-        card_rows.append([corner, str(card["code"]), f"{values['r1'] / 1e6:.4f}", f"{values['r2'] / 1e6:.4f}",
-                          f"{values['kcm']:.3f}", f"{values['vsig'] * 1e3:.3f}", f"{values['cfp'] * 1e12:.4f}",
-                          f"{values['cx'] * 1e12:.4f}", f"{20 * math.log10(values['a0']):.2f}",
-                          f"{values['fu'] / 1e3:.2f}"])
-    parts = [head, section(1, "Model cards", f"The model cards of run {run['commit']} were derived from the "
-                           "transistors by the model bench, with the trim code found by the trim search.",
-                           table(["Corner", "Trim code", "R1 (Mohm)", "R2 (Mohm)", "kcm (1/V)", "vsig (mV)",
-                                  "C_F (pF)", "C_X (pF)", "A0 (dB)", "f_u (kHz)"], card_rows))]
+        card_rows.append([corner, str(card["code"]), f"{card['rslave'] / 1e6:.4f}", f"{values['vab'] * 1e3:.3f}",
+                          f"{values['imaster'] * 1e9:.3f}", f"{values['rho']:.4f}", f"{values['ssf']:.4f}",
+                          f"{values['kcm']:.2f}", f"{values['kg']:.2f}", f"{values['vsig'] * 1e3:.2f}",
+                          f"{values['cfp'] * 1e12:.3f}", f"{values['cga'] * 1e12:.3f}",
+                          f"{20 * math.log10(values['a0']):.1f}"])
+    parts = [head, section(1, "Model cards", f"The model cards of run {run['commit']} were derived by the model "
+                           "bench from the blocks alone at each corner, with the trim code found by the trim "
+                           "search on the transistors. R_slave is the model's at the corner's temperature and "
+                           "code. V_AB and I_master are the card's values at code 0 and 27 C, rho is the poly "
+                           "LSB of R_T over its fixed LSB, and ssf the slave's small-signal resistance over "
+                           "the master's chord resistance 4 V_AB / I_master.",
+                           table(["Corner", "Trim code", "R_slave (Mohm)", "V_AB (mV)", "I_master (nA)", "rho",
+                                  "ssf", "kcm (1/V)", "kg (1/V)", "vsig (mV)", "C_F (pF)", "C_GA (pF)",
+                                  "A0 (dB)"], card_rows))]
 
     thd_rows = [[corner] + [cell(thd[corner][amplitude], ".2f") for amplitude in AMPLITUDES_MV]
                 for corner in CORNERS]
@@ -444,25 +506,68 @@ def document(run, cards, transistor, thd, long, tt_transistor, trims, plot_note)
                                harmonic_rows)))
 
     trim_rows = []
-    for corner in CORNERS:
-        trim = trims[corner]
-        if isinstance(trim, Failure):
-            trim_rows.append([corner, str(trim)] + [""] * 4)
-            continue
-        cells = [corner, f"{trim['code']} ({trim['anchor'] / 1e6:.4f})"]
-        for compared in COMPARED_CODES:
-            law, measured, error = trim["rows"][compared]
-            cells.append(f"{law / 1e6:.4f} / {measured / 1e6:.4f} ({error:+.2f} %)")
-        trim_rows.append(cells)
-    parts.append(section(5, "Trim law", f"The trim law R(code) = R(k) R_T(code)/R_T(k), with R_T of {FIXED_UNITS} fixed "
-                         f"LSB units plus bits 0 to 2, times {FIXED_UNITS + BIT3_UNITS}/{FIXED_UNITS} when bit 3 is "
-                         "set, is anchored at the trimmed code k "
-                         "and compared below with "
-                         "the transistor monitor sweep (trim_monitor.txt of the model bench, 27 C and 1.2 V) of "
-                         f"run {run['commit']}. Each cell gives the law and the transistors in Mohm and the law's "
-                         "error.",
-                         table(["Corner", "k (R(k), Mohm)"] + [f"Code {code}" for code in COMPARED_CODES],
-                               trim_rows)))
+    for code in CODES:
+        row = [str(code)]
+        for corner in CORNERS:
+            trim = trims[corner]
+            if isinstance(trim, Failure):
+                row.append(str(trim))
+                continue
+            model, monitor = trim["codes"][code], trim["monitor"][code]
+            mark = " (k)" if code == trim["code"] else ""
+            row.append(f"{model / 1e6:.4f} / {monitor / 1e6:.4f} ({100 * (model / monitor - 1):+.2f} %){mark}")
+        trim_rows.append(row)
+    parts.append(section(5, "Trim law", "The model's slave resistance at every code, from the card of 1.2 V at "
+                         "27 C, is compared below with the transistors' monitor sweep of the trim search "
+                         f"(trim_monitor.txt of the model bench, 27 C and 1.2 V) in run {run['commit']}. In the "
+                         f"model R_T is {FIXED_UNITS} fixed LSB plus the poly LSB of bits 0 to 2, and bit 3 adds "
+                         f"a string of {BIT3_UNITS} LSB scaled by the lower bits, so I_master falls as 1/R_T and "
+                         "V_AB follows the op-amps' bias current. Each cell gives the model and the monitor in "
+                         "Mohm and the model's error, and k marks the trimmed code. The monitor sits at vcm, "
+                         "the slaves at the input common mode, so the two differ by the chip's common-mode "
+                         "offsets.",
+                         table(["Code"] + list(CORNERS), trim_rows)))
+
+    point_rows = []
+    for point in COMPARED + RECORDED:
+        code = "k" if point.code is None else str(point.code)
+        row = [f"{point.temp:g} C, {point.vdd:g} V, code {code}" + ("" if point in COMPARED else " (not judged)")]
+        for corner in CORNERS:
+            trim = trims[corner]
+            if isinstance(trim, Failure):
+                row.append(str(trim))
+                continue
+            value = trim["points"][point.name]
+            row.append(f"{value['model'] / 1e6:.4f} / {value['insitu'] / 1e6:.4f} "
+                       f"({100 * (value['model'] / value['insitu'] - 1):+.2f} %)")
+        point_rows.append(row)
+    parts.append(section(6, "Model against the in-situ resistance", "The model's slave resistance is compared "
+                         "below with the transistors' in-situ R1 after the trim at 27 C and 1.2 V, at the "
+                         "res_trimmed points and at codes 0 and 15, from model_r.txt of the model bench in run "
+                         f"{run['commit']}. The row model_r holds every judged error within 5 %. Each cell gives "
+                         "the model and the transistors in Mohm and the model's error.",
+                         table(["Point"] + list(CORNERS), point_rows)))
+
+    columns = [(corner, vdd) for corner in CORNERS for vdd in DRIFT_SUPPLIES]
+    drift_rows = []
+    for temp in DRIFT_TEMPERATURES:
+        row = [f"{temp}"]
+        for corner, vdd in columns:
+            trim = trims[corner]
+            if isinstance(trim, Failure):
+                row.append(str(trim))
+                continue
+            model = trim["drift"][(vdd, temp)]
+            measured = next((value["insitu"] for value in trim["points"].values()
+                             if value["temp"] == temp and value["vdd"] == vdd and value["code"] == trim["code"]),
+                            None)
+            row.append(f"{model / 1e6:.4f}" + ("" if measured is None else f" / {measured / 1e6:.4f}"))
+        drift_rows.append(row)
+    parts.append(section(7, "Temperature drift", "The model's slave resistance at the trimmed code is listed "
+                         "below from 0 C to 70 C with the card of each supply, and beside it, at 0 C, 27 C and "
+                         f"70 C, the transistors' in-situ R1 after the trim, in Mohm, from run {run['commit']}.",
+                         table(["Temperature (C)"] + [f"{corner}, {vdd:g} V" for corner, vdd in columns],
+                               drift_rows)))
     return "\n".join(parts)
 
 
@@ -508,18 +613,15 @@ def main(argv=None):
         folder = WORK / corner
         folder.mkdir(parents=True, exist_ok=True)
         thd[corner] = {}
-        for amplitude in AMPLITUDES_MV:
-            card = cards[corner]
-            thd[corner][amplitude] = card if isinstance(card, Failure) else attempt(
-                model_thd, header, card["line"], amplitude * 1e-3, folder, f"thd_{amplitude}mv")
         card = cards[corner]
-        trims[corner] = card if isinstance(card, Failure) else attempt(trim_comparison, corner, card["code"])
-        if not isinstance(trims[corner], Failure):
-            trims[corner]["code"] = card["code"]
+        for amplitude in AMPLITUDES_MV:
+            thd[corner][amplitude] = card if isinstance(card, Failure) else attempt(
+                model_thd, header, card["line"], card["code"], amplitude * 1e-3, folder, f"thd_{amplitude}mv")
+        trims[corner] = card if isinstance(card, Failure) else attempt(trim_comparison, header, card, corner, folder)
         print(f"records: {corner} done")
 
     card = cards["tt"]
-    long = card if isinstance(card, Failure) else attempt(long_spectrum, header, card["line"], WORK / "tt")
+    long = card if isinstance(card, Failure) else attempt(long_spectrum, header, card["line"], card["code"], WORK / "tt")
     tt_transistor = attempt(transistor_harmonics, run_folder("thd", "tt") / "thd_spectrum.txt")
     if isinstance(long, Failure):
         plot_note = f"No plot was made ({long})."

@@ -10,12 +10,16 @@ import pytest
 from gibres import model, records
 from gibres.records import Failure, RecordsError
 
-PARAMETERS = {"r1": 10e6, "r2": 10e6, "r3": 10e6, "kcm": 30.0, "vsig": 0.03, "cfp": 7.5e-12,
-              "cfn": 7.5e-12, "cx": 16.9e-12, "cpx": 0.0, "cpv": 0.0, "a0": 2e3, "fu": 1e5}
+PARAMETERS = {"tref": 27.0, "imaster": 17.5e-9, "imaster_tc1": 2.5e-3, "imaster_tc2": 0.0, "rho": 1.02,
+              "rho_tc1": -1e-3, "rho_tc2": 0.0, "vab": 31.6e-3, "vab_tc1": 1e-3, "vab_tc2": 0.0,
+              "vab_bias": -0.08, "vab_bias_tc1": 0.0, "vab_bias_tc2": 0.0, "ssf": 1.065, "ssf_tc1": 0.0,
+              "ssf_tc2": 0.0, "tmeas": 27.0, "kcm": 30.0, "kg": 25.0, "vsig": 0.03, "cga": 1.04e-12,
+              "cgb": 1.04e-12, "cgg": 0.19e-12, "rgate": 1e9, "cfp": 7.5e-12, "cfn": 7.5e-12, "cx": 16.9e-12,
+              "cpx": 0.0, "cpv": 0.0, "a0": 2e3, "fu": 1e5}
 
 
-def card_text(**values):
-    return model.model_card("gibres_tuned", {**PARAMETERS, **values})
+def card_text(name="gibres_tuned", **values):
+    return model.model_card(name, {**PARAMETERS, **values})
 
 
 # ---- model card ------------------------------------------------------------
@@ -26,6 +30,14 @@ def test_card_reads_every_parameter(tmp_path):
     line, parameters = records.read_card(path)
     assert line.startswith(".model gibres_tuned gibres_filter")
     assert parameters == pytest.approx(PARAMETERS)
+
+
+def test_card_of_a_supply(tmp_path):
+    path = tmp_path / "model_card_gibres_11v.spice"
+    path.write_text(card_text("gibres_11v") + "\n")
+    assert records.read_card(path, "gibres_11v")[1] == pytest.approx(PARAMETERS)
+    with pytest.raises(RecordsError):
+        records.read_card(path)
 
 
 def test_card_missing_fails(tmp_path):
@@ -40,6 +52,7 @@ def test_card_missing_fails(tmp_path):
     card_text().replace("vsig=0.03", "vsig=nan") + "\n",
     card_text() + " r1=1e7\n",
     card_text() + " cf=7.5e-12\n",
+    card_text().replace(" kg=25", "") + "\n",
     card_text().replace("gibres_filter", "resistor") + "\n",
     card_text() + "\n" + card_text() + "\n",
 ])
@@ -104,19 +117,6 @@ def test_spectrum_rejects_uneven_record():
 
 # ---- trim law --------------------------------------------------------------
 
-@pytest.mark.parametrize("code, units", [(0, 22), (7, 29), (8, 30), (15, 29 * 30 / 22)])
-def test_trim_law_anchor_and_ends(code, units):
-    assert records.trim_law(code, code, 10e6) == pytest.approx(10e6)
-    assert records.trim_law(0, code, 10e6) == pytest.approx(10e6 * 22 / units)
-    assert records.trim_law(15, code, 10e6) == pytest.approx(10e6 * 29 * 30 / 22 / units)
-
-
-def test_trim_law_step_is_at_most_one_in_22():
-    steps = [records.trim_units(code + 1) / records.trim_units(code) - 1 for code in range(15)]
-    assert min(steps) > 0
-    assert max(steps) == pytest.approx(1 / 22)
-
-
 def test_trim_monitor_needs_every_code(tmp_path):
     path = tmp_path / "trim_monitor.txt"
     path.write_text("v-sweep monitor\n" + "".join(f"{code} {1e6 * (17 + code)}\n" for code in range(16)))
@@ -124,6 +124,34 @@ def test_trim_monitor_needs_every_code(tmp_path):
     path.write_text("v-sweep monitor\n" + "".join(f"{code} {1e6 * (17 + code)}\n" for code in range(12)))
     with pytest.raises(Exception):
         records.trim_monitor(path)
+
+
+def model_r_text(skip=None):
+    lines = ["point temp vdd code judged model_ohm insitu_ohm error_pct"]
+    for point in model.COMPARED + model.RECORDED:
+        if point.name != skip:
+            judged = int(point in model.COMPARED)
+            lines.append(f"{point.name} {point.temp:g} {point.vdd:g} {point.code_at(7)} {judged} 10.1e6 10e6 1.0")
+    return "\n".join(lines) + "\n"
+
+
+def test_compared_points_read_every_row(tmp_path):
+    path = tmp_path / "model_r.txt"
+    path.write_text(model_r_text())
+    points = records.compared_points(path)
+    assert points["code15"] == {"temp": 27.0, "vdd": 1.2, "code": 15, "judged": True,
+                                "model": 10.1e6, "insitu": 10e6}
+    assert not points["27c_1v1"]["judged"]
+
+
+@pytest.mark.parametrize("text", [model_r_text(skip="70c_1v3"), model_r_text().replace("10.1e6", "fast", 1),
+                                  model_r_text().replace("10.1e6 10e6", "10.1e6 -10e6", 1),
+                                  model_r_text() + "code0 27 1.2 0 1 10.1e6 10e6 1.0\n"])
+def test_compared_points_missing_or_garbled_fail(tmp_path, text):
+    path = tmp_path / "model_r.txt"
+    path.write_text(text)
+    with pytest.raises(RecordsError):
+        records.compared_points(path)
 
 
 # ---- document --------------------------------------------------------------
@@ -150,12 +178,26 @@ def header(compiled_model):
 
 
 def test_thd_of_linear_and_nonlinear_cards(header, tmp_path):
-    linear = records.model_thd(header, card_text(kcm=0.0, vsig=10.0), 20e-3, tmp_path, "linear")
-    bent = records.model_thd(header, card_text(vsig=0.005), 20e-3, tmp_path, "bent")
+    linear = records.model_thd(header, card_text(kcm=0.0, kg=0.0, vsig=10.0), 7, 20e-3, tmp_path, "linear")
+    bent = records.model_thd(header, card_text(vsig=0.005), 7, 20e-3, tmp_path, "bent")
     assert linear < -80
     assert bent > linear + 30
 
 
 def test_model_ignoring_a_parameter_fails(header, tmp_path):
     with pytest.raises(RecordsError):
-        records.model_thd(header, card_text() + " cf=7.5e-12", 20e-3, tmp_path, "unknown")
+        records.model_thd(header, card_text() + " cf=7.5e-12", 7, 20e-3, tmp_path, "unknown")
+
+
+def test_trim_law_and_drift_are_the_model(header, tmp_path):
+    supplies = {vdd: card_text(model.supply_card(vdd), imaster=17.5e-9 * vdd / 1.2)
+                for vdd in (records.TRIM_SUPPLY, *records.DRIFT_SUPPLIES)}
+    law = records.model_law(header, {"supplies": supplies, "code": 6}, tmp_path)
+    for code in (0, 15):
+        assert law["codes"][code] == pytest.approx(model.law(PARAMETERS, code, 27.0)["rslave"], rel=2e-5)
+    assert law["codes"][15] > 1.7 * law["codes"][0]
+    assert all(law["codes"][code + 1] > law["codes"][code] for code in range(15))
+    for temp in (0, 70):
+        expected = model.law({**PARAMETERS, "imaster": 17.5e-9 * 1.1 / 1.2}, 6, temp)["rslave"]
+        assert law["drift"][(1.1, temp)] == pytest.approx(expected, rel=2e-5)
+    assert law["drift"][(1.3, 27)] < law["drift"][(1.1, 27)]
