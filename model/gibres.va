@@ -87,6 +87,8 @@ module gibres_filter(inp, inn, outp, outn);
 
   analog begin
     // ---- tuning law --------------------------------------------------------------
+    // imaster and vab hold at code 0. I_master falls as 1/R_T, and V_AB
+    // follows the tuning op-amps' bias current, which scales with it.
     dt  = $temperature - `P_CELSIUS0 - tref;
 
     low        = code % 8;
