@@ -35,7 +35,7 @@ The block diagram below shows the signal path (bottom) and the tuning path (top)
                      [ gibres_precharge ] holds vcmi, ma, mb         [ gibres_refsense ] --vcmt--> gibres_tune
                      and the well at vcm, vcmt and vcms at the outputs, until the bias is up
 
-Per side, R1 runs from the input to the node x, R2 from x to the opposite output and R3 from x to the op-amp input. C_F (7.50 pF a side) feeds back from each output to the opposite op-amp input, and C_X (16.9 pF) floats between the two x nodes. The CMFB holds the output common mode at vcmi, the sensed input common mode, so every filter node and the master sit at the input common mode. The tuning loop takes its reference vcmt from a third, low-resistance sense at the outputs, which also carries the wells of one half of each bulk-driven pair.
+Per side, R1 runs from the input to the node x, R2 from x to the opposite output and R3 from x to the op-amp input. C_F (7.16 pF a side, read from gibres_biquad alone by the model bench at tt) feeds back from each output to the opposite op-amp input, and C_X (16.1 pF) floats between the two x nodes. Each slave device's gate is coupled to the mean of its two ends by a gibres_gateboot cell (two 1 pF capacitors, a 1 GΩ subthreshold bias to vg and a reset), so the channel's conductance does not follow its own common mode at signal frequencies; the master's gate follows master end B in the same way. The CMFB holds the output common mode at vcmi, the sensed input common mode, so every filter node and the master sit at the input common mode. The tuning loop takes its reference vcmt from a third, low-resistance sense at the outputs, which also carries the wells of one half of each bulk-driven pair.
 
 2 Pins
 ------
@@ -60,7 +60,7 @@ The top-level subcircuit is ``gibres`` in ip/gibres.spice. Its pins are listed b
      - differential output, DC gain +1, common mode equal to the input's, 2 pF load a side
    * - vcm
      - input
-     - 0.80 V reference from the host, independent of vdd, through up to 10 kΩ
+     - 0.80 V reference from the host, independent of vdd, through up to 10 kΩ. It carries under 30 nA in use, but sources up to 18 µA for about 0.2 ms at power-on (ff_hot, supply ramp bench), while the vg replica starts from vss; the host's reference must hold through that
    * - trim3..trim0
      - input
      - static trim code at vdd and vss levels, R_T rises with the code, code 8 nominal
@@ -366,15 +366,24 @@ The other blocks and the routing between blocks are not drawn. Their nets carry 
 8 Verilog-A model
 -----------------
 
-model/gibres.va holds one Verilog-A module, gibres_filter, with the ports inp, inn, outp and outn. ``make model`` compiles it with OpenVAF into build/model/gibres.osdi, which signoff/gibres.toml loads for every run. Each of the six resistors is a subthreshold channel between its ends a and b, with the well and gate held at their tuned values:
+model/gibres.va holds one Verilog-A module, gibres_filter, with the ports inp, inn, outp and outn and the instance parameter code. ``make model`` compiles it with OpenVAF into build/model/gibres.osdi, which signoff/gibres.toml loads for every run. The model predicts the tuned resistance from the tuning law at its code and at the simulator's temperature:
 
 .. code-block:: text
 
-    I = 2 v_s / R * exp(k_cm * ((V_a + V_b)/2 - V_icm)) * sinh((V_a - V_b) / (2 v_s))
+    R_T(code)   = 22 + rho(T) * poly_units(code)            fixed and poly LSB of R_T
+    I_master    = I_0(T) * 22 / R_T(code)                   I_0 at code 0
+    V_AB        = V_0(T) * (I_master / I_0(T))^b(T)         V_os1 + V_os2
+    R_slave     = 4 V_AB / I_master * ssf(T)                ssf, small-signal over chord
 
-R is the resistance at the input common mode V_icm, k_cm the rise of the conductance with the channel's common mode, and v_s the voltage scale of the sinh. A pure subthreshold channel gives k_cm = 1/U_T and v_s = U_T. C_F, C_X and each node's capacitance to ground are linear. The op-amp has a DC gain a0 and one dominant pole at fu/a0, and its outputs sit at V_icm ± V_od/2, which is what the CMFB holds.
+Each of I_0, rho, V_0, b and ssf is a quadratic in T about 27 °C. Each of the six resistors is a subthreshold channel between its ends a and b, with the well held and its own gate node g:
 
-The model bench (``python3 -m gibres.model``, bench model in signoff/gibres.toml) takes every parameter from simulations of the transistor blocks at the corner of the run:
+.. code-block:: text
+
+    I = 2 v_s / R_slave * exp(k_cm ((V_a + V_b)/2 - V_icm) - k_g V_g) * sinh((V_a - V_b) / (2 v_s))
+
+k_cm is the rise of the conductance with the channel's common mode, k_g its fall with the gate and v_s the voltage scale of the sinh, each scaled with absolute temperature. Each gate node couples to both ends of its resistor through c_ga and c_gb, has c_gg to ground and r_gate to its rest level, as gibres_gateboot does. C_F, C_X and each node's capacitance to ground are linear. The op-amp has a DC gain a0 and one dominant pole at fu/a0, and its outputs sit at V_icm ± V_od/2, which is what the CMFB holds.
+
+The model bench (``python3 -m gibres.model``, bench model in signoff/gibres.toml) takes every parameter from blocks simulated alone, at 0 °C, 27 °C and 70 °C and at the supply of each comparison, with the corner's process:
 
 .. list-table::
    :header-rows: 1
@@ -382,24 +391,28 @@ The model bench (``python3 -m gibres.model``, bench model in signoff/gibres.toml
 
    * - Parameter
      - Simulation
-   * - r1, r2
-     - in-situ R1 and R2 of the whole chip after the trim search, with a 5 mV DC differential input, as the trim bench measures them
-   * - r3
-     - r1 scaled by the ratio of R3 to R1 in gibres_array alone, because R3 carries no DC current in use
-   * - kcm, vsig
-     - gibres_array alone with the well and gate at the chip's tuned values: slope of ln G of R1 over the common mode ±20 mV, and the sinh scale from R1's current at 60 mV across it
+   * - I_0, rho
+     - gibres_ptat with gibres_bias at codes 0 and 15, ir into a node held at master end A, less the current of OA1's pair well on ma
+   * - V_0, b
+     - gibres_tune alone (OA1 with a bench servo on ma, OA2 joined to mb and sinking I_master), biased by gibres_ptat and gibres_bias at codes 0 and 15
+   * - ssf
+     - gibres_array alone: I_master forced into the master, mb held, the well servoed until ma - mb = V_AB with every gate at vg from the same gibres_tune run, and R1's small-signal resistance read there
+   * - k_cm, k_g, v_s
+     - gibres_array alone at that well: slopes of ln G of R1 over its common mode and its gate, and the sinh scale from R1's current at 60 mV across it
+   * - c_ga, c_gb, c_gg, r_gate
+     - gibres_gateboot alone with the array's gate capacitance, driven at 1 kHz, and its bias device's conductance at rest
    * - cfp, cfn, cx, cpx, cpv
      - gibres_biquad alone, each node driven in turn at 1 kHz
    * - a0, fu
-     - the amplifier's own gain (v(outp) - v(outn))/(v(vip) - v(vin)) in the chip's AC response after the trim, at 1 Hz and at unity
+     - gibres_fdamp alone, loaded with 2 pF and C_F, biased by gibres_ptat and gibres_bias, with its DC feedback through resistors as R1 and R2 give it
 
-The bench then runs the model and the whole transistor circuit in the same fixture (10 kΩ sources, 2 pF loads) and prints both -3 dB corners and model.fc_error_pct. The parameters and corners of the run are listed below.
+The bench then runs the model and the whole transistor circuit in the same fixture (10 kΩ sources, 2 pF loads) and prints both -3 dB corners and model.fc_error_pct. It compares the model's resistance with the in-situ R1 of the transistors after the trim at 0 °C and 70 °C, 1.1 V and 1.3 V, and at codes 0 and 15 at 27 °C, and prints each difference as model.r_error_pct. The parameters at the corner of each run are listed below, from ``signoff run signoff/gibres.toml`` on RUNCOMMIT.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 16 16 16 18
 
-   * - Parameter (model bench, run b4731a4)
+   * - Parameter
      - tt
      - ss_cold
      - ff_hot
@@ -409,65 +422,75 @@ The bench then runs the model and the whole transistor circuit in the same fixtu
      - 6
      - 8
      - 7
-   * - r1 (= r3), in-situ R1
-     - 10.263 MΩ
-     - 10.367 MΩ
-     - 10.321 MΩ
-     - 10.181 MΩ
-   * - r2, in-situ R2
-     - 10.146 MΩ
-     - 10.271 MΩ
-     - 10.007 MΩ
-     - 10.093 MΩ
-   * - kcm
-     - 32.8 /V
-     - 33.6 /V
-     - 31.1 /V
-     - 33.9 /V
-   * - vsig
+   * - V_AB at the code
+     - 30.90 mV
+     - 29.57 mV
+     - 33.71 mV
+     - 28.85 mV
+   * - I_master at the code
+     - 13.23 nA
+     - 12.28 nA
+     - 14.66 nA
+     - 12.12 nA
+   * - Pair-well current on ma
+     - 6.8 pA
+     - 5.0 pA
+     - 113.0 pA
+     - 5.2 pA
+   * - ssf
+     - 1.067
+     - 1.052
+     - 1.079
+     - 1.054
+   * - R_slave, model
+     - 9.984 MΩ
+     - 10.137 MΩ
+     - 9.928 MΩ
+     - 10.027 MΩ
+   * - k_cm, k_g
+     - 32.9 /V, 25.6 /V
+     - 33.8 /V, 26.2 /V
+     - 31.1 /V, 23.8 /V
+     - 34.0 /V, 26.2 /V
+   * - v_s
      - 35.0 mV
-     - 40.4 mV
-     - 31.4 mV
-     - 39.9 mV
-   * - cfp = cfn
-     - 7.502 pF
-     - 8.423 pF
-     - 6.631 pF
-     - 7.502 pF
-   * - cx
-     - 16.90 pF
-     - 18.97 pF
-     - 14.94 pF
-     - 16.90 pF
-   * - a0
-     - 65.9 dB
-     - 65.5 dB
-     - 56.3 dB
-     - 54.5 dB
-   * - fu
-     - 103.6 kHz
-     - 85.7 kHz
-     - 116.3 kHz
-     - 91.3 kHz
-   * - -3 dB corner, transistors
-     - 980.6 Hz
-     - 862.6 Hz
-     - 1121.6 Hz
-     - 978.5 Hz
-   * - -3 dB corner, model
-     - 974.8 Hz
-     - 858.0 Hz
-     - 1110.4 Hz
-     - 979.3 Hz
-   * - model.fc_error_pct
-     - 0.585 %
-     - 0.542 %
-     - 0.993 %
-     - 0.077 %
+     - 40.3 mV
+     - 32.4 mV
+     - 39.8 mV
+   * - c_ga, c_gg, r_gate
+     - 1.04 pF, 0.19 pF, 1.05 GΩ
+     - 1.16 pF, 0.19 pF, 1.07 GΩ
+     - 0.93 pF, 0.19 pF, 1.08 GΩ
+     - 1.04 pF, 0.19 pF, 0.74 GΩ
+   * - cfp = cfn, cx
+     - 7.16 pF, 16.13 pF
+     - 8.04 pF, 18.11 pF
+     - 6.33 pF, 14.26 pF
+     - 7.16 pF, 16.13 pF
+   * - a0, fu
+     - 75.0 dB, 91.5 kHz
+     - 71.5 dB, 81.7 kHz
+     - 74.4 dB, 102.8 kHz
+     - 59.8 dB, 84.7 kHz
+   * - -3 dB corner, transistors and model
+     - 993.8 Hz, 992.1 Hz
+     - 875.5 Hz, 870.3 Hz
+     - 1133.1 Hz, 1129.0 Hz
+     - 993.2 Hz, 984.5 Hz
+   * - model.fc_error_pct (at most 5 %)
+     - 0.18 %
+     - 0.59 %
+     - 0.36 %
+     - 0.88 %
+   * - model.r_error_pct, worst of six (at most 5 %)
+     - 1.64 %
+     - 1.59 %
+     - 1.77 %
+     - 1.20 %
 
-The bench finds the corner from its own AC sweep (50 points a decade), so its transistor figure differs from the filter_ac bench's (100 points a decade) by under 0.1 %. cpx and cpv read zero, because the kit's cap_mim_m3_1 has no terminal to the substrate. k_cm lies 8 % to 21 % below 1/U_T and v_s 6 % to 72 % above U_T at the corners' temperatures, so the kit's channel is less exponential than the ideal one, and the bench measures both rather than taking them from U_T. The model takes no noise and no start-up, and its op-amp has a single pole, so it serves for the response and the distortion of a tuned chip only.
+The model reads 0.1 % to 1.8 % under the in-situ R1, its worst at code 15. In the chip vcmt sits about 0.2 mV above vcm, which the blocks alone cannot see, and ssf is taken at the trimmed code. cpx and cpv read zero, because the kit's cap_mim_m3_1 has no terminal to the substrate. The bench knows the law at 0 °C, 27 °C and 70 °C and at 1.1 V, 1.2 V and 1.3 V only, and fails at any other corner. The model takes no noise, start-up or tuning loop, and the leakage offset of the gates is not in it, so it serves for the response and the distortion of a tuned chip only.
 
-``make records`` runs the model for the records too long for CI and writes them, failures too, into doc/records.rst (run 16deccf, whose circuit equals b4731a4's). On the model the THD at 200 Hz rises from about -88 dB at 2 mV peak differential to -48.2 dB at 20 mV and -25.3 dB at 100 mV at tt, and the worst corner at every amplitude is ss_cold (-46.8 dB at 20 mV). The third harmonic sets it, and the model's even harmonics lie on its numerical floor because both sides are equal. At 20 mV the model reads within 1.3 dB of the transistors at tt, ss_cold and sf_cold, and 7.6 dB above them at ff_hot (-50.3 dB against -57.8 dB), where the transistors distort less than the model's two channel coefficients predict (k_cm is fitted over ±20 mV of common mode and v_s at 60 mV across R1). The model's distortion is therefore pessimistic at the fast corner. Over codes 0 to 15, the monitor follows R(code) = R(k) (17 + code)/(17 + k) within 1.9 % at tt, ss_cold and sf_cold, but only within 6.0 % at ff_hot, because the diffusion part of R_T and the poly trim units take different process corners.
+``make records`` runs the model for the records too long for CI and writes them, failures too, into doc/records.rst: the THD against amplitude at every corner, a 1 s output spectrum at tt, the trim law over codes 0 to 15 and the temperature drift from 0 °C to 70 °C, each with the transistors beside it (run db4b8f9, whose circuit differs from the release run only in the monitor's gate bootstrap).
 
 9 Changes from the published design
 -----------------------------------

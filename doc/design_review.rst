@@ -220,13 +220,13 @@ The built specification was reviewed, and then the plan for the work beyond it. 
    * - R25
      - THD at 20 mV fell from -62.9 dB in the first cut to -49.5 dB at tt and -46.2 dB at ss_cold.
      - serious
-     - Not yet made. The mechanisms are to be separated first (R35).
-     - The locked thd row at every corner. The stretch rows at -55 dB and at 50 mV come with the linearity work that follows power-down.
+     - Each slave resistor's gate follows the mean of its ends through gibres_gateboot (two 1 pF units and a 1 GΩ bias to vg), and the master's gate follows mb, so neither the channels' own common-mode swing nor the 2f ripple of the tuning reference modulates the slaves. The gates sense the mean of the ends, not the midpoint, so the midpoint's rectification (R46) does not enter. The biquad capacitors are 4.6 % smaller for the bootstrap capacitance (doc/failures.rst, section 11).
+     - The locked thd row and the stretch rows thd_margin (at most -55 dB at 20 mV) and thd_50mv (at most -40 dB at 50 mV) at every corner, figures of the release run in the README.
    * - R26
      - The model reads its resistance from the whole chip.
      - serious
-     - Not yet made. The tuning law from block simulations follows the linearity work.
-     - model_fc at every corner. The row model_r comes with that work.
+     - The model holds the tuning law R_slave = 4 V_AB / I_master times the small-signal factor, with the trim code and the temperature as its inputs, and every parameter from gibres_tune, gibres_ptat with gibres_bias, gibres_array, gibres_gateboot, gibres_fdamp and gibres_biquad alone (datasheet, section 8).
+     - model_r (the model's R against the in-situ R1 at the res_trimmed points and at codes 0 and 15) and model_fc at every corner.
    * - R27
      - The filter could not be switched off.
      - serious
@@ -270,13 +270,13 @@ The built specification was reviewed, and then the plan for the work beyond it. 
    * - R35
      - Slowing the tuning loops cannot restore the linearity.
      - serious
-     - Not yet made, part of the linearity work.
-     - The failure notes of the separating runs, in that work.
+     - Separated first: with the well, vg, ma and mb held by ideal sources THD improves by 1.2 dB at tt and 1.3 dB at ss_cold, and with ideal linear slaves it reads -109 dB, so the channels' own common-mode dependence dominates. Once the slaves follow their mean, the reference's 2f ripple sets the floor, which the master's bootstrap removes. The loops keep their speed.
+     - The separating runs and the three THD attempts in doc/failures.rst, section 11.
    * - R36
      - The tuning law as first written reads 3 % to 6 % low.
      - serious
-     - Not yet made, part of the model work.
-     - model_r and model_fc, in that work.
+     - The slave's small-signal resistance comes from gibres_array alone with I_master forced through the master at V_AB, and I_master is taken less the current of OA1's pair well on ma (113 pA at ff_hot).
+     - model_r and model_fc at every corner.
    * - R37
      - The biquad has no substrate port.
      - minor

@@ -488,3 +488,82 @@ The trim bench was run with 16 mismatch samples at the two corners whose passive
    * - Trim range, attempt 3 (R34): a near-geometric 4-bit trim. Four strings in series, each a scaled copy of the first: R_T = (19 + b0 + 2 b1) (23/19)^b2 (23/19)^(2 b3) units, every string 15/19 n+ diffusion, a range of 2.05:1 with steps of 4.7 % to 5.2 % at every code.
      - First as a study on the recorded monitor sweeps of 152 draws (the 120 of the release run's trim bench and the 32 of ``make crossings``, each sweep interpolated in R_T): every law of this form that covers the 32 crossed draws lowers res_trimmed_mc to 8.80 MΩ to 8.90 MΩ at ff_hot, and with a 5 % step (2.07:1) no placement covers both crossed corners. Then simulated (``signoff sim`` of the trim bench, which draws anew because the PTAT gained devices): at ff_hot with 30 samples trim_reach reads 2.74 % (sample 27) and res_trimmed_mc 9.28 MΩ to 10.98 MΩ; at ff_hot_high the 16 samples use codes 4 to 10 and trim_reach reads 2.11 %; at ss_cold_low sample 10 runs out of codes (its code-8 R1 reads 6.43 MΩ, the monitor 8.85 MΩ at code 15), and res_trimmed_mc reads 8.89 MΩ.
      - Reverted. A 4-bit trim whose step keeps trim_reach under 2.5 % spans at most about 2.07:1, and the crossed corners with mismatch need 2.1:1 or more, while every step over 4.5 % takes margin from res_trimmed_mc. The crossing stays in signoff/pending after three recorded attempts, with the 30/22 string kept: at ff_hot_high, sample 2 reads 11.82 MΩ on the monitor at code 0.
+
+11 Linearity and the gate bootstrap
+-----------------------------------
+
+Every slave resistor's gate is now coupled to the mean of its two ends by gibres_gateboot, and the master's gate to mb, so the array's conductance no longer follows its own common mode at signal frequencies (section 10 of the plan, the first row of its table). The runs that separated the mechanisms come first. They are ``signoff sim`` of the thd bench on 7bc6f2b, with the deck edited by hand where a node is held, and 20 mV peak differential at 200 Hz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 20
+
+   * - Case
+     - tt
+     - ss_cold
+   * - Circuit of 7bc6f2b
+     - -49.67 dB
+     - -46.37 dB
+   * - Well, vg, ma and mb held by ideal sources at their tuned values
+     - -50.88 dB
+     - -47.71 dB
+   * - First cut (0afb4d7) under today's bench, without the pd pin
+     - -62.85 dB
+     - -49.64 dB
+   * - Every slave an ideal 10 MΩ resistor, everything else transistors
+     - -109.0 dB
+     -
+   * - Slave gates on the ends' mean through ideal 2 pF and 4 GΩ
+     - -52.67 dB
+     - -53.93 dB
+   * - The same, gates on the midpoint instead of the mean
+     - -51.09 dB
+     -
+   * - Slave gates on the mean, and the master's on the mean of ma and mb (ideal 8 pF)
+     - -67.27 dB
+     - -60.79 dB
+
+The distortion is the array's own, almost all of it the third harmonic, and the loops' share with the gates untouched is about 1.3 dB. Once the slaves no longer follow their common mode, the tuning reference's ripple dominates: with the slave gates on the mean at tt, vcmi carries 0.37 mV of 2f ripple from the input sense's rectification while the inputs carry none, vcms 0.37 mV, the outputs 0.18 mV and vcmt 0.39 mV, and the well moves 1.70 mV to keep the master's current. Holding the tuning nodes then gives -61.85 dB with the gates on the mean and -65.30 dB on the midpoint. The first cut's tt figure was not traced further, because its ss_cold figure is within 3.3 dB of today's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - THD attempt 1: the six slave gates bootstrapped by gibres_gateboot, the master's gate on vg. At 20 mV -52.2 dB (tt), -53.2 dB (ss_cold), -58.0 dB (ff_hot), -56.5 dB (sf_cold), and at 50 mV -34.6 dB, -37.0 dB, -38.7 dB and -41.4 dB.
+     - The 2f ripple of vcmt moves the master's common mode, and the well, which moves about 4.5 times as much to hold the master's current, modulates every slave.
+     - Attempt 2.
+   * - THD attempt 2: the master's gate also bootstrapped, from the mean of ma and mb. At 20 mV -57.7 dB to -66.6 dB over the corners, at 50 mV -42.0 dB to -48.9 dB, but the well loop's phase margin fell to 46.1° at ff_hot.
+     - The gate followed ma, so a well step that moved ma also turned the master further, which raised the well loop's gain (crossover 1.64 kHz against 1.58 kHz).
+     - A second 1.8 pF Miller unit on OA1 restored 51.5°, but start-up settled in 5.66 ms at tt and wake-up in 8.2 ms, so it was dropped. Attempt 3.
+   * - THD attempt 3, kept: the master's gate follows mb alone, which carries the same reference ripple as ma.
+     - The well loop no longer sees the gate. Both loops keep 51° or more at every corner. The figures of the release run are in the README.
+     - Kept.
+   * - Dead operating point at tt after the bootstrap bias was added (filter_ac gain -113 dB, vg 0.67 V, well 0.43 V).
+     - The bias diode's current came from one 0.42 µm x 19.9 µm pfet on OA1's bias gate, which carried 4.8 nA at tt and 5 nA to 14 nA over the corners against 1 nA intended, more than the 5 nA irep that holds vg down. Narrow pfet_01v8 devices do not scale with W/L.
+     - Ten 4 µm x 19.9 µm units in series, 1.41 nA at every corner and temperature.
+   * - Start-up ended in a latched state (monitor 0.61 MΩ at 8 ms against a live 10.0 MΩ at tt).
+     - The gates were tied to vg during the precharge, so the 0.8 V rise of the filter nodes drove about 13 pC through the coupling capacitors into vg, which rose to 0.68 V. Only irep sinks vg, so the gates were released 0.3 V to 0.6 V above vg and turned the master and the slaves off.
+     - vg is pulled to vss (xswg) until the PTAT current flows (pge, a faster copy of pgb), and the replica then lifts vg and every gate.
+   * - The pull-down of vg in power-down drew 2.05 nA into each input at ff_hot (pd_input_current, at most 1 nA).
+     - pge was held high in power-down like pgb, and vg at vss turned the slaves on between the inputs and the held nodes.
+     - pge is held low in power-down, so vg is left to the replica: 6 pA to 11 pA.
+   * - Slave gates 5 mV to 30 mV from vg 1 ms after the precharge ended, and R3's gate 67 mV above vg at 4 ms at sf_cold, while the monitor's settling row still passed.
+     - The gates were released on pgb, before vg, the filter nodes and the master ends had settled, and a gate keeps a later swing of its ends for about 2 ms. The start-up bench read only the monitor, whose gate was on vg.
+     - Every gate is released on pgm, about four times later than pgb. The start-up bench reads the in-situ R1 with a 5 mV differential drive for its settling figure, and the monitor's time is printed beside it.
+   * - The bias device of gibres_gateboot reads 0.74 GΩ to 1.08 GΩ (gds at the operating point, four corners) against about 8 GΩ intended, so each gate follows its ends above about 60 Hz to 90 Hz.
+     - The narrow nfet_01v8 (0.42 µm x 16 µm) conducts several times more than its W/L against the bias diode.
+     - Kept, because the distortion falls with frequency: at ss_cold and 20 mV the transistors read -70.6 dB at 50 Hz, -63.5 dB at 100 Hz and -58.2 dB at 200 Hz. A narrower corner would lengthen start-up.
+   * - Every gate sits up to 0.6 mV under vg at 70 °C (0.2 mV at tt) and so does the master's, while the monitor's gate was on vg (about 0.6 % between the monitor and the slaves at 27 °C).
+     - Junction leakage of the bias device and the reset switch through the 1 GΩ channel.
+     - The monitor's gate has its own gibres_gateboot cell, so the trim sees the same offset.
+   * - The -3 dB corner fell 4.6 % (950.75 Hz at tt).
+     - Each bootstrap puts about a quarter of its coupling capacitance across its resistor.
+     - C_F and C_X units 4.6 % smaller: 993.96 Hz at tt.
+   * - vcm sources up to 18 µA (ff_hot) for about 0.2 ms at power-on, against a pin load under 30 nA in use.
+     - While pge holds vg at vss, the replica conducts from vcm with its full V_SG.
+     - Open. Stated in the pin table of the datasheet.
+
+The model follows the tuning law with every parameter from the blocks alone (section 8 of the datasheet). Two of its failures are kept here. The first filter op-amp bench closed a unity DC feedback around gibres_fdamp and settled with its inputs and outputs at vss at ff_hot; the bench now feeds back through resistors as R1 and R2 do, with the input common mode set from vcm. The model reads 0.5 % to 1.8 % under the in-situ R1, because vcmt sits about 0.2 mV above vcm in the chip, which blocks alone cannot see, and because the small-signal factor is taken at the trimmed code (about 0.5 % low at code 15).

@@ -23,8 +23,14 @@ set row_vdd = "$&row_vdd"
 
 option temp = 27
 alter vsup dc = 1.2
-alter v.xio.vmonp dc = 5m
-alter v.xio.vmonn dc = -5m
+op
+let monitor_shift = ((v(outp) + v(outn))/2 - v(vcm))/2
+let monitor_high = monitor_shift + 5m
+let monitor_low = monitor_shift - 5m
+set monitor_high = "$&monitor_high"
+set monitor_low = "$&monitor_low"
+alter v.xio.vmonp dc = $monitor_high
+alter v.xio.vmonn dc = $monitor_low
 dc v.xio.vcode 0 15 1
 let monitor = 0.01/abs(i(v.xio.vmonp))
 set wr_singlescale

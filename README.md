@@ -115,12 +115,13 @@ Each block is one subcircuit in its own file under ip/. The drawn cells hold no 
 | gibres_bdpair.spice | unbalanced bulk-driven pMOS pair, 10:9 tiles of 80 µm x 9 µm, each in its own well (drawn) |
 | gibres_bdamp.spice | two-stage Miller op-amp around an external bdpair, output sink limited near 200 nA |
 | gibres_tune.spice | OA1 and OA2 with opposite offsets (about 15.5 mV each), stage-1 resets for the precharge, vg replica, well clamp |
-| gibres_array.spice | master, six slave resistors, monitor and dummies, 26 devices of 40 µm x 1.5 µm, one n-well (drawn) |
+| gibres_array.spice | master, six slave resistors, monitor and dummies, 26 devices of 40 µm x 1.5 µm, one n-well, a gate pin per resistor (drawn) |
 | gibres_fdamp.spice | fully differential Miller op-amp with nulling resistors and a continuous-time CMFB |
 | gibres_cmsense.spice | high-resistance common-mode sense, used at the outputs (vcms) and at the inputs (vcmi) |
 | gibres_refsense.spice | low-resistance output common-mode sense for the tuning loop (vcmt) |
-| gibres_precharge.spice | holds vcmi, both master ends and the well at vcm, and ties vcmt and vcms to the outputs, until 0.55 ms after the PTAT current flows (sf, 0 °C) and throughout power-down, and holds the outputs at vcm in power-down |
-| gibres_biquad.spice | C_F = 7.50 pF per side and C_X = 16.9 pF floating, on cap_mim_m3_1 |
+| gibres_precharge.spice | holds vcmi, both master ends and the well at vcm, and ties vcmt and vcms to the outputs, until 0.55 ms after the PTAT current flows (sf, 0 °C) and throughout power-down, and holds the outputs at vcm in power-down; pulls vg to vss until the PTAT current flows (pge), and releases the gate bootstraps about four times later than the rest (pgm) |
+| gibres_gateboot.spice | gate bootstrap of one array resistor: two 1 pF capacitors couple the gate to the mean of the resistor's ends, a subthreshold device of about 1 GΩ holds it at vg, and a switch ties it to vg until pgm falls; nine cells (six slaves, two for the master's gate from end B, the monitor) |
+| gibres_biquad.spice | C_F = 7.16 pF per side and C_X = 16.1 pF floating (read from the block alone at tt by the model bench), on cap_mim_m3_1 |
 
 ## 5 Drawn core
 
@@ -128,7 +129,9 @@ layout/gibres_array.tcl and layout/gibres_bdpair.tcl each place the kit's pfet_0
 
 ## 6 Verilog-A model
 
-model/gibres.va is one Verilog-A module of the tuned filter, gibres_filter: six subthreshold channels whose current is 2 v_s/R exp(k_cm (V_mean - V_icm)) sinh(V/(2 v_s)), the capacitors, and an op-amp with a DC gain and one pole. `make model` compiles it with OpenVAF into build/model/gibres.osdi, which signoff/gibres.toml loads through [spice] osdi. The model bench (`python3 -m gibres.model`) takes every parameter from simulations of the transistor blocks at the corner of the run (the in-situ R1 and R2 after the trim, gibres_array alone at the tuned well and gate, gibres_biquad alone, and the op-amp's own gain in the chip), runs the model and the transistors in one fixture and prints model.fc_error_pct. The datasheet lists its parameters at every corner.
+model/gibres.va is one Verilog-A module of the tuned filter, gibres_filter, with the trim code as an instance parameter and the simulator's temperature as its second input. It predicts the tuned resistance from the tuning law: R_T(code) sets the master current I_master = I_0 · 22 / R_T, the two op-amps' offsets give V_AB = V_0 (I_master / I_0)^b, and every slave is R = 4 V_AB / I_master times ssf, the small-signal factor over the chord (the channel's current grows as a sinh, so the chord reads 3 % to 5 % low). Each of the six resistors is a subthreshold channel whose current is 2 v_s / R exp(k_cm (V_mean - V_icm) - k_g V_g) sinh(V / (2 v_s)), with its gate node coupled to its ends as gibres_gateboot does. The capacitors are linear and the op-amp has a DC gain and one pole. `make model` compiles it with OpenVAF into build/model/gibres.osdi, which signoff/gibres.toml loads through [spice] osdi.
+
+The model bench (`python3 -m gibres.model`) takes every parameter from blocks simulated alone at the corner, temperature and supply of each comparison, never from the whole chip: I_0 and the trim law from gibres_ptat with gibres_bias at codes 0 and 15; V_0 and b from gibres_tune (OA1 and OA2, each a gibres_bdpair with its gibres_bdamp); ssf, k_cm, k_g and v_s from gibres_array alone with I_master forced through the master at V_AB; the gate network from gibres_gateboot alone; C_F and C_X from gibres_biquad alone; a0 and fu from gibres_fdamp alone. It then runs the model and the transistors in one fixture and prints model.fc_error_pct, and compares the model's resistance with the transistors' in-situ R1 at the res_trimmed points and at codes 0 and 15 (model.r_error_pct, row model_r). The datasheet, section 8, lists the parameters at every corner.
 
 ## 7 Use
 
