@@ -4,7 +4,7 @@ GIBRES tuned pseudo-resistor low-pass filter
 1 Description
 -------------
 
-GIBRES is a fully differential second-order Butterworth low-pass filter with a 1 kHz corner for the front end of a wearable ECG chip in SKY130. It draws about 1.36 µA from a 1.2 V supply and works from 1.1 V to 1.3 V and from 0 °C to 70 °C. The filter is one multiple-feedback (MFB) biquad around a fully differential two-stage Miller op-amp. Its six 10 MΩ resistors are subthreshold pfet_01v8 devices, two in series for each resistor, in one shared n-well.
+GIBRES is a fully differential second-order Butterworth low-pass filter with a 1 kHz corner for the front end of a wearable ECG chip in SKY130. It draws about 1.38 µA from a 1.2 V supply and works from 1.1 V to 1.3 V and from 0 °C to 70 °C. The filter is one multiple-feedback (MFB) biquad around a fully differential two-stage Miller op-amp. Its six 10 MΩ resistors are subthreshold pfet_01v8 devices, two in series for each resistor, in one shared n-well.
 
 A master/slave tuning loop holds the resistors to value. Two two-stage Miller op-amps (OA1 and OA2) have deliberately unbalanced bulk-driven pMOS input pairs, whose designed offset V_os (about 15.5 mV, proportional to absolute temperature) is forced across a master device that sits at the filter's common mode. OA1 drives the shared n-well until the master conducts a copy of a trimmed PTAT current, so every slave's resistance is the ratio of two PTAT quantities. The tuning follows S. Vlassis and F. Khateb, "Automatic tuning circuit for bulk-controlled subthreshold MOS resistors" (Electronics Letters, 2014), as summarised in section 5 of F. Khateb, "New circuit principles for low-voltage low-power analog circuits design".
 
@@ -282,11 +282,12 @@ The curves below are drawn by ``make plots`` (gibres/plots.py) from the records 
 
 The trim is one point at 27 °C and 1.2 V, and the code is then held over supply and temperature. R_T of gibres_ptat is 22 fixed LSB of n+ diffusion, and bits 0 to 2 add 1, 2 and 4 LSB of res_high_po. Bit 3 switches in a second string of 8 LSB with its own segments on bits 0 to 2, so it multiplies R_T by 30/22 whatever the lower bits. The code sets the tuned resistance from about 0.73 to 1.32 times its value at code 8, a range of 1.80:1, and a step is at most 1/22 of R_T (4.5 %) at any code, 4.3 % of the monitor at codes 0 and 8 at tt. A linear 4-bit trim over the same range has steps of 5.9 % at code 0, which left up to 2.7 % after the trim (doc/failures.rst, section 10). With 16 mismatch samples at the corners whose passives are crossed against the process, the range covers 30 of the 32 samples. At ff with high passives two samples need less R_T than code 0 gives and read 11.82 MΩ and 10.83 MΩ there (doc/crossings.rst). Those draws need about 2.06:1, which a 4-bit trim with steps under 5 % cannot span: a near-geometric trim over 2.05:1 missed trim_reach at ff_hot (2.74 %) with 30 samples and ran out of codes in one sample at ss with low passives (doc/failures.rst, section 10). The spread comes mostly from the mismatch of the tuning op-amps' V_os. The procedure is:
 
-1. Hold inp and inn at vcm within 0.25 mV, and apply vcm ± 5 mV to mon_p and mon_n.
-2. Step the code from 0 to 15 and measure the monitor current at each code. The monitor resistance is 10 mV divided by that current.
-3. Keep the code whose monitor resistance lies nearest 10 MΩ, and tie mon_p and mon_n back to vcm.
+1. Hold inp and inn at vcm within 0.25 mV, and measure the output common mode (outp + outn)/2 with mon_p and mon_n at vcm.
+2. Apply m ± 1.25 mV to mon_p and mon_n, where m = vcm + ((outp + outn)/2 - vcm)/2 is the mean of the input and output common modes, the level at which the slaves sit.
+3. Step the code from 0 to 15 and measure the monitor current at each code, about 0.25 nA. The monitor resistance is 2.5 mV divided by that current.
+4. Keep the code whose monitor resistance lies nearest 10 MΩ, and tie mon_p and mon_n back to vcm.
 
-The inputs must sit at vcm during the search, because the master follows the input common mode while the monitor sits at vcm. A monitor outside 2 MΩ to 50 MΩ at the kept code is a dead or latched chip. The benches' trim (bench/lib/trim_search.spice) stops the run in both cases. The sweep at each corner is plotted in section 4, and doc/records.rst compares it with the proportional law of R_T.
+The inputs must sit at vcm during the search, because the master follows the common mode of the filter nodes. The monitor is driven at the slaves' mean level and not at vcm, because its conductance moves about 3 % a mV with its common mode while the output common mode sits up to a few mV off the input's with the CMFB's offset. It carries 2.5 mV, as each slave does in the in-situ measurement, because with 10 mV across it reads the chord of its sinh characteristic, about 1 % under the small-signal resistance at ss, 27 °C. Trimmed at vcm with 10 mV, the monitor left the in-situ R1 at up to 11.2 MΩ over 120 mismatch draws (doc/failures.rst, section 11). A monitor outside 2 MΩ to 50 MΩ at the kept code is a dead or latched chip. The benches' trim (bench/lib/trim_search.spice) stops the run in both cases. The sweep at each corner is plotted in section 4, and doc/records.rst compares it with the proportional law of R_T.
 
 6 Integration notes
 -------------------
@@ -295,7 +296,7 @@ The host supplies vcm at 0.80 V, independent of vdd. vcm biases the vg replica, 
 
 The benches drive inp and inn through 10 kΩ a side and load outp and outn with 2 pF a side. Each input feeds R1 and the input common-mode sense only, so a source impedance of 10 kΩ adds about 0.1 % to R1. The output stage sinks 250 nA a side. No resistive load was simulated, so only a capacitive load of about 2 pF a side is characterised.
 
-After the supply rises, the PTAT start-up circuit brings up the bias. The precharge holds vcmi, both master ends and the well at vcm and ties vcmt and vcms to the outputs, while the op-amps' bias comes up and each tuning op-amp's stage 1 is reset. It ends a fixed charge after the PTAT current flows, 0.55 ms at sf, 0 °C, and the tuning loop then settles the well. The slave resistance is within 1 % of its final value at most 5 ms after a 100 µs ramp of the supply at every corner (figures in section 3). The inputs rise with the supply in that test, as the front end before the filter does.
+After the supply rises, the PTAT start-up circuit brings up the bias. The precharge holds vcmi, both master ends and the well at vcm and ties vcmt and vcms to the outputs, while the op-amps' bias comes up and each tuning op-amp's stage 1 is reset. It ends a fixed charge after the PTAT current flows, 0.55 ms at sf, 0 °C, and the tuning loop then settles the well. Meanwhile every array gate is tied to vg by its gibres_gateboot cell, and vg is held at vss until the PTAT current flows (pge), so that the charge the rising filter nodes couple into the gates is sunk; the replica then lifts vg. The gates are released on pgm, about four times later than the precharge ends, once the tuning loops have settled, because a released gate keeps any later swing of its ends for a few ms. While vg is pulled to vss, vcm sources up to 18 µA for about 0.2 ms (ff_hot, supply ramp bench), which the host's reference must carry. The slave resistance is within 1 % of its final value at most 5 ms after a 100 µs ramp of the supply at every corner (figures in section 3). The inputs rise with the supply in that test, as the front end before the filter does.
 
 The trim pins must sit at the supply levels, because the trim inverters run from vdd. A code set with pins that float is undefined.
 
@@ -508,7 +509,7 @@ The published tuning circuit (section 5 of "New circuit principles for low-volta
    * - Fully differential MFB biquad in place of one inverting stage
      - The ECG front end is differential. Each resistor sees only half the signal, even-order distortion of the exponential channel cancels between the sides, and the THD row is met with 20 mV peak differential at every corner.
    * - 10 MΩ resistors, two devices in series
-     - A 1 kHz corner with on-chip capacitors of 7.5 pF and 16.9 pF needs 10 MΩ. Two devices halve the voltage each one sees, which halves the sinh distortion of the channel.
+     - A 1 kHz corner with on-chip capacitors of 7.16 pF and 16.1 pF needs 10 MΩ. Two devices halve the voltage each one sees, which halves the sinh distortion of the channel.
    * - vcm is a 0.80 V host reference, not V_DD/2
      - At 0.6 V the slaves would need W/L in the thousands, and OA1 could pull the well into a false lock on junction current.
    * - Replica gate bias (vg)

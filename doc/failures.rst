@@ -565,5 +565,14 @@ The distortion is the array's own, almost all of it the third harmonic, and the 
    * - vcm sources up to 18 µA (ff_hot) for about 0.2 ms at power-on, against a pin load under 30 nA in use.
      - While pge holds vg at vss, the replica conducts from vcm with its full V_SG.
      - Open. Stated in the pin table of the datasheet.
+   * - res_trimmed_mc after the bootstrap (7303943): 4 of 240 values outside 9 MΩ to 11 MΩ, 9.46 MΩ to 11.01 MΩ at tt, 9.59 MΩ to 11.20 MΩ at ss_cold, 9.32 MΩ to 10.83 MΩ at ff_hot and 9.45 MΩ to 11.07 MΩ at sf_cold, with trim_reach met.
+     - The new cells reshuffled the mismatch draws of a row that had been met 0.01 % inside its limit (section 10). The monitor sat at vcm during the trim while the slaves sit between vcm and the output common mode (R39).
+     - Attempt 7.
+   * - res_trimmed_mc, attempt 7: the trim drives the monitor at the slaves' mean level m = vcm + (output common mode - vcm)/2, read at the operating point before the sweep, with m ± 5 mV. 2 of 240 outside: 9.63 MΩ to 10.87 MΩ at tt, 9.79 MΩ to 11.06 MΩ at ss_cold, 9.64 MΩ to 10.83 MΩ at ff_hot and 9.58 MΩ to 11.12 MΩ at sf_cold (``signoff sim`` of the trim bench, 30 samples).
+     - In ss_cold sample 30 (R1 11.06 MΩ, R2 10.45 MΩ) the CMFB's offset of 1.55 mV puts R1 and R2 on either side of the monitor's level, R1 reads 5.4 % above the monitor at equal common mode and bias from device mismatch, the monitor rises 3.7 % from 27 °C, 1.2 V to 0 °C, 1.1 V, and the trim left it 1.2 % high. Over the 30 samples at ss_cold R1 averages 4.1 % above the trimmed monitor. Without mismatch at ss, 27 °C, 1.2 V, R1 reads 1.5 % above the monitor, which reads 9.846 MΩ with 10 mV across it and 9.929 MΩ with 5 mV: the 10 mV drive reads the sinh's chord, about 1 % under the small-signal resistance that R1 shows with 2.5 mV across it.
+     - Kept, and attempt 8.
+   * - res_trimmed_mc, attempt 8: the monitor is driven at m ± 1.25 mV, the 2.5 mV that each slave carries when the in-situ R1 is read.
+     - 240 values from 9.38 MΩ to 10.98 MΩ: 9.57 MΩ to 10.58 MΩ at tt, 9.71 MΩ to 10.98 MΩ at ss_cold, 9.38 MΩ to 10.58 MΩ at ff_hot and 9.58 MΩ to 10.75 MΩ at sf_cold, with trim_reach at most 1.89 % (``signoff sim`` of the trim bench, 30 samples). The highest value, ss_cold sample 10, lies 0.2 % inside the limit.
+     - Kept. The row is met on these draws but not robust to others: the spread of R1 about the monitor (sigma about 3 % of R1 over the trimmed monitor, with 30 samples at ss_cold, ff_hot and sf_cold in attempt 7) is device mismatch between the monitor and the slaves, the CMFB's offset and the trim step, and a row on its statistics is the remedy that R39 names.
 
 The model follows the tuning law with every parameter from the blocks alone (section 8 of the datasheet). Two of its failures are kept here. The first filter op-amp bench closed a unity DC feedback around gibres_fdamp and settled with its inputs and outputs at vss at ff_hot; the bench now feeds back through resistors as R1 and R2 do, with the input common mode set from vcm. The model reads 0.5 % to 1.8 % under the in-situ R1, because vcmt sits about 0.2 mV above vcm in the chip, which blocks alone cannot see, and because the small-signal factor is taken at the trimmed code (about 0.5 % low at code 15).

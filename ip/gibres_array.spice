@@ -12,7 +12,8 @@
 *
 * Each slave resistor and the master have a gate net of their own, so the
 * level above can couple each gate to the mean of its resistor's ends. At DC
-* every gate sits at vg. The monitor's gate is vg itself.
+* every gate sits at vg. The monitor's gate is the port vg, which the core
+* ties to the monitor's own bootstrap cell.
 
 * ---- dummies, left end, gate on well ---------------------------------------
 xdl1   well     well well     well  sky130_fd_pr__pfet_01v8  w=40 l=1.5  ad=11.60 as=11.60 pd=80.58 ps=80.58

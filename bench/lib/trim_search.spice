@@ -2,13 +2,18 @@
 * trim_search.spice  Production trim at 27 C and 1.2 V
 * ----------------------------------------------------------------------------
 * Included after the fixture in every full-chip deck. It sweeps the code on
-* the monitor at vcm +/- 5 mV with the inputs at vcm, keeps the code nearest
-* 10 Mohm in the shell variable trim_best, and restores the row's temperature
-* and supply. The deck must name its supply source vsup and give it a dc
-* value. The master follows the input common mode while the monitor sits at
-* vcm, so an input more than 0.25 mV from vcm during the sweep stops the run
-* with an error, and so does a monitor outside 2 Mohm to 50 Mohm at the kept
-* code, which is a dead or latched chip. A deck with a .save list must keep
+* the monitor with the inputs at vcm, keeps the code nearest 10 Mohm in the
+* shell variable trim_best, and restores the row's temperature and supply.
+* The monitor is driven at the slaves' mean level m = vcm + (output common
+* mode - vcm)/2, because its conductance moves about 3 % a mV with its
+* common mode, and at m +/- 1.25 mV, the 2.5 mV that each slave carries when
+* the in-situ R1 is read with 5 mV across the inputs: 10 mV across reads the
+* sinh's chord, about 1 % under the small-signal value at ss, 27 C. The deck
+* must name its supply source vsup and give it a dc value. The master
+* follows the input common mode, so an input more than 0.25 mV from vcm
+* during the sweep stops the run with an error, and so does a monitor
+* outside 2 Mohm to 50 Mohm at the kept code, which is a dead or latched
+* chip. A deck with a .save list must keep
 * v(xio.code), v(trim_temp), v(trim_vdd), v(inp), v(inn) and v(vcm).
 
 btrimtemp  trim_temp  0  v = temper
@@ -25,14 +30,14 @@ option temp = 27
 alter vsup dc = 1.2
 op
 let monitor_shift = ((v(outp) + v(outn))/2 - v(vcm))/2
-let monitor_high = monitor_shift + 5m
-let monitor_low = monitor_shift - 5m
+let monitor_high = monitor_shift + 1.25m
+let monitor_low = monitor_shift - 1.25m
 set monitor_high = "$&monitor_high"
 set monitor_low = "$&monitor_low"
 alter v.xio.vmonp dc = $monitor_high
 alter v.xio.vmonn dc = $monitor_low
 dc v.xio.vcode 0 15 1
-let monitor = 0.01/abs(i(v.xio.vmonp))
+let monitor = 2.5m/abs(i(v.xio.vmonp))
 set wr_singlescale
 set wr_vecnames
 wrdata trim_monitor.txt monitor

@@ -1,6 +1,6 @@
 # GIBRES tuned pseudo-resistor low-pass filter
 
-GIBRES is a fully differential second-order 1 kHz Butterworth low-pass filter for the front end of a wearable ECG chip in SKY130. It draws about 1.36 µA from 1.2 V and runs from 1.1 V to 1.3 V and 0 °C to 70 °C. Its six 10 MΩ resistors are subthreshold pfet_01v8 devices in one shared n-well. A master/slave tuning loop holds them to value. Two two-stage Miller op-amps with deliberately unbalanced bulk-driven pMOS input pairs force their designed offset across a master device centred on the filter's common mode, and OA1 drives the shared n-well until the master conducts a trimmed PTAT current. The tuning circuit follows Vlassis and Khateb, "Automatic tuning circuit for bulk-controlled subthreshold MOS resistors" (Electronics Letters, 2014), as summarised in section 5 of F. Khateb, "New circuit principles for low-voltage low-power analog circuits design".
+GIBRES is a fully differential second-order 1 kHz Butterworth low-pass filter for the front end of a wearable ECG chip in SKY130. It draws about 1.38 µA from 1.2 V and runs from 1.1 V to 1.3 V and 0 °C to 70 °C. Its six 10 MΩ resistors are subthreshold pfet_01v8 devices in one shared n-well. A master/slave tuning loop holds them to value. Two two-stage Miller op-amps with deliberately unbalanced bulk-driven pMOS input pairs force their designed offset across a master device centred on the filter's common mode, and OA1 drives the shared n-well until the master conducts a trimmed PTAT current. Each resistor's gate is coupled to the mean of its ends, so its conductance does not follow the filter's own common-mode swing. The tuning circuit follows Vlassis and Khateb, "Automatic tuning circuit for bulk-controlled subthreshold MOS resistors" (Electronics Letters, 2014), as summarised in section 5 of F. Khateb, "New circuit principles for low-voltage low-power analog circuits design".
 
 Every block is a hand-written SPICE subcircuit. The resistor array (gibres_array) and the bulk-driven pair (gibres_bdpair) are drawn in Magic from the kit's device generators, and every sign-off run simulates them from their extracted layouts. The other blocks stay on the schematic with junction areas and estimated wire loads.
 
@@ -147,7 +147,7 @@ make check    # the tests and the whole sign-off of every configuration in signo
 | Target | What it writes |
 |---|---|
 | `make plots` | the datasheet's curves in doc/plots/ from the records of the last `signoff run signoff/gibres.toml`, and the layout figures |
-| `make records` | doc/records.rst and doc/plots/long_spectrum.png: the model's THD against amplitude from 2 mV to 100 mV at every corner, a 1 s output spectrum at tt and the trim law, each compared with the transistors at one point |
+| `make records` | doc/records.rst and doc/plots/long_spectrum.png: the model's cards, its THD against amplitude from 2 mV to 100 mV at every corner, a 1 s output spectrum at tt, the trim law over codes 0 to 15 and the temperature drift from 0 °C to 70 °C, each with the transistors beside it |
 | `make crossings` | doc/crossings.rst: each block's shortest bench at the crossed corners |
 
 ## 8 What was not run
