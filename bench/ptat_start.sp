@@ -15,7 +15,7 @@ vpd     pd       0  dc 0
 * ---- device under test ---------------------------------------------------
 xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n pd gibres
 
-.save v(vdd) v(xdut.xcore.xptat.rt) i(v.xio.vmonp) v(xio.code) v(trim_temp) v(trim_vdd) v(inp) v(inn) v(vcm)
+.save v(vdd) v(xdut.xcore.xptat.rt) v(outp) v(outn) i(v.xio.vmonp) v(xio.code) v(trim_temp) v(trim_vdd) v(inp) v(inn) v(vcm)
 .tran 10u {tramp + 6m}
 .control
 set wr_singlescale

@@ -18,7 +18,7 @@ xdut    vdd 0 inp inn outp outn vcm trim3 trim2 trim1 trim0 mon_p mon_n pd
 vsip    inp      sip    dc 0
 vsin    inn      sin    dc 0
 
-.save v(vdd) v(xdut.xp) v(xdut.xn) i(vdrp) i(vdrn) i(vsip) i(vsin) i(v.xio.vmonp) v(xio.code) v(trim_temp) v(trim_vdd) v(inp) v(inn) v(vcm)
+.save v(vdd) v(xdut.xp) v(xdut.xn) v(outp) v(outn) i(vdrp) i(vdrn) i(vsip) i(vsin) i(v.xio.vmonp) v(xio.code) v(trim_temp) v(trim_vdd) v(inp) v(inn) v(vcm)
 .control
 set wr_singlescale
 set wr_vecnames

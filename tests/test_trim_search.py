@@ -98,3 +98,71 @@ def test_search_stops_when_an_input_leaves_vcm(tmp_path, drive):
 
 def test_search_runs_with_an_input_just_inside_vcm(tmp_path):
     assert run_search(tmp_path, 5.7, 0.6, 0.8002)["trim_code"] == 7
+
+
+# ---- drive level of the monitor --------------------------------------------
+# The outputs are held 4 mV above vcm, so the slaves' mean level m lies 2 mV
+# above vcm. The stand-in monitor conducts exp(33 (mean - m)) times its line,
+# so a search that drives it at vcm reads it 6.8 % high and keeps code 6.
+def drive_deck(folder, mean_gain, chord_scale, start, step):
+    deck = DECK.format(root=ROOT, start=start, step=step, drive=0.8)
+    deck = deck.replace("rout    outp outn 1meg",
+                        "voutp   outp 0 dc 0.804\nvoutn   outn 0 dc 0.804")
+    line = re.search(r"^bmon .*$", deck, flags=re.M)[0]
+    across = "(v(mon_p) - v(mon_n))"
+    deck = deck.replace(line, line + f" * exp({mean_gain}*((v(mon_p) + v(mon_n))/2 - 0.802))"
+                        f" * (1 + {across}*{across}/({chord_scale}*{chord_scale}))")
+    (folder / "search.sp").write_text(deck)
+    done = subprocess.run([shutil.which("ngspice"), "-b", "search.sp"], cwd=folder,
+                          capture_output=True, text=True, timeout=60)
+    return {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", done.stdout, flags=re.M)}
+
+
+def test_search_drives_the_monitor_at_the_slaves_mean_level(tmp_path):
+    values = drive_deck(tmp_path, 33, 1.0, 5.7, 0.6)
+    assert values["trim_code"] == 7
+    assert values["held_monitor"] == pytest.approx(9.9e6, rel=1e-3)
+
+
+# The stand-in conducts 1 + (V/5 mV)^2 times its line: 1.25 times with
+# 2.5 mV across it, 5 times with 10 mV, which would leave every code under
+# 10 Mohm and keep code 15.
+def test_search_drives_the_monitor_with_2_5_mv_across(tmp_path):
+    values = drive_deck(tmp_path, 0, 5e-3, 7.125, 0.75)
+    assert values["trim_code"] == 7
+    assert values["held_monitor"] == pytest.approx(9.9e6, rel=1e-3)
+
+
+# ---- decks that run the search -----------------------------------------------
+# The search reads these vectors, so a deck that names a .save list without
+# one of them fails at the first operating point.
+NEEDED = ["v(xio.code)", "v(trim_temp)", "v(trim_vdd)", "v(inp)", "v(inn)", "v(vcm)",
+          "v(outp)", "v(outn)", "i(v.xio.vmonp)"]
+
+
+def saved_lists():
+    found = []
+    for deck in sorted((ROOT / "bench").glob("*.sp")):
+        text = deck.read_text()
+        if "lib/chip.spice" in text:
+            for line in re.findall(r"^\.save (.*)$", text, flags=re.M):
+                found.append((deck.name, line.split()))
+    return found
+
+
+def test_benches_with_a_save_list_keep_what_the_search_reads():
+    lists = saved_lists()
+    assert lists, "no bench deck with a .save list found"
+    for name, saved in lists:
+        missing = [v for v in NEEDED if v not in saved]
+        assert not missing, f"{name} does not save {missing}"
+
+
+def test_a_save_list_without_the_outputs_is_caught(tmp_path, monkeypatch):
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    (bench / "short.sp").write_text(".include lib/chip.spice\n.save v(vdd) "
+                                    + " ".join(v for v in NEEDED if v != "v(outn)") + "\n")
+    monkeypatch.setattr(__import__(__name__), "ROOT", tmp_path)
+    with pytest.raises(AssertionError, match=r"short.sp does not save \['v\(outn\)'\]"):
+        test_benches_with_a_save_list_keep_what_the_search_reads()

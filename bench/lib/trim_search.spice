@@ -13,8 +13,8 @@
 * follows the input common mode, so an input more than 0.25 mV from vcm
 * during the sweep stops the run with an error, and so does a monitor
 * outside 2 Mohm to 50 Mohm at the kept code, which is a dead or latched
-* chip. A deck with a .save list must keep
-* v(xio.code), v(trim_temp), v(trim_vdd), v(inp), v(inn) and v(vcm).
+* chip. A deck with a .save list must keep v(xio.code), v(trim_temp),
+* v(trim_vdd), v(inp), v(inn), v(vcm), v(outp), v(outn) and i(v.xio.vmonp).
 
 btrimtemp  trim_temp  0  v = temper
 vtrimvdd   trim_vdd   0  dc {vdd}
