@@ -74,7 +74,7 @@ The top-level subcircuit is ``gibres`` in ip/gibres.spice. Its pins are listed b
 3 Electrical characteristics
 ----------------------------
 
-The figures below come from ``signoff run signoff/gibres.toml --release`` on commit 74c86bf at the four corners of the specification: tt (tt, 1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C), with pd at vss. In that run gibres_array and gibres_bdpair are simulated from their extracted layouts (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. Each full-chip bench first searches the trim code as in section 5 and then holds it. The source column says which view a figure comes from.
+The figures below come from ``signoff run signoff/gibres.toml --release`` on commit c7386db at the four corners of the specification: tt (tt, 1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C), with pd at vss. In that run gibres_array and gibres_bdpair are simulated from their extracted layouts (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. Each full-chip bench first searches the trim code as in section 5 and then holds it. The amplitude of 1 % THD and the dynamic range come from ``signoff sim signoff/gibres.toml thd --corner tt,ss_cold,ff_hot,sf_cold --at amplitude=0.06,0.07,0.08,0.09,0.1`` on the same commit, listed below the table. The source column says which view a figure comes from.
 
 .. list-table::
    :header-rows: 1
@@ -89,10 +89,10 @@ The figures below come from ``signoff run signoff/gibres.toml --release`` on com
      - Source
    * - -3 dB corner
      - 950 Hz to 1050 Hz at tt, 750 Hz to 1250 Hz
-     - 996.4 Hz
-     - 875.7 Hz
-     - 1137 Hz
-     - 995.4 Hz
+     - 994.0 Hz
+     - 875.6 Hz
+     - 1133.4 Hz
+     - 993.3 Hz
      - extracted core
    * - Trim code found
      - none
@@ -103,24 +103,24 @@ The figures below come from ``signoff run signoff/gibres.toml --release`` on com
      - extracted core
    * - Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C
      - 9 MΩ to 11 MΩ, stretch 9.5 MΩ to 10.5 MΩ
-     - 9.99 to 10.27 MΩ
-     - 9.89 to 10.18 MΩ
-     - 10.03 to 10.27 MΩ
-     - 9.82 to 10.01 MΩ
+     - 10.00 to 10.28 MΩ
+     - 9.90 to 10.19 MΩ
+     - 10.03 to 10.28 MΩ
+     - 9.83 to 10.02 MΩ
      - extracted core
    * - Slave resistance at code 8, same points
      - none
-     - 10.33 to 10.63 MΩ
-     - 10.63 to 10.98 MΩ
-     - 10.03 to 10.27 MΩ
-     - 10.15 to 10.35 MΩ
+     - 10.34 to 10.64 MΩ
+     - 10.64 to 10.99 MΩ
+     - 10.03 to 10.28 MΩ
+     - 10.16 to 10.36 MΩ
      - extracted core
    * - Well headroom from the nearer rail, same points
      - at least 100 mV
-     - 259.2 mV
-     - 260.3 mV
-     - 257.6 mV
-     - 264.2 mV
+     - 303.1 mV
+     - 304.2 mV
+     - 301.7 mV
+     - 309.0 mV
      - extracted core
    * - Slave-to-slave mismatch, sigma of 30 samples
      - at most 3 %
@@ -130,11 +130,25 @@ The figures below come from ``signoff run signoff/gibres.toml --release`` on com
      - 
      - extracted array
    * - THD, 20 mV peak differential at 200 Hz
-     - at most -40 dB
-     - -49.7 dB
-     - -46.4 dB
-     - -57.9 dB
-     - -47.4 dB
+     - at most -40 dB, stretch -55 dB
+     - -61.7 dB
+     - -58.2 dB
+     - -67.6 dB
+     - -59.7 dB
+     - extracted core
+   * - THD, 50 mV peak differential at 200 Hz
+     - stretch, at most -40 dB
+     - -43.1 dB
+     - -42.2 dB
+     - -49.6 dB
+     - -45.8 dB
+     - extracted core
+   * - Peak differential amplitude of 1 % THD at 200 Hz
+     - none
+     - 58.6 mV
+     - 56.7 mV
+     - 77.7 mV
+     - 71.1 mV
      - extracted core
    * - Differential output noise, 1 Hz to 1 kHz
      - at most 80 µV
@@ -143,81 +157,102 @@ The figures below come from ``signoff run signoff/gibres.toml --release`` on com
      - 
      - 
      - extracted core
+   * - Dynamic range, noise to the rms amplitude of 1 % THD
+     - none
+     - 60.0 dB
+     - 
+     - 
+     - 
+     - extracted core
    * - Supply current
      - at most 2 µA
-     - 1.378 µA
+     - 1.380 µA
      - 
      - 
      - 
      - extracted core
    * - Tuning-loop phase margin, worse of the well and B loops
      - at least 45°
-     - 58.7°
-     - 62.4°
-     - 55.0°
-     - 59.2°
+     - 55.2°
+     - 59.8°
+     - 51.0°
+     - 56.1°
      - extracted core
-   * - Slave resistance within 1 % of final after a 100 µs supply ramp
+   * - In-situ R1 within 1 % of final after a 100 µs supply ramp
      - at most 5 ms
-     - 1.69 ms
-     - 2.30 ms
-     - 1.40 ms
-     - 2.27 ms
+     - 1.81 ms
+     - 2.17 ms
+     - 1.08 ms
+     - 2.78 ms
+     - extracted core
+   * - Monitor within 1 % of final after the same ramp
+     - none
+     - 1.82 ms
+     - 2.20 ms
+     - 1.06 ms
+     - 2.18 ms
      - extracted core
    * - PTAT current within 1 % of final after a 100 µs or 10 ms ramp
      - at most 5 ms
-     - 0.004 ms
-     - 0.023 ms
+     - 0.002 ms
+     - 0.022 ms
      - 0.000 ms
-     - 0.028 ms
+     - 0.023 ms
      - extracted core
    * - Filter amplifier differential loop phase margin
      - at least 45°
-     - 54.8°
-     - 56.5°
-     - 54.7°
-     - 52.5°
+     - 53.9°
+     - 55.5°
+     - 54.0°
+     - 52.0°
      - extracted core
    * - Filter amplifier common-mode loop phase margin
      - at least 45°
-     - 54.1°
-     - 58.7°
-     - 49.1°
-     - 55.7°
+     - 53.3°
+     - 57.9°
+     - 48.3°
+     - 54.9°
      - extracted core
    * - Model -3 dB corner against the transistors
      - at most 5 %
-     - 0.48 %
-     - 0.41 %
-     - 0.48 %
-     - 0.20 %
+     - 0.18 %
+     - 0.59 %
+     - 0.36 %
+     - 0.88 %
+     - model
+   * - Model slave resistance against the in-situ R1, worst of six points
+     - at most 5 %
+     - 1.64 %
+     - 1.59 %
+     - 1.77 %
+     - 1.20 %
      - model
    * - Monitor error after the trim, every one of 30 mismatch samples
      - at most 2.5 %
-     - 1.82 %
-     - 2.17 %
-     - 1.87 %
-     - 1.99 %
+     - 1.86 %
+     - 1.89 %
+     - 1.81 %
+     - 1.74 %
      - extracted core
    * - In-situ R1 and R2 after the trim, every one of 30 mismatch samples
      - 9 MΩ to 11 MΩ
-     - 9.15 to 10.65 MΩ
-     - 9.43 to 10.82 MΩ
-     - 9.00 to 10.57 MΩ
-     - 9.39 to 10.58 MΩ
+     - 9.57 to 10.58 MΩ
+     - 9.71 to 10.98 MΩ
+     - 9.38 to 10.58 MΩ
+     - 9.58 to 10.75 MΩ
      - extracted core
    * - In-situ R1 after the trim, input common mode at vcm ± 5 mV
      - 9 MΩ to 11 MΩ
-     - 10.04 to 10.09 MΩ
-     - 10.16 to 10.21 MΩ
-     - 10.00 to 10.05 MΩ
-     - 9.93 to 10.01 MΩ
+     - 10.05 to 10.10 MΩ
+     - 10.17 to 10.21 MΩ
+     - 10.01 to 10.06 MΩ
+     - 9.94 to 10.02 MΩ
      - extracted core
    * - Change of in-situ R1 with the input sense fed apart
      - -0.5 % to 0.5 %
+     - -0.001 %
      - 0.000 %
-     - 0.000 %
-     - 0.001 %
+     - 0.002 %
      - 0.000 %
      - extracted core
    * - Output common-mode shift after a 5 mV input common-mode step
@@ -229,18 +264,65 @@ The figures below come from ``signoff run signoff/gibres.toml --release`` on com
      - extracted core
    * - Output common-mode overshoot after that step
      - at most 10 %
-     - 0.0 %
-     - 0.0 %
-     - 0.0 %
+     - 0.00 %
+     - 0.00 %
+     - 0.00 %
      - 0.01 %
      - extracted core
 
-"Extracted core" means the whole chip as transistors with the array and the pair extracted. The last six rows are the project's own, and the power-down rows are in section 6. Every figure meets its limit, and the run ended SIGNOFF PASS. The lowest in-situ value, 9.0007 MΩ at ff_hot sample 2, lies 0.01 % inside its limit, so that row is not robust to new mismatch draws. The slave resistance is the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)), with a 5 mV DC differential input, less the current of the input sense. The start-up benches fail unless the final value lies within 5 % of a live operating point solved at the same corner and code, and no deck of the run reached its operating point through ngspice's transient fallback. The PTAT figure is 0 ms where the current is within 1 % before the ramp ends.
+"Extracted core" means the whole chip as transistors with the array and the pair extracted. The two THD stretch rows, the model's resistance row and the last six rows are the project's own, and the power-down rows are in section 6. Every figure with a limit meets it, and the run ended SIGNOFF PASS. The highest in-situ value over the mismatch draws, 10.979 MΩ at ss_cold sample 10, lies 0.2 % inside its limit, so that row is not robust to new mismatch draws (doc/failures.rst, section 11). The slave resistance is the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)), with a 5 mV DC differential input, less the current of the input sense. The start-up benches fail unless the final value lies within 5 % of a live operating point solved at the same corner and code, and no deck of the run reached its operating point through ngspice's transient fallback. The PTAT figure is 0 ms where the current is within 1 % before the ramp ends.
+
+THD against the peak differential amplitude at 200 Hz, from the transistors (extracted core), is listed below. The 20 mV and 50 mV points are the release run's, the others the amplitude sweep named above. The amplitude of 1 % THD is interpolated in log amplitude between the two points on either side of -40 dB. The dynamic range is 20 log10((A / √2) / 41.4 µV) at tt, where A is that amplitude, and is given at tt only, because the noise was simulated there only. It rises about 45 dB a decade from 20 mV to 60 mV and less steeply above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - 20 mV
+     - 50 mV
+     - 60 mV
+     - 70 mV
+     - 80 mV
+     - 90 mV
+     - 100 mV
+   * - tt
+     - -61.7 dB
+     - -43.1 dB
+     - -39.5 dB
+     - -36.6 dB
+     - -34.3 dB
+     - -32.4 dB
+     - -30.9 dB
+   * - ss_cold
+     - -58.2 dB
+     - -42.2 dB
+     - -39.0 dB
+     - -36.4 dB
+     - -34.2 dB
+     - -32.5 dB
+     - -31.2 dB
+   * - ff_hot
+     - -67.6 dB
+     - -49.6 dB
+     - -45.5 dB
+     - -42.2 dB
+     - -39.4 dB
+     - -37.1 dB
+     - -35.2 dB
+   * - sf_cold
+     - -59.7 dB
+     - -45.8 dB
+     - -42.8 dB
+     - -40.2 dB
+     - -38.1 dB
+     - -36.3 dB
+     - -34.9 dB
 
 4 Typical curves
 ----------------
 
-The curves below are drawn by ``make plots`` (gibres/plots.py) from the records of the release run on 74c86bf named in section 3, except the long spectrum, which ``make records`` draws from the model (doc/records.rst). Each plot names its run in a footnote.
+The curves below are drawn by ``make plots`` (gibres/plots.py) from the records of the release run on c7386db named in section 3, except the long spectrum, which ``make records`` draws from the model (doc/records.rst). Each plot names its run in a footnote.
 
 .. figure:: plots/frequency_response.png
    :width: 100%
@@ -296,11 +378,11 @@ The host supplies vcm at 0.80 V, independent of vdd. vcm biases the vg replica, 
 
 The benches drive inp and inn through 10 kΩ a side and load outp and outn with 2 pF a side. Each input feeds R1 and the input common-mode sense only, so a source impedance of 10 kΩ adds about 0.1 % to R1. The output stage sinks 250 nA a side. No resistive load was simulated, so only a capacitive load of about 2 pF a side is characterised.
 
-After the supply rises, the PTAT start-up circuit brings up the bias. The precharge holds vcmi, both master ends and the well at vcm and ties vcmt and vcms to the outputs, while the op-amps' bias comes up and each tuning op-amp's stage 1 is reset. It ends a fixed charge after the PTAT current flows, 0.55 ms at sf, 0 °C, and the tuning loop then settles the well. Meanwhile every array gate is tied to vg by its gibres_gateboot cell, and vg is held at vss until the PTAT current flows (pge), so that the charge the rising filter nodes couple into the gates is sunk; the replica then lifts vg. The gates are released on pgm, about four times later than the precharge ends, once the tuning loops have settled, because a released gate keeps any later swing of its ends for a few ms. While vg is pulled to vss, vcm sources up to 18 µA for about 0.2 ms (ff_hot, supply ramp bench), which the host's reference must carry. The slave resistance is within 1 % of its final value at most 5 ms after a 100 µs ramp of the supply at every corner (figures in section 3). The inputs rise with the supply in that test, as the front end before the filter does.
+After the supply rises, the PTAT start-up circuit brings up the bias. The precharge holds vcmi, both master ends and the well at vcm and ties vcmt and vcms to the outputs, while the op-amps' bias comes up and each tuning op-amp's stage 1 is reset. It ends a fixed charge after the PTAT current flows, 0.55 ms at sf, 0 °C, and the tuning loop then settles the well. Meanwhile every array gate is tied to vg by its gibres_gateboot cell, and vg is held at vss until the PTAT current flows (pge), so that the charge the rising filter nodes couple into the gates is sunk. The replica then lifts vg. The gates are released on pgm, about four times later than the precharge ends, once the tuning loops have settled, because a released gate keeps any later swing of its ends for a few ms. While vg is pulled to vss, vcm sources up to 18 µA for about 0.2 ms (ff_hot, supply ramp bench), which the host's reference must carry. The slave resistance is within 1 % of its final value at most 5 ms after a 100 µs ramp of the supply at every corner (figures in section 3). The inputs rise with the supply in that test, as the front end before the filter does.
 
 The trim pins must sit at the supply levels, because the trim inverters run from vdd. A code set with pins that float is undefined.
 
-With pd high every bias branch is off. The PTAT's start-up stack is opened, the bias mirrors and all three op-amps carry no current, and the filter op-amp's output drivers are cut from vdd by a header each. The outputs are held at vcm, and the precharge holds vcmi, both master ends and the array's well at vcm and ties vcmt and vcms to the outputs, so the slaves keep every filter node at vcm and no junction of the array or the pairs is forward-biased. vcm, the trim pins and the inputs stay applied. When pd falls the chip wakes up through the same precharge as after a supply ramp, and a supply ramp with pd high keeps the chip off. The power-down figures are listed below, from ``signoff run signoff/gibres.toml --release`` on 74c86bf, with the array and the pair extracted and the other blocks on the schematic. The supply current is taken from a transient 9 ms after pd rises, and the extraction holds capacitance only, so n-well leakage to the substrate is in no figure. The outputs sit a few mV under vcm in power-down, because the senses' leakage loads the output holds through the sense resets.
+With pd high every bias branch is off. The PTAT's start-up stack is opened, the bias mirrors and all three op-amps carry no current, and the filter op-amp's output drivers are cut from vdd by a header each. The outputs are held at vcm, and the precharge holds vcmi, both master ends and the array's well at vcm and ties vcmt and vcms to the outputs, so the slaves keep every filter node at vcm and no junction of the array or the pairs is forward-biased. vcm, the trim pins and the inputs stay applied. When pd falls the chip wakes up through the same precharge as after a supply ramp, and a supply ramp with pd high keeps the chip off. The power-down figures are listed below, from ``signoff run signoff/gibres.toml --release`` on c7386db, with the array and the pair extracted and the other blocks on the schematic. The supply current is taken from a transient 9 ms after pd rises, and the extraction holds capacitance only, so n-well leakage to the substrate is in no figure. The outputs sit within 15 mV of vcm in power-down (14 mV above it at ss_cold), because the senses' leakage loads the output holds through the sense resets.
 
 .. list-table::
    :header-rows: 1
@@ -314,34 +396,36 @@ With pd high every bias branch is off. The PTAT's start-up stack is opened, the 
      - sf_cold
    * - Supply current, pd high for 9 ms
      - at most 10 nA
-     - 0.16 nA
-     - 0.12 nA
-     - 2.57 nA
-     - 0.12 nA
+     - 0.18 nA
+     - 0.13 nA
+     - 2.60 nA
+     - 0.14 nA
    * - Supply current after a supply ramp with pd high
      - at most 10 nA
      - 0.11 nA
-     - 0.030 nA
-     - 2.50 nA
-     - 0.038 nA
+     - 0.033 nA
+     - 2.51 nA
+     - 0.042 nA
    * - Current into each of inp and inn, held at vcm through 10 kΩ
      - at most 1 nA
-     - 0.51 pA
-     - 0.29 pA
-     - 1.65 pA
-     - 0.03 pA
+     - 9.9 pA
+     - 11.6 pA
+     - 9.7 pA
+     - 10.8 pA
    * - Output level in power-down
      - vcm
-     - 0.799 V
-     - 0.794 V
      - 0.800 V
-     - 0.796 V
+     - 0.814 V
+     - 0.800 V
+     - 0.809 V
    * - Monitor within 1 % of its final value after pd falls
      - at most 5 ms
-     - 1.36 ms
-     - 1.59 ms
-     - 0.92 ms
-     - 1.66 ms
+     - 1.85 ms
+     - 1.29 ms
+     - 1.63 ms
+     - 1.57 ms
+
+The input current in power-down rose from under 2 pA on 74c86bf to about 10 pA with the gate bootstrap cells, whose pull-down of vg is held off in power-down (doc/failures.rst, section 11). Its path was not traced further, because it stays two decades inside the limit.
 
 7 Drawn core
 ------------
@@ -407,7 +491,7 @@ The model bench (``python3 -m gibres.model``, bench model in signoff/gibres.toml
    * - a0, fu
      - gibres_fdamp alone, loaded with 2 pF and C_F, biased by gibres_ptat and gibres_bias, with its DC feedback through resistors as R1 and R2 give it
 
-The bench then runs the model and the whole transistor circuit in the same fixture (10 kΩ sources, 2 pF loads) and prints both -3 dB corners and model.fc_error_pct. It compares the model's resistance with the in-situ R1 of the transistors after the trim at 0 °C and 70 °C, 1.1 V and 1.3 V, and at codes 0 and 15 at 27 °C, and prints each difference as model.r_error_pct. The parameters at the corner of each run are listed below, from ``signoff run signoff/gibres.toml`` on RUNCOMMIT.
+The bench then runs the model and the whole transistor circuit in the same fixture (10 kΩ sources, 2 pF loads) and prints both -3 dB corners and model.fc_error_pct. It compares the model's resistance with the in-situ R1 of the transistors after the trim at 0 °C and 70 °C, 1.1 V and 1.3 V, and at codes 0 and 15 at 27 °C, and prints each difference as model.r_error_pct. The parameters at the corner of each run are listed below, from ``signoff run signoff/gibres.toml --release`` on c7386db.
 
 .. list-table::
    :header-rows: 1
@@ -491,7 +575,7 @@ The bench then runs the model and the whole transistor circuit in the same fixtu
 
 The model reads 0.1 % to 1.8 % under the in-situ R1, its worst at code 15. In the chip vcmt sits about 0.2 mV above vcm, which the blocks alone cannot see, and ssf is taken at the trimmed code. cpx and cpv read zero, because the kit's cap_mim_m3_1 has no terminal to the substrate. The bench knows the law at 0 °C, 27 °C and 70 °C and at 1.1 V, 1.2 V and 1.3 V only, and fails at any other corner. The model takes no noise, start-up or tuning loop, and the leakage offset of the gates is not in it, so it serves for the response and the distortion of a tuned chip only.
 
-``make records`` runs the model for the records too long for CI and writes them, failures too, into doc/records.rst: the THD against amplitude at every corner, a 1 s output spectrum at tt, the trim law over codes 0 to 15 and the temperature drift from 0 °C to 70 °C, each with the transistors beside it (run db4b8f9, whose circuit differs from the release run only in the monitor's gate bootstrap).
+``make records`` runs the model for the records too long for CI and writes them, failures too, into doc/records.rst: the THD against amplitude at every corner, a 1 s output spectrum at tt, the trim law over codes 0 to 15 and the temperature drift from 0 °C to 70 °C, each with the transistors beside it (run on c7386db, the release run's commit).
 
 9 Changes from the published design
 -----------------------------------
@@ -536,17 +620,19 @@ The sign-off is ``signoff run`` on the two configurations in signoff/, which CI 
 
    * - Run
      - Result
-   * - ``signoff run signoff/gibres.toml --release`` on 74c86bf
-     - SIGNOFF PASS. Every locked row and every project row is met at the four corners with the array and pair extracted, and the three planted circuit faults are caught. The figures of sections 3 and 6 come from this run. The clean-clone CI run named in the README ended SIGNOFF PASS on the same commit with the same figures.
-   * - ``signoff run signoff/gibres.toml`` on b4731a4
-     - SIGNOFF OPEN, for the circuit before power-down. Every locked row is met, and res_trimmed_mc missed by 1 of 240 values.
+   * - ``signoff run signoff/gibres.toml --release`` on c7386db
+     - SIGNOFF PASS. Every locked row, every project row and both THD stretch rows are met at the four corners with the array and pair extracted, and the three planted circuit faults are caught. The figures of sections 3, 6 and 8 come from this run.
+   * - ``signoff sim signoff/gibres.toml thd --corner tt,ss_cold,ff_hot,sf_cold --at amplitude=0.06,0.07,0.08,0.09,0.1`` on c7386db
+     - THD from 60 mV to 100 mV at every corner, for the amplitude of 1 % THD and the dynamic range of section 3. It is not a sign-off: the rows it prints judge these amplitudes against the limits of 20 mV and 50 mV, which do not apply there, so they read as missed.
+   * - ``signoff sim signoff/gibres.toml trim --corner tt,ss_cold,ff_hot,sf_cold --samples 30`` on the trim attempts 7 and 8
+     - The in-situ R1 after the trim on 120 mismatch draws, recorded in doc/failures.rst, section 11.
    * - ``signoff run signoff/core.toml`` (in CI)
      - SIGNOFF PASS: DRC, LVS and the block rows of the drawn array and pair, and the planted layout fault.
-   * - ``make records`` on 16deccf
-     - doc/records.rst, with no failed figure.
-   * - ``make crossings`` on eb109dc (the circuit of 74c86bf)
-     - doc/crossings.rst: each block's shortest bench and the power-down bench at six crossed corners, and the trim bench with 16 mismatch samples at the two crossed passive corners, with no transient fallback. Every case meets its rows except the trim at ff with high passives, where 2 of 16 samples need less R_T than code 0 gives (11.82 MΩ and 10.83 MΩ at code 0). That stays open in signoff/pending (doc/failures.rst, section 10).
+   * - ``make records`` on c7386db
+     - doc/records.rst: the model's cards, THD against amplitude, the long spectrum, the trim law and the temperature drift with the transistors beside them.
+   * - ``make crossings`` on eb109dc (the circuit of 74c86bf, before the gate bootstrap)
+     - doc/crossings.rst: each block's shortest bench and the power-down bench at six crossed corners, and the trim bench with 16 mismatch samples at the two crossed passive corners, with no transient fallback. Every case met its rows except the trim at ff with high passives, where 2 of 16 samples need less R_T than code 0 gives (11.82 MΩ and 10.83 MΩ at code 0). That stays open in signoff/pending (doc/failures.rst, section 10). The crossings were not rerun on the circuit with the gate bootstrap and the trim at the slaves' level.
 
-The three planted circuit faults are patches under tests/faults/ that the sign-off applies to a copy. In the release run on 74c86bf, biquad_cf_unit leaves out one C_F unit of one side, which moves the -3 dB corner at tt to 1102.8 Hz, so fc_typical fails. oa2_miller_cap leaves OA2 with one Miller capacitor, so the B loop's margin falls to 20.5° at ff_hot and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down, and the supply current after a ramp with pd high reads 19.9 nA at ff_hot, so pd_ramp_current fails.
+The three planted circuit faults are patches under tests/faults/ that the sign-off applies to a copy. In the release run on c7386db, biquad_cf_unit leaves out one C_F unit of one side (5.7 pF against 7.2 pF), which moves the -3 dB corner at tt to 1097.9 Hz, so fc_typical fails. oa2_miller_cap leaves OA2 with one Miller capacitor, so the B loop's margin falls to 17.1° at ff_hot and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down, and the supply current after a ramp with pd high reads 19.9 nA at ff_hot, so pd_ramp_current fails.
 
 Only gibres_array and gibres_bdpair are drawn. The other blocks and the routing between blocks are schematic with estimated wire loads, so the chip's area and the parasitics of its routing are not known. The model holds no noise, start-up or tuning loop. Every design failure met on the way is kept with its cause and fix in doc/failures.rst, and the design review in doc/design_review.rst.

@@ -231,12 +231,12 @@ The built specification was reviewed, and then the plan for the work beyond it. 
      - The filter could not be switched off.
      - serious
      - Pin pd switches every bias branch off, holds the outputs, the well, vcmi and the master ends at vcm and ties vcmt and vcms to the outputs, and wakes through the power-on precharge, which now lasts until the op-amps are biased and resets the tuning op-amps' stage 1 (doc/failures.rst, section 9).
-     - Project rows pd_supply_current, pd_input_current, pd_wake and pd_ramp_current at every corner, and the planted fault pd_startup_stack. Figures of the release run on 74c86bf named in the README, and the power-down bench at the six crossed corners in doc/crossings.rst.
+     - Project rows pd_supply_current, pd_input_current, pd_wake and pd_ramp_current at every corner, and the planted fault pd_startup_stack. Figures of the release run on c7386db named in the README, and the power-down bench (on eb109dc) at the six crossed corners in doc/crossings.rst.
    * - R28
      - res_trimmed_mc missed by 1 of 240 values, which fails the release.
      - minor
-     - The miss was decomposed, and the CMFB's loads and diodes doubled in width (doc/failures.rst, section 10).
-     - res_trimmed_mc at every corner with 30 samples, met on eb109dc's draws (9.00 MΩ to 10.82 MΩ), with one value 0.01 % inside the limit, so the row is not robust to new draws.
+     - The miss was decomposed, and the CMFB's loads and diodes doubled in width (doc/failures.rst, section 10). After the gate bootstrap reshuffled the draws (4 of 240 outside), the trim drives the monitor at the slaves' mean level with 2.5 mV across it (doc/failures.rst, section 11).
+     - res_trimmed_mc at every corner with 30 samples, met on c7386db's draws (9.38 MΩ to 10.98 MΩ), with one value 0.2 % inside the limit, so the row is not robust to new draws.
    * - R29
      - Only the array and the pair are drawn.
      - minor
@@ -266,7 +266,7 @@ The built specification was reviewed, and then the plan for the work beyond it. 
      - The trim step is coarser at low codes.
      - minor
      - Bit 3 switches in a second string that multiplies R_T by 30/22, so a step is at most 1/22 of R_T (4.5 %) at any code over a range of 1.80:1. A 1.96:1 linear range was tried first and missed trim_reach at three corners, and a near-geometric 2.05:1 trim last, which missed trim_reach at ff_hot (2.74 %) (doc/failures.rst, section 10).
-     - trim_reach at the four corners with 30 samples: 1.82 % to 2.17 % worst on eb109dc, against 2.68 % at ss_cold with the linear trim.
+     - trim_reach at the four corners with 30 samples: 1.74 % to 1.89 % worst on c7386db (1.82 % to 2.17 % on eb109dc), against 2.68 % at ss_cold with the linear trim.
    * - R35
      - Slowing the tuning loops cannot restore the linearity.
      - serious

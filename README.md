@@ -37,44 +37,49 @@ The CMFB holds the output common mode at vcmi, the sensed input common mode, so 
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the full characteristics, typical curves, trim procedure, integration notes, the drawn core, the Verilog-A model and the changes from the published design.
 
-The figures below come from `signoff run signoff/gibres.toml --release` on commit 74c86bf, at the four corners of the specification, with pd at vss except in the power-down rows. gibres_array and gibres_bdpair are extracted from their layouts (capacitance only), and every other block is simulated on the schematic. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor, with the inputs held at vcm, and then held. The corners are tt (1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). Only the model row comes from the Verilog-A model, compared there with the transistors. Every locked row and every project row is met, and the three planted circuit faults are caught. The run ended SIGNOFF PASS.
+The figures below come from `signoff run signoff/gibres.toml --release` on commit c7386db, at the four corners of the specification, with pd at vss except in the power-down rows. gibres_array and gibres_bdpair are extracted from their layouts (capacitance only), and every other block is simulated on the schematic. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor, with the inputs held at vcm and the monitor at the slaves' mean level, and then held. The corners are tt (1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). Only the two model rows come from the Verilog-A model, compared there with the transistors. Every locked row and every project row is met, both THD stretch rows are met, and the three planted circuit faults are caught. The run ended SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|
-| -3 dB corner, typical | 950 Hz to 1050 Hz | 996.4 Hz |  |  |  | met |
-| -3 dB corner, every corner | 750 Hz to 1250 Hz | 996.4 Hz | 875.7 Hz | 1137 Hz | 995.4 Hz | met |
-| Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C (extracted array) | 9 MΩ to 11 MΩ | 9.99 to 10.27 MΩ | 9.89 to 10.18 MΩ | 10.03 to 10.27 MΩ | 9.82 to 10.01 MΩ | met |
-| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | 10.27 MΩ | 10.18 MΩ | 10.27 MΩ | 9.82 MΩ | met (stretch) |
-| Slave resistance at code 8 (reported) | none | 10.33 to 10.63 MΩ | 10.63 to 10.98 MΩ | 10.03 to 10.27 MΩ | 10.15 to 10.35 MΩ | reported |
-| Well headroom from the nearer rail | at least 100 mV | 259.2 mV | 260.3 mV | 257.6 mV | 264.2 mV | met |
+| -3 dB corner, typical | 950 Hz to 1050 Hz | 994.0 Hz |  |  |  | met |
+| -3 dB corner, every corner | 750 Hz to 1250 Hz | 994.0 Hz | 875.6 Hz | 1133.4 Hz | 993.3 Hz | met |
+| Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C (extracted array) | 9 MΩ to 11 MΩ | 10.00 to 10.28 MΩ | 9.90 to 10.19 MΩ | 10.03 to 10.28 MΩ | 9.83 to 10.02 MΩ | met |
+| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | 10.28 MΩ | 10.19 MΩ | 10.28 MΩ | 9.83 MΩ | met (stretch) |
+| Slave resistance at code 8 (reported) | none | 10.34 to 10.64 MΩ | 10.64 to 10.99 MΩ | 10.03 to 10.28 MΩ | 10.16 to 10.36 MΩ | reported |
+| Well headroom from the nearer rail | at least 100 mV | 303.1 mV | 304.2 mV | 301.7 mV | 309.0 mV | met |
 | Slave-to-slave mismatch, sigma of 30 samples (extracted array) | at most 3 % | 1.65 % |  |  |  | met |
-| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -49.7 dB | -46.4 dB | -57.9 dB | -47.4 dB | met |
+| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -61.7 dB | -58.2 dB | -67.6 dB | -59.7 dB | met |
+| THD, 20 mV peak differential at 200 Hz, stretch (thd_margin) | at most -55 dB | -61.7 dB | -58.2 dB | -67.6 dB | -59.7 dB | met (stretch) |
+| THD, 50 mV peak differential at 200 Hz, stretch (thd_50mv) | at most -40 dB | -43.1 dB | -42.2 dB | -49.6 dB | -45.8 dB | met (stretch) |
 | Differential output noise, 1 Hz to 1 kHz | at most 80 µV | 41.4 µV |  |  |  | met |
-| Supply current | at most 2 µA | 1.378 µA |  |  |  | met |
-| Tuning-loop phase margin, worst of the well and B loops | at least 45° | 58.7° | 62.4° | 55.0° | 59.2° | met |
-| Resistance settled to 1 % after a 100 µs ramp of supply and inputs | at most 5 ms | 1.69 ms | 2.30 ms | 1.40 ms | 2.27 ms | met |
-| PTAT current settled to 1 % after a 100 µs or 10 ms ramp, worst | at most 5 ms | 0.004 ms | 0.023 ms | 0.000 ms | 0.028 ms | met |
-| Filter differential loop phase margin | at least 45° | 54.8° | 56.5° | 54.7° | 52.5° | met |
-| Filter common-mode loop phase margin | at least 45° | 54.1° | 58.7° | 49.1° | 55.7° | met |
-| Model -3 dB corner against the transistors (model) | at most 5 % | 0.48 % | 0.41 % | 0.48 % | 0.20 % | met |
-| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 1.82 % | 2.17 % | 1.87 % | 1.99 % | met |
-| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 9.15 to 10.65 MΩ | 9.43 to 10.82 MΩ | 9.00 to 10.57 MΩ | 9.39 to 10.58 MΩ | met |
-| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 10.04 to 10.09 MΩ | 10.16 to 10.21 MΩ | 10.00 to 10.05 MΩ | 9.93 to 10.01 MΩ | met |
-| Change of in-situ R1 with the input sense fed apart | -0.5 % to 0.5 % | 0.000 % | 0.000 % | 0.001 % | 0.000 % | met |
+| Supply current | at most 2 µA | 1.380 µA |  |  |  | met |
+| Tuning-loop phase margin, worst of the well and B loops | at least 45° | 55.2° | 59.8° | 51.0° | 56.1° | met |
+| In-situ R1 settled to 1 % after a 100 µs ramp of supply and inputs | at most 5 ms | 1.81 ms | 2.17 ms | 1.08 ms | 2.78 ms | met |
+| PTAT current settled to 1 % after a 100 µs or 10 ms ramp, worst | at most 5 ms | 0.002 ms | 0.022 ms | 0.000 ms | 0.023 ms | met |
+| Filter differential loop phase margin | at least 45° | 53.9° | 55.5° | 54.0° | 52.0° | met |
+| Filter common-mode loop phase margin | at least 45° | 53.3° | 57.9° | 48.3° | 54.9° | met |
+| Model -3 dB corner against the transistors (model) | at most 5 % | 0.18 % | 0.59 % | 0.36 % | 0.88 % | met |
+| Model slave resistance against the in-situ R1, worst of six points (model) | at most 5 % | 1.64 % | 1.59 % | 1.77 % | 1.20 % | met |
+| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 1.86 % | 1.89 % | 1.81 % | 1.74 % | met |
+| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 9.57 to 10.58 MΩ | 9.71 to 10.98 MΩ | 9.38 to 10.58 MΩ | 9.58 to 10.75 MΩ | met |
+| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 10.05 to 10.10 MΩ | 10.17 to 10.21 MΩ | 10.01 to 10.06 MΩ | 9.94 to 10.02 MΩ | met |
+| Change of in-situ R1 with the input sense fed apart | -0.5 % to 0.5 % | -0.001 % | 0.000 % | 0.002 % | 0.000 % | met |
 | Output common-mode shift after a 5 mV input common-mode step | 4.5 mV to 5.5 mV | 4.999 mV | 4.999 mV | 4.999 mV | 5.002 mV | met |
 | Output common-mode overshoot after that step | at most 10 % | 0.00 % | 0.00 % | 0.00 % | 0.01 % | met |
-| Supply current with pd high, 9 ms after pd rises | at most 10 nA | 0.16 nA | 0.12 nA | 2.57 nA | 0.12 nA | met |
-| Current into each input with pd high, inputs at vcm through 10 kΩ | at most 1000 pA | 0.51 pA | 0.29 pA | 1.65 pA | 0.03 pA | met |
-| Resistance within 1 % of final after pd falls | at most 5 ms | 1.36 ms | 1.59 ms | 0.92 ms | 1.66 ms | met |
-| Supply current after a supply ramp with pd high | at most 10 nA | 0.109 nA | 0.030 nA | 2.502 nA | 0.038 nA | met |
+| Supply current with pd high, 9 ms after pd rises | at most 10 nA | 0.18 nA | 0.13 nA | 2.60 nA | 0.14 nA | met |
+| Current into each input with pd high, inputs at vcm through 10 kΩ | at most 1000 pA | 9.9 pA | 11.6 pA | 9.7 pA | 10.8 pA | met |
+| Resistance within 1 % of final after pd falls | at most 5 ms | 1.85 ms | 1.29 ms | 1.63 ms | 1.57 ms | met |
+| Supply current after a supply ramp with pd high | at most 10 nA | 0.112 nA | 0.033 nA | 2.507 nA | 0.042 nA | met |
 
-The last ten rows are the project's own. No deck of the run reached its operating point through ngspice's transient fallback, which the trim bench also refuses. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, less the input sense's current, which the bench measures with ammeters at its own port pair. The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends. Both start-up benches fail unless the final value lies within 5 % of a live operating point solved separately at the same corner and code. The mismatch row of R1 and R2 is met on these draws, but its lowest value (9.0007 MΩ at ff_hot sample 2) lies 0.01 % inside the limit, and every added device reshuffles the draws, so the row is not robust (doc/failures.rst, section 10).
+The two THD stretch rows, the model's resistance row and the last ten rows are the project's own. No deck of the run reached its operating point through ngspice's transient fallback, which the trim bench also refuses. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, less the input sense's current, which the bench measures with ammeters at its own port pair. The start-up row reads that in-situ R1 with a 5 mV differential drive, and the monitor settles in 1.82 ms, 2.20 ms, 1.06 ms and 2.18 ms beside it. The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends. Both start-up benches fail unless the final value lies within 5 % of a live operating point solved separately at the same corner and code. The mismatch row of R1 and R2 is met on these draws, but its highest value (10.979 MΩ at ss_cold sample 10) lies 0.2 % inside the limit, and every added device reshuffles the draws, so the row is not robust (doc/failures.rst, sections 10 and 11).
 
-The run also plants three circuit faults, each a patch under tests/faults/ applied to a copy, and all three were caught. biquad_cf_unit leaves out one C_F unit of one side (6.00 pF against 7.50 pF): the -3 dB corner at tt rises to 1102.8 Hz and fc_typical fails. On 16deccf the model, which reads C_F from the block, moved with it from 974.8 Hz to 1078.8 Hz (`signoff sim signoff/gibres.toml model filter_ac --corner tt` on a patched copy). oa2_miller_cap leaves OA2 with one Miller capacitor: the B loop's phase margin falls to 20.5° at ff_hot, and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down: the supply current after a ramp with pd high reads 19.9 nA at ff_hot, and pd_ramp_current fails.
+THD against amplitude from the transistors at 200 Hz (the thd bench, `signoff sim signoff/gibres.toml thd --at amplitude=...` on c7386db) crosses 1 % (-40 dB) at 58.6 mV peak differential at tt, 56.7 mV at ss_cold, 77.7 mV at ff_hot and 71.1 mV at sf_cold, interpolated in log amplitude between the two nearest of 50 mV (the release run) and 60 mV to 100 mV in 10 mV steps. Against the 41.4 µV of output noise at tt, the dynamic range from the noise to the rms amplitude of 1 % THD is 60.0 dB at tt. Noise was simulated at tt only, so the other corners have no dynamic-range figure. The datasheet lists every point. The model's THD from 2 mV to 100 mV at every corner is in doc/records.rst.
 
-`signoff run signoff/core.toml` judges the drawn core: zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match for both cells, the mismatch bench on the extracted array alone, a pair bench on the extracted gibres_bdpair alone (designed offset within 13.8 mV to 18.7 mV at every corner), and a planted layout fault that LVS must catch. Its last line is SIGNOFF PASS in CI.
+The run also plants three circuit faults, each a patch under tests/faults/ applied to a copy, and all three were caught. biquad_cf_unit leaves out one C_F unit of one side (5.7 pF against 7.2 pF): the -3 dB corner at tt rises to 1097.9 Hz and fc_typical fails. The model, which reads C_F from the block, moves with it. oa2_miller_cap leaves OA2 with one Miller capacitor: the B loop's phase margin falls to 17.1° at ff_hot, and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down: the supply current after a ramp with pd high reads 19.9 nA at ff_hot, and pd_ramp_current fails.
 
-The run above is the release run, `signoff run signoff/gibres.toml --release` on 74c86bf, and it ended **SIGNOFF PASS**. A clean-clone run of `bash .ci/run` on the same commit (empty HOME, CI=true) ended with exit 0 after about 19 minutes on 8 cores: 96 tests passed, and both signoff/core.toml and signoff/gibres.toml ended SIGNOFF PASS with the same figures. signoff/pending holds one item outside the sign-off, the trim at the crossed corner ff_hot_high (section 8). The later commits change only documents.
+`signoff run signoff/core.toml` judges the drawn core: zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match for both cells, the mismatch bench on the extracted array alone, a pair bench on the extracted gibres_bdpair alone (designed offset within 13.8 mV to 18.7 mV at every corner), and a planted layout fault that LVS must catch. Its last line was SIGNOFF PASS on c7386db.
+
+The run above is the release run, `signoff run signoff/gibres.toml --release` on c7386db, and it ended **SIGNOFF PASS**. signoff/pending holds one item outside the sign-off, the trim at the crossed corner ff_hot_high (section 8).
 
 ## 3 Pins
 
@@ -152,4 +157,6 @@ make check    # the tests and the whole sign-off of every configuration in signo
 
 ## 8 What was not run
 
-`make crossings` was run on eb109dc, whose circuit equals 74c86bf's (doc/crossings.rst): each block's shortest bench at six crossed corners, the power-down bench at each, and the trim bench with 16 mismatch samples at the two crossed passive corners. No deck fell back to ngspice's transient operating point. Every crossed case meets its rows except the trim at ff with high passives, where 2 of 16 samples need less R_T than code 0 gives (the monitor reads 11.82 MΩ and 10.83 MΩ there). These draws need a trim range of about 2.06:1, the kept 4-bit trim spans 1.80:1, and a near-geometric 4-bit trim over 2.05:1, simulated as the third attempt, missed the 2.5 % trim_reach row at ff_hot (2.74 %) and still ran out of codes at ss with low passives. The spread comes mostly from the mismatch of the tuning op-amps' V_os, so this stays open in signoff/pending after three recorded attempts (doc/failures.rst, section 10). `make plots` was rerun on the release run of 74c86bf. `make records` was not rerun, so doc/records.rst still shows the circuit of 16deccf. The THD stretch rows, the model's tuning law and the drawing of more blocks are later work. Only the array and the pair are drawn; the other blocks and the routing between blocks are not. The model has no noise, start-up or tuning loop, so noise, start-up and stability figures come from the transistors only. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
+`make crossings` was last run on eb109dc, whose circuit equals 74c86bf's, before the gate bootstrap and the trim at the slaves' level (doc/crossings.rst), and was not rerun on this circuit. There each block's shortest bench ran at six crossed corners, the power-down bench at each, and the trim bench with 16 mismatch samples at the two crossed passive corners. No deck fell back to ngspice's transient operating point. Every crossed case met its rows except the trim at ff with high passives, where 2 of 16 samples need less R_T than code 0 gives (the monitor reads 11.82 MΩ and 10.83 MΩ there). These draws need a trim range of about 2.06:1, the kept 4-bit trim spans 1.80:1, and a near-geometric 4-bit trim over 2.05:1, simulated as the third attempt, missed the 2.5 % trim_reach row at ff_hot (2.74 %) and still ran out of codes at ss with low passives. The spread comes mostly from the mismatch of the tuning op-amps' V_os, so this stays open in signoff/pending after three recorded attempts (doc/failures.rst, section 10).
+
+`make plots` and `make records` were rerun on c7386db. The THD stretch rows run without mismatch, so THD over mismatch draws is not judged. The amplitude of 1 % THD comes from a sweep outside the sign-off, and the noise and so the dynamic range only at tt. Only the array and the pair are drawn. The other blocks, among them the new gibres_gateboot cells, and the routing between blocks are not. At power-on vcm sources up to 18 µA for about 0.2 ms at ff_hot while vg is held at vss. No row judges the host reference's load, and the pin table states it. The model has no noise, start-up or tuning loop, so noise, start-up and stability figures come from the transistors only, and its tuning law is known at 0 °C, 27 °C and 70 °C and 1.1 V, 1.2 V and 1.3 V only. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
