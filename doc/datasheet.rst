@@ -621,7 +621,7 @@ The sign-off is ``signoff run`` on the two configurations in signoff/, which CI 
    * - Run
      - Result
    * - ``signoff run signoff/gibres.toml --release`` on c7386db
-     - SIGNOFF PASS. Every locked row, every project row and both THD stretch rows are met at the four corners with the array and pair extracted, and the three planted circuit faults are caught. The figures of sections 3, 6 and 8 come from this run.
+     - SIGNOFF PASS. Every locked row, every project row and both THD stretch rows are met at the four corners with the array and pair extracted, and the three planted circuit faults are caught. The figures of sections 3, 6 and 8 come from this run. The clean-clone CI run named in the README, on 008ffcb with the same circuit and benches, ended SIGNOFF PASS with the same figures.
    * - ``signoff sim signoff/gibres.toml thd --corner tt,ss_cold,ff_hot,sf_cold --at amplitude=0.06,0.07,0.08,0.09,0.1`` on c7386db
      - THD from 60 mV to 100 mV at every corner, for the amplitude of 1 % THD and the dynamic range of section 3. It is not a sign-off: the rows it prints judge these amplitudes against the limits of 20 mV and 50 mV, which do not apply there, so they read as missed.
    * - ``signoff sim signoff/gibres.toml trim --corner tt,ss_cold,ff_hot,sf_cold --samples 30`` on the trim attempts 7 and 8

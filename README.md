@@ -79,7 +79,7 @@ The run also plants three circuit faults, each a patch under tests/faults/ appli
 
 `signoff run signoff/core.toml` judges the drawn core: zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match for both cells, the mismatch bench on the extracted array alone, a pair bench on the extracted gibres_bdpair alone (designed offset within 13.8 mV to 18.7 mV at every corner), and a planted layout fault that LVS must catch. Its last line was SIGNOFF PASS on c7386db.
 
-The run above is the release run, `signoff run signoff/gibres.toml --release` on c7386db, and it ended **SIGNOFF PASS**. signoff/pending holds one item outside the sign-off, the trim at the crossed corner ff_hot_high (section 8).
+The run above is the release run, `signoff run signoff/gibres.toml --release` on c7386db, and it ended **SIGNOFF PASS**. A clean-clone run of `bash .ci/run` on 008ffcb, whose circuit and benches are c7386db's (empty HOME, CI=true), ended after about 19 minutes on 8 cores: 127 tests passed, and both signoff/core.toml and signoff/gibres.toml ended SIGNOFF PASS with the same figures. signoff/pending holds one item outside the sign-off, the trim at the crossed corner ff_hot_high (section 8).
 
 ## 3 Pins
 
