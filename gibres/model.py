@@ -211,6 +211,16 @@ bmaster   0        mb       i = i(vir) - i(vpairwell)
 ARRAY_PORTS = ["r1p", "r2p", "r3p", "r1n", "r2n", "r3n"]
 
 
+def array_bias(point):
+    """Temperature, master current, mb, V_AB and gates of one array point."""
+    return f"""option temp = {point['temp']:g}
+alter imaster dc = {point['imaster']:.9g}
+alter vmb dc = {point['mb']:.9g}
+alter vvab dc = {point['vab']:.9g}
+alter vvg dc = {point['vg']:.9g}
+alter vgate dc = {point['vg']:.9g}"""
+
+
 def array_deck(header, netlist, points, corner):
     """The master carries I_master with mb held, a servo sets the well for ma - mb = V_AB.
 
@@ -223,12 +233,7 @@ def array_deck(header, netlist, points, corner):
     ends = " ".join(f"{name}_a {'r1p_b' if name == 'r1p' else 'end_b'}" for name in ARRAY_PORTS)
     steps = []
     for name, point in points.items():
-        steps.append(f"""option temp = {point['temp']:g}
-alter imaster dc = {point['imaster']:.9g}
-alter vmb dc = {point['mb']:.9g}
-alter vvab dc = {point['vab']:.9g}
-alter vvg dc = {point['vg']:.9g}
-alter vgate dc = {point['vg']:.9g}
+        steps.append(f"""{array_bias(point)}
 op
 let r1 = {INPUT_DIFF}/i(va_r1p)
 let well = v(well)
@@ -262,12 +267,7 @@ set wr_singlescale
 set wr_vecnames
 {chr(10).join(steps)}
 
-option temp = {point['temp']:g}
-alter imaster dc = {point['imaster']:.9g}
-alter vmb dc = {point['mb']:.9g}
-alter vvab dc = {point['vab']:.9g}
-alter vvg dc = {point['vg']:.9g}
-alter vgate dc = {point['vg']:.9g}
+{array_bias(point)}
 op
 {currents}
 dc vlevel {VCM - LEVEL_SPAN} {VCM + LEVEL_SPAN} {LEVEL_SPAN / 8}
