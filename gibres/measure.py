@@ -89,8 +89,8 @@ def phase_margin(freq, gain):
 
 # ---- distortion ------------------------------------------------------------
 
-def thd_db(freq, magnitude, fundamental, harmonics=9):
-    """THD in dB from a magnitude spectrum whose bins fall on the harmonics."""
+def _spectrum_lines(freq, magnitude, fundamental):
+    """The fundamental's magnitude and a lookup of the bin at a multiple of it."""
     freq = np.asarray(freq, dtype=float)
     magnitude = np.abs(np.asarray(magnitude))
     if freq.size < 4 or freq.size != magnitude.size:
@@ -99,22 +99,39 @@ def thd_db(freq, magnitude, fundamental, harmonics=9):
     if step <= 0 or fundamental <= 0:
         raise MeasureError("spectrum frequencies are not increasing")
 
-    def bin_of(target):
+    def line(order):
+        target = order * fundamental
         k = int(round((target - freq[0]) / step))
         if k >= freq.size or abs(freq[k] - target) > 0.01 * fundamental:
             raise MeasureError(f"no spectrum bin at {target:.4g} Hz")
-        return k
+        return magnitude[k]
 
-    first = magnitude[bin_of(fundamental)]
+    first = line(1)
     if first <= 0:
         raise MeasureError("no signal at the fundamental")
     if magnitude.max() > first * (1 + 1e-9):
         raise MeasureError("the fundamental is not the largest line")
-    power = sum(magnitude[bin_of(n * fundamental)] ** 2
-                for n in range(2, harmonics + 1) if n * fundamental <= freq[-1])
+    return first, line, freq[-1]
+
+
+def thd_db(freq, magnitude, fundamental, harmonics=9):
+    """THD in dB from a magnitude spectrum whose bins fall on the harmonics."""
+    first, line, top = _spectrum_lines(freq, magnitude, fundamental)
+    power = sum(line(n) ** 2 for n in range(2, harmonics + 1) if n * fundamental <= top)
     if power <= 0:
         raise MeasureError("no harmonic bins inside the spectrum")
     return 10 * math.log10(power / first ** 2)
+
+
+def harmonic_db(freq, magnitude, fundamental, order):
+    """One harmonic against the fundamental, in dB."""
+    if order < 2:
+        raise MeasureError(f"harmonic order {order} is below 2")
+    first, line, _ = _spectrum_lines(freq, magnitude, fundamental)
+    level = line(order)
+    if level <= 0:
+        raise MeasureError(f"no signal at harmonic {order}")
+    return 20 * math.log10(level / first)
 
 
 # ---- settling --------------------------------------------------------------

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from gibres.measure import (MeasureError, check_live, phase_margin, read_table,
-                            settle_time, thd_db, tian_loop_gain)
+                            harmonic_db, settle_time, thd_db, tian_loop_gain)
 
 
 def run_folder():
@@ -40,7 +40,10 @@ def loop_figures(pairs):
 
 def distortion_figures(file_name, fundamental):
     table = read_table(run_folder() / file_name, ["frequency", "magnitude"])
-    return [f"thd_db = {thd_db(table['frequency'].real, table['magnitude'], fundamental):.3f}"]
+    freq, magnitude = table["frequency"].real, table["magnitude"]
+    return [f"thd_db = {thd_db(freq, magnitude, fundamental):.3f}",
+            f"hd2_db = {harmonic_db(freq, magnitude, fundamental, 2):.3f}",
+            f"hd3_db = {harmonic_db(freq, magnitude, fundamental, 3):.3f}"]
 
 
 def settle_figures(name, file_name, start, live_file, live_range):

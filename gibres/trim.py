@@ -19,6 +19,7 @@ CM_SHIFT = 5e-3
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                      r"no such command|unable to open|undefined parameter|transient op started", re.I)
+MISMATCH_ON = re.compile(r"^\s*\.param\s+mc_mm_switch\s*=\s*1\b", re.I | re.M)
 OWN_MODEL_ISSUE = re.compile(r"Model issue on line \d+ :\s*\n\s*\.model\s+(\S+)[^\n]*\n\s*unrecognized parameter \((\w+)\)",
                              re.I)
 
@@ -86,9 +87,11 @@ let r1 = {IN_SITU_R1}
 let r2 = {IN_SITU_R2}
 let well = v(well)
 let headroom = 1000*min(well, {vdd} - well)
+let out_cm = 1000*((v(outp) + v(outn))/2 - {VCM})
 echo "r1_{label} = $&r1"
 echo "r2_{label} = $&r2"
-echo "headroom_{label} = $&headroom\"""")
+echo "headroom_{label} = $&headroom"
+echo "out_cm_{label} = $&out_cm\"""")
     return f"""GIBRES trim search and in-situ slave resistance
 {header}
 {circuit(netlist, sense_apart)}
@@ -101,6 +104,11 @@ echo "monitor_trimmed = $trim_monitor"
 
 
 # ---- simulation ------------------------------------------------------------
+
+def mismatch_sample(header):
+    """True when the header switches the kit's mismatch on, as in a sample run."""
+    return bool(MISMATCH_ON.search(header))
+
 
 def simulate(deck_text, name, folder, own_models=()):
     """Run a deck and read its "name = value" lines.
@@ -156,14 +164,19 @@ def main():
         if "trim_code" not in measured or not 0 < measured.get("monitor_trimmed", -1) < 1e12:
             raise TrimError("the trim search printed no code or no physical monitor resistance")
 
-        # The apart run holds the code of the first, because two codes can lie
-        # equally near 10 Mohm and the search may then tip either way.
-        same_code = [("trimmed", f"{measured['trim_code']:.0f}", 0.0)]
-        apart = simulate(measure_deck(header, netlist, same_code, vdd, sense_apart=True), "trim_apart", folder)
         r1 = pick(measured, "r1", labels)
         r2 = pick(measured, "r2", labels)
         headroom = pick(measured, "headroom", labels)
-        r1_apart = pick(apart, "r1", ["trimmed"])["trimmed"]
+        out_cm = pick(measured, "out_cm", ["trimmed"])["trimmed"]
+
+        # The apart run holds the code of the first, because two codes can lie
+        # equally near 10 Mohm and the search may then tip either way. No row
+        # judges sense_apart on a mismatch sample, so a sample skips it.
+        r1_apart = None
+        if not mismatch_sample(header):
+            same_code = [("trimmed", f"{measured['trim_code']:.0f}", 0.0)]
+            apart = simulate(measure_deck(header, netlist, same_code, vdd, sense_apart=True), "trim_apart", folder)
+            r1_apart = pick(apart, "r1", ["trimmed"])["trimmed"]
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -175,11 +188,15 @@ def main():
     print(f"rslave_mohm = {r1['trimmed'] / 1e6:.5f}")
     print(f"untrimmed_mohm = {r1['nominal'] / 1e6:.5f}")
     print(f"well_headroom_mv = {headroom['trimmed']:.2f}")
+    print(f"out_cm_mv = {out_cm:.4f}")
     for value in (r1["trimmed"], r2["trimmed"]):
         print(f"rfilter_mohm = {value / 1e6:.5f}")
+    print(f"r1_mohm = {r1['trimmed'] / 1e6:.5f}")
+    print(f"r2_mohm = {r2['trimmed'] / 1e6:.5f}")
     for label in ("cm_high", "cm_low"):
         print(f"rcm_mohm = {r1[label] / 1e6:.5f}")
-    print(f"sense_apart_pct = {100 * (r1['trimmed'] / r1_apart - 1):.4f}")
+    if r1_apart is not None:
+        print(f"sense_apart_pct = {100 * (r1['trimmed'] / r1_apart - 1):.4f}")
     return 0
 
 

@@ -27,9 +27,17 @@ xnm4   dm dm vss vss  sky130_fd_pr__nfet_01v8  w=36 l=20  ad=10.44 as=10.44 pd=3
 * A well far under s forward-biases the pair's source junctions, which take
 * the whole tail, and dp then floats at pA. These equal sinks pull dp low in
 * that case, so stage 2 lets go and the loop recovers. Being equal on both
-* sides, they cancel through the mirror in normal operation.
-xld    dm nbias vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=16  ad=0.1218 as=0.1218 pd=1 ps=1  $ about 0.5 nA, beats the pair's drain leakage at 70 C
-xlp    dp nbias vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=16  ad=0.1218 as=0.1218 pd=1 ps=1  $ same as xld
+* sides, they cancel through the mirror in normal operation. Their mismatch
+* reaches the bulk-driven input as an offset, so each is a stack of four long
+* units: a single 0.42 um x 16 um device gave 0.6 mV of the 0.9 mV sigma.
+xld0   dm   nbias ld1 vss  sky130_fd_pr__nfet_01v8  w=2 l=19  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four in series sink 0.65 nA at every corner, above the pair's drain leakage at 70 C
+xld1   ld1  nbias ld2 vss  sky130_fd_pr__nfet_01v8  w=2 l=19  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as xld0
+xld2   ld2  nbias ld3 vss  sky130_fd_pr__nfet_01v8  w=2 l=19  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as xld0
+xld3   ld3  nbias vss vss  sky130_fd_pr__nfet_01v8  w=2 l=19  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as xld0
+xlp0   dp   nbias lp1 vss  sky130_fd_pr__nfet_01v8  w=2 l=19  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as xld0
+xlp1   lp1  nbias lp2 vss  sky130_fd_pr__nfet_01v8  w=2 l=19  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as xld0
+xlp2   lp2  nbias lp3 vss  sky130_fd_pr__nfet_01v8  w=2 l=19  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as xld0
+xlp3   lp3  nbias vss vss  sky130_fd_pr__nfet_01v8  w=2 l=19  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as xld0
 
 * ---- second stage ----------------------------------------------------------
 * Sized so that dp matches dm at the stage-2 current. Any difference appears

@@ -70,9 +70,21 @@ xsenset oap oan vcmt vss                                 gibres_refsense
 xpre    vdd vss iref vcm vcmi vcmt vcms ma mb oap oan well pd pgb vg pgm gibres_precharge
 
 * vcmi is made slower than vcms, so the output common mode approaches an input
-* common-mode step from below.
-xcslow1  vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ with xcslow2, about 2 pF, ratio of vcmi under that of vcms
-xcslow2  vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ with xcslow1, about 2 pF, ratio of vcmi under that of vcms
+* common-mode step from below. Above the senses' corners both reach the CM
+* pair through a capacitive divider of about 0.29, which holds the CM
+* loop under 20 kHz, inside the pole of the loads' gates on cmi.
+xcslow1  vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ with xcslow2 to xcslow7, about 11 pF, ratio of vcmi under that of vcms
+xcslow2  vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22  $ same as xcslow1
+xcslow3  vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ same as xcslow1
+xcslow4  vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ same as xcslow1
+xcslow5  vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ same as xcslow1
+xcslow6  vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ same as xcslow1
+xcslow7  vcmi vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ same as xcslow1
+xcatt1   vcms vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ with xcatt2 to xcatt5, 9 pF against the sense's 3.6 pF
+xcatt2   vcms vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ same as xcatt1
+xcatt3   vcms vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ same as xcatt1
+xcatt4   vcms vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ same as xcatt1
+xcatt5   vcms vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  $ same as xcatt1
 
 * ---- estimated wire loads ------------------------------------------------
 * Nets of the drawn array and pairs take their wiring and well capacitance

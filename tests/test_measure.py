@@ -12,7 +12,7 @@ import pytest
 
 from gibres import post
 from gibres.measure import (MeasureError, check_live, phase_margin, read_table,
-                            settle_time, thd_db, tian_loop_gain)
+                            harmonic_db, settle_time, thd_db, tian_loop_gain)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -175,6 +175,26 @@ def test_thd_known_lines():
     assert thd_db(freq, magnitude, 200) == pytest.approx(-36.99, abs=0.01)
     freq, magnitude = line_spectrum({200: 0.02, 600: 0.0004})
     assert thd_db(freq, magnitude, 200) == pytest.approx(-33.98, abs=0.01)
+
+
+def test_harmonics_apart_in_both_orders():
+    freq, magnitude = line_spectrum({200: 0.02, 400: 0.0002, 600: 0.002})
+    assert harmonic_db(freq, magnitude, 200, 2) == pytest.approx(-40.0, abs=0.01)
+    assert harmonic_db(freq, magnitude, 200, 3) == pytest.approx(-20.0, abs=0.01)
+    freq, magnitude = line_spectrum({200: 0.02, 400: 0.002, 600: 0.0002})
+    assert harmonic_db(freq, magnitude, 200, 2) == pytest.approx(-20.0, abs=0.01)
+    assert harmonic_db(freq, magnitude, 200, 3) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_harmonics_reject_bad_input():
+    freq, magnitude = line_spectrum({200: 0.02, 600: 0.0002})
+    with pytest.raises(MeasureError, match="below 2"):
+        harmonic_db(freq, magnitude, 200, 1)
+    with pytest.raises(MeasureError, match="no spectrum bin"):
+        harmonic_db(freq, magnitude, 200, 11)
+    freq, magnitude = line_spectrum({200: 0.0002, 600: 0.02})
+    with pytest.raises(MeasureError, match="largest"):
+        harmonic_db(freq, magnitude, 200, 3)
 
 
 def test_thd_rejects_bad_spectra():

@@ -42,3 +42,10 @@ def test_simulate_fails_on_unknown_parameter_of_own_model(tmp_path):
 
 def test_simulate_leaves_other_models_alone(tmp_path):
     assert simulate(UNKNOWN_PARAMETER, "unknown", tmp_path, own_models=["gibres_tuned"])["monitor_0"] == 1.0
+
+
+def test_mismatch_sample_read_from_header():
+    assert trim.mismatch_sample("* tt sample 1\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert not trim.mismatch_sample("* run at tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=1\n")
+    assert not trim.mismatch_sample("* run at tt\n.param mc_pr_switch=1\n")
+    assert not trim.mismatch_sample(".param MC_MM_SWITCH=10\n")
