@@ -11,27 +11,25 @@
 * times the capacitors' admittance at 200 Hz, so its mismatch turned the
 * differential swing into a common-mode one, which the array mixed back into
 * the second harmonic (about -46 dB in the worst draws). Each branch is a
-* stack of four 8 um x 16 um units, 64 times the area at about 14 nS. Stacks
-* of 2 um units conducted 8 nS, which slowed the common mode's settling
-* after the precharge, with the CMFB's attenuating capacitors in gibres_core,
-* to 5.5 ms at ss with low passives, 0 C, 1.1 V. mid drives only a CMFB gate
-* and capacitors, so the high resistance carries no leakage offset.
-xpa_out0  a       vss  pa_o1   a    sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ four in series, about 70 Mohm at tt
-xpa_out1  pa_o1   vss  pa_o2   a    sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xpa_out0
-xpa_out2  pa_o2   vss  pa_o3   a    sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xpa_out0
-xpa_out3  pa_o3   vss  mid     a    sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xpa_out0
-xpa_mid0  mid     vss  pa_m1   mid  sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xpa_out0, well on mid
-xpa_mid1  pa_m1   vss  pa_m2   mid  sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xpa_mid0
-xpa_mid2  pa_m2   vss  pa_m3   mid  sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xpa_mid0
-xpa_mid3  pa_m3   vss  a       mid  sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xpa_mid0
-xpb_out0  b       vss  pb_o1   b    sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xpa_out0
-xpb_out1  pb_o1   vss  pb_o2   b    sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xpa_out0
-xpb_out2  pb_o2   vss  pb_o3   b    sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xpa_out0
-xpb_out3  pb_o3   vss  mid     b    sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xpa_out0
-xpb_mid0  mid     vss  pb_m1   mid  sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xpa_mid0
-xpb_mid1  pb_m1   vss  pb_m2   mid  sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xpa_mid0
-xpb_mid2  pb_m2   vss  pb_m3   mid  sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xpa_mid0
-xpb_mid3  pb_m3   vss  b       mid  sky130_fd_pr__pfet_01v8  w=8  l=16  ad=2.32  as=2.32  pd=8.58  ps=8.58  $ same as xpa_mid0
+* stack of four 2 um x 16 um units: 16 times the area and about 8 nS at tt,
+* so the capacitors carry most of the signal. mid drives only a CMFB gate and
+* capacitors, so the high resistance carries no leakage offset.
+xpa_out0  a       vss  pa_o1   a    sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ four in series, about 120 Mohm at tt
+xpa_out1  pa_o1   vss  pa_o2   a    sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_out0
+xpa_out2  pa_o2   vss  pa_o3   a    sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_out0
+xpa_out3  pa_o3   vss  mid     a    sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_out0
+xpa_mid0  mid     vss  pa_m1   mid  sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_out0, well on mid
+xpa_mid1  pa_m1   vss  pa_m2   mid  sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_mid0
+xpa_mid2  pa_m2   vss  pa_m3   mid  sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_mid0
+xpa_mid3  pa_m3   vss  a       mid  sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_mid0
+xpb_out0  b       vss  pb_o1   b    sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_out0
+xpb_out1  pb_o1   vss  pb_o2   b    sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_out0
+xpb_out2  pb_o2   vss  pb_o3   b    sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_out0
+xpb_out3  pb_o3   vss  mid     b    sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_out0
+xpb_mid0  mid     vss  pb_m1   mid  sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_mid0
+xpb_mid1  pb_m1   vss  pb_m2   mid  sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_mid0
+xpb_mid2  pb_m2   vss  pb_m3   mid  sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_mid0
+xpb_mid3  pb_m3   vss  b       mid  sky130_fd_pr__pfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=2.58  ps=2.58  $ same as xpa_mid0
 
 * ---- capacitive divider ------------------------------------------------------
 * The bottom plate (c1) faces the driven end.
