@@ -20,7 +20,7 @@ from gibres.trim import FIGURE, ROOT, VCM, TrimError, simulate
 CONFIG = "signoff/gibres.toml"
 BENCHES = ("model", "thd")
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold")
-COMMAND = ["signoff", "sim", "-j", "2", CONFIG, *BENCHES, "--corner", ",".join(CORNERS)]
+COMMAND = ["signoff", "sim", "-j", "4", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0"]
 RUNS = ROOT / "build/signoff" / f"gibres.sim.{'+'.join(BENCHES)}" / "spec"
 WORK = ROOT / "build/records"
 OSDI = ROOT / "build/model/gibres.osdi"
