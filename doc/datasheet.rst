@@ -54,7 +54,7 @@ The top-level subcircuit is ``gibres`` in ip/gibres.spice. Its pins are listed b
      - 1.1 V to 1.3 V, vss is the substrate
    * - inp, inn
      - input
-     - differential input, common mode at vcm within ±5 mV, source impedance up to 10 kΩ a side
+     - differential input, source impedance up to 10 kΩ a side. Common mode at vcm within ±5 mV for the tuned resistance (res_input_cm), and within vcm ± 50 mV for fc within 5 % at tt, ss_cold and sf_cold, from vcm - 25 mV to vcm + 50 mV at ff_hot (fc_input_cm)
    * - outp, outn
      - output
      - differential output, DC gain +1, common mode equal to the input's, 2 pF load a side
@@ -74,7 +74,7 @@ The top-level subcircuit is ``gibres`` in ip/gibres.spice. Its pins are listed b
 3 Electrical characteristics
 ----------------------------
 
-The figures below come from ``signoff run signoff/gibres.toml --release`` on commit c7386db at the four corners of the specification: tt (tt, 1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C), with pd at vss. In that run gibres_array and gibres_bdpair are simulated from their extracted layouts (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. Each full-chip bench first searches the trim code as in section 5 and then holds it. The amplitude of 1 % THD and the dynamic range come from ``signoff sim signoff/gibres.toml thd --corner tt,ss_cold,ff_hot,sf_cold --at amplitude=0.06,0.07,0.08,0.09,0.1`` on the same commit, listed below the table. The source column says which view a figure comes from.
+The figures below come from ``signoff run signoff/gibres.toml --release`` on commit 67265a1 at the four corners of the specification: tt (tt, 1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C), with pd at vss. In that run gibres_array and gibres_bdpair are simulated from their extracted layouts (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. Each full-chip bench first searches the trim code as in section 5 and then holds it. The amplitude of 1 % THD and the dynamic range come from ``signoff sim signoff/gibres.toml thd --corner tt,ss_cold,ff_hot,sf_cold --at amplitude=0.06,0.07,0.08,0.09,0.1`` on the same commit, listed below the table. The source column says which view a figure comes from.
 
 .. list-table::
    :header-rows: 1
@@ -90,9 +90,9 @@ The figures below come from ``signoff run signoff/gibres.toml --release`` on com
    * - -3 dB corner
      - 950 Hz to 1050 Hz at tt, 750 Hz to 1250 Hz
      - 994.0 Hz
-     - 875.6 Hz
-     - 1133.4 Hz
-     - 993.3 Hz
+     - 876.1 Hz
+     - 1134.8 Hz
+     - 999.8 Hz
      - extracted core
    * - Trim code found
      - none
@@ -103,23 +103,23 @@ The figures below come from ``signoff run signoff/gibres.toml --release`` on com
      - extracted core
    * - Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C
      - 9 MΩ to 11 MΩ, stretch 9.5 MΩ to 10.5 MΩ
-     - 10.00 to 10.28 MΩ
-     - 9.90 to 10.19 MΩ
-     - 10.03 to 10.28 MΩ
-     - 9.83 to 10.02 MΩ
+     - 10.01 to 10.23 MΩ
+     - 9.91 to 10.13 MΩ
+     - 10.03 to 10.26 MΩ
+     - 9.79 to 10.02 MΩ
      - extracted core
    * - Slave resistance at code 8, same points
      - none
-     - 10.34 to 10.64 MΩ
-     - 10.64 to 10.99 MΩ
-     - 10.03 to 10.28 MΩ
-     - 10.16 to 10.36 MΩ
+     - 10.35 to 10.60 MΩ
+     - 10.65 to 10.92 MΩ
+     - 10.03 to 10.26 MΩ
+     - 10.13 to 10.36 MΩ
      - extracted core
    * - Well headroom from the nearer rail, same points
      - at least 100 mV
-     - 303.1 mV
-     - 304.2 mV
-     - 301.7 mV
+     - 302.9 mV
+     - 303.9 mV
+     - 301.1 mV
      - 309.0 mV
      - extracted core
    * - Slave-to-slave mismatch, sigma of 30 samples
@@ -132,41 +132,48 @@ The figures below come from ``signoff run signoff/gibres.toml --release`` on com
    * - THD, 20 mV peak differential at 200 Hz
      - at most -40 dB, stretch -55 dB
      - -61.7 dB
-     - -58.2 dB
-     - -67.6 dB
-     - -59.7 dB
+     - -59.8 dB
+     - -66.5 dB
+     - -61.0 dB
      - extracted core
    * - THD, 50 mV peak differential at 200 Hz
      - stretch, at most -40 dB
-     - -43.1 dB
-     - -42.2 dB
-     - -49.6 dB
-     - -45.8 dB
+     - -45.7 dB
+     - -46.3 dB
+     - -50.0 dB
+     - -49.2 dB
+     - extracted core
+   * - THD, 20 mV at 200 Hz, mean + 3σ of 16 mismatch samples
+     - at most -40 dB
+     - -48.4 dB
+     - -51.0 dB
+     - -48.3 dB
+     - -47.3 dB
      - extracted core
    * - Peak differential amplitude of 1 % THD at 200 Hz
      - none
-     - 58.6 mV
-     - 56.7 mV
-     - 77.7 mV
-     - 71.1 mV
+     - 68.5 mV
+     - 73.2 mV
+     - 83.3 mV
+     - 90.5 mV
      - extracted core
    * - Differential output noise, 1 Hz to 1 kHz
      - at most 80 µV
-     - 41.4 µV
+     - 41.2 µV
      - 
      - 
      - 
      - extracted core
    * - Dynamic range, noise to the rms amplitude of 1 % THD
      - none
-     - 60.0 dB
+     - 61.4 dB
      - 
      - 
      - 
      - extracted core
    * - Supply current
      - at most 2 µA
-     - 1.380 µA
+     - 1.381 µA
      - 
      - 
      - 
@@ -174,105 +181,126 @@ The figures below come from ``signoff run signoff/gibres.toml --release`` on com
    * - Tuning-loop phase margin, worse of the well and B loops
      - at least 45°
      - 55.2°
-     - 59.8°
-     - 51.0°
-     - 56.1°
+     - 59.7°
+     - 51.1°
+     - 56.4°
      - extracted core
    * - In-situ R1 within 1 % of final after a 100 µs supply ramp
      - at most 5 ms
-     - 1.81 ms
-     - 2.17 ms
-     - 1.08 ms
-     - 2.78 ms
+     - 1.83 ms
+     - 4.05 ms
+     - 1.09 ms
+     - 2.18 ms
      - extracted core
    * - Monitor within 1 % of final after the same ramp
      - none
+     - 1.85 ms
      - 1.82 ms
-     - 2.20 ms
-     - 1.06 ms
-     - 2.18 ms
+     - 1.08 ms
+     - 3.12 ms
      - extracted core
    * - PTAT current within 1 % of final after a 100 µs or 10 ms ramp
      - at most 5 ms
-     - 0.002 ms
-     - 0.022 ms
+     - 0.004 ms
+     - 0.024 ms
      - 0.000 ms
-     - 0.023 ms
+     - 0.025 ms
      - extracted core
    * - Filter amplifier differential loop phase margin
      - at least 45°
-     - 53.9°
-     - 55.5°
-     - 54.0°
-     - 52.0°
+     - 53.0°
+     - 54.7°
+     - 52.7°
+     - 51.4°
      - extracted core
    * - Filter amplifier common-mode loop phase margin
      - at least 45°
-     - 53.3°
-     - 57.9°
-     - 48.3°
-     - 54.9°
+     - 59.4°
+     - 61.4°
+     - 55.8°
+     - 60.4°
      - extracted core
    * - Model -3 dB corner against the transistors
      - at most 5 %
      - 0.18 %
-     - 0.59 %
-     - 0.36 %
-     - 0.88 %
+     - 0.65 %
+     - 0.47 %
+     - 1.36 %
      - model
    * - Model slave resistance against the in-situ R1, worst of six points
      - at most 5 %
-     - 1.64 %
-     - 1.59 %
-     - 1.77 %
-     - 1.20 %
+     - 1.52 %
+     - 1.47 %
+     - 1.69 %
+     - 1.76 %
      - model
    * - Monitor error after the trim, every one of 30 mismatch samples
      - at most 2.5 %
-     - 1.86 %
-     - 1.89 %
-     - 1.81 %
-     - 1.74 %
+     - 1.99 %
+     - 2.00 %
+     - 1.61 %
+     - 1.91 %
      - extracted core
    * - In-situ R1 and R2 after the trim, every one of 30 mismatch samples
      - 9 MΩ to 11 MΩ
-     - 9.57 to 10.58 MΩ
-     - 9.71 to 10.98 MΩ
-     - 9.38 to 10.58 MΩ
-     - 9.58 to 10.75 MΩ
+     - 9.67 to 10.63 MΩ
+     - 9.66 to 10.81 MΩ
+     - 9.63 to 10.43 MΩ
+     - 9.46 to 10.62 MΩ
+     - extracted core
+   * - In-situ R1 after the trim, mean ± 3σ of 30 mismatch samples
+     - 9 MΩ to 11 MΩ
+     - 9.37 to 10.71 MΩ
+     - 9.40 to 10.93 MΩ
+     - 9.48 to 10.62 MΩ
+     - 9.25 to 10.75 MΩ
+     - extracted core
+   * - In-situ R2 after the trim, mean ± 3σ of 30 mismatch samples
+     - 9 MΩ to 11 MΩ
+     - 9.39 to 10.61 MΩ
+     - 9.49 to 10.85 MΩ
+     - 9.32 to 10.44 MΩ
+     - 9.30 to 10.80 MΩ
      - extracted core
    * - In-situ R1 after the trim, input common mode at vcm ± 5 mV
      - 9 MΩ to 11 MΩ
+     - 10.04 to 10.09 MΩ
+     - 10.10 to 10.17 MΩ
      - 10.05 to 10.10 MΩ
-     - 10.17 to 10.21 MΩ
-     - 10.01 to 10.06 MΩ
-     - 9.94 to 10.02 MΩ
+     - 9.85 to 9.95 MΩ
+     - extracted core
+   * - Change of fc with both inputs at vcm - 50 mV / vcm + 50 mV, code from the trim at vcm
+     - stretch -5 % to 5 %
+     - +1.86 % / -2.24 %
+     - +3.55 % / -2.56 %
+     - -21.3 % / -1.98 %
+     - +3.97 % / -4.88 %
      - extracted core
    * - Change of in-situ R1 with the input sense fed apart
      - -0.5 % to 0.5 %
+     - 0.000 %
+     - 0.000 %
+     - 0.001 %
      - -0.001 %
-     - 0.000 %
-     - 0.002 %
-     - 0.000 %
      - extracted core
    * - Output common-mode shift after a 5 mV input common-mode step
      - 4.5 mV to 5.5 mV
+     - 4.997 mV
+     - 4.857 mV
      - 4.999 mV
-     - 4.999 mV
-     - 4.999 mV
-     - 5.002 mV
+     - 4.783 mV
      - extracted core
    * - Output common-mode overshoot after that step
      - at most 10 %
-     - 0.00 %
-     - 0.00 %
-     - 0.00 %
-     - 0.01 %
+     - 0.03 %
+     - 0.32 %
+     - 3.32 %
+     - 1.92 %
      - extracted core
 
-"Extracted core" means the whole chip as transistors with the array and the pair extracted. The two THD stretch rows, the model's resistance row and the last six rows are the project's own, and the power-down rows are in section 6. Every figure with a limit meets it, and the run ended SIGNOFF PASS. The highest in-situ value over the mismatch draws, 10.979 MΩ at ss_cold sample 10, lies 0.2 % inside its limit, so that row is not robust to new mismatch draws (doc/failures.rst, section 11). The slave resistance is the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)), with a 5 mV DC differential input, less the current of the input sense. The start-up benches fail unless the final value lies within 5 % of a live operating point solved at the same corner and code, and no deck of the run reached its operating point through ngspice's transient fallback. The PTAT figure is 0 ms where the current is within 1 % before the ramp ends.
+"Extracted core" means the whole chip as transistors with the array and the pair extracted. The THD stretch rows, the mismatch rows of THD and of the trim, the model's resistance row and the rows from the monitor error down are the project's own, and the power-down rows are in section 6. Every figure with a limit meets it except the stretch row on fc against the input common mode, which misses at ff_hot below vcm, and the run ended SIGNOFF PASS. The mismatch rows use the sign-off run's 30 samples (16 for THD). The rows on mean ± 3σ judge the spread of the draws rather than each one, so new draws do not tip them the way one draw 0.2 % inside its limit did before (doc/failures.rst, sections 11 and 12). The slave resistance is the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)), with a 5 mV DC differential input, less the current of the input sense. At ss_cold it settles in 4.05 ms against the monitor's 1.82 ms, because it moves about 2 % with each mV of output common mode, which settles through the CM senses. The well moves about 4.5 times any input common-mode shift, so at ff_hot with the inputs at vcm - 50 mV it sits near 0.6 V and the array's junctions conduct at 70 °C. The filter_ac deck of that corner, rerun by hand, reads -2.4 % at vcm - 25 mV and -10.6 % at vcm - 40 mV. The start-up benches fail unless the final value lies within 5 % of a live operating point solved at the same corner and code, and no deck of the run reached its operating point through ngspice's transient fallback. The PTAT figure is 0 ms where the current is within 1 % before the ramp ends.
 
-THD against the peak differential amplitude at 200 Hz, from the transistors (extracted core), is listed below. The 20 mV and 50 mV points are the release run's, the others the amplitude sweep named above. The amplitude of 1 % THD is interpolated in log amplitude between the two points on either side of -40 dB. The dynamic range is 20 log10((A / √2) / 41.4 µV) at tt, where A is that amplitude, and is given at tt only, because the noise was simulated there only. It rises about 45 dB a decade from 20 mV to 60 mV and less steeply above.
+THD against the peak differential amplitude at 200 Hz, from the transistors (extracted core), is listed below. The 20 mV and 50 mV points are the release run's, the others the amplitude sweep named above. The amplitude of 1 % THD is interpolated in log amplitude between the two points on either side of -40 dB. The dynamic range is 20 log10((A / √2) / 41.2 µV) at tt, where A is that amplitude, and is given at tt only, because the noise was simulated there only. It rises about 40 dB a decade from 20 mV to 60 mV and less steeply above.
 
 .. list-table::
    :header-rows: 1
@@ -288,41 +316,41 @@ THD against the peak differential amplitude at 200 Hz, from the transistors (ext
      - 100 mV
    * - tt
      - -61.7 dB
-     - -43.1 dB
-     - -39.5 dB
-     - -36.6 dB
-     - -34.3 dB
-     - -32.4 dB
-     - -30.9 dB
+     - -45.7 dB
+     - -42.4 dB
+     - -39.6 dB
+     - -37.3 dB
+     - -35.4 dB
+     - -33.9 dB
    * - ss_cold
-     - -58.2 dB
-     - -42.2 dB
-     - -39.0 dB
-     - -36.4 dB
-     - -34.2 dB
-     - -32.5 dB
-     - -31.2 dB
+     - -59.8 dB
+     - -46.3 dB
+     - -43.3 dB
+     - -40.7 dB
+     - -38.5 dB
+     - -36.6 dB
+     - -35.0 dB
    * - ff_hot
-     - -67.6 dB
-     - -49.6 dB
-     - -45.5 dB
-     - -42.2 dB
-     - -39.4 dB
-     - -37.1 dB
-     - -35.2 dB
+     - -66.5 dB
+     - -50.0 dB
+     - -46.3 dB
+     - -43.2 dB
+     - -40.7 dB
+     - -38.6 dB
+     - -36.9 dB
    * - sf_cold
-     - -59.7 dB
-     - -45.8 dB
-     - -42.8 dB
-     - -40.2 dB
-     - -38.1 dB
-     - -36.3 dB
-     - -34.9 dB
+     - -61.0 dB
+     - -49.2 dB
+     - -46.6 dB
+     - -44.2 dB
+     - -42.0 dB
+     - -40.1 dB
+     - -38.4 dB
 
 4 Typical curves
 ----------------
 
-The curves below are drawn by ``make plots`` (gibres/plots.py) from the records of the release run on c7386db named in section 3, except the long spectrum, which ``make records`` draws from the model (doc/records.rst). Each plot names its run in a footnote.
+The curves below are drawn by ``make plots`` (gibres/plots.py) from the records of the release run on 67265a1 named in section 3, except the long spectrum, which ``make records`` draws from the model (doc/records.rst). Each plot names its run in a footnote.
 
 .. figure:: plots/frequency_response.png
    :width: 100%
@@ -362,7 +390,7 @@ The curves below are drawn by ``make plots`` (gibres/plots.py) from the records 
 5 Trim procedure
 ----------------
 
-The trim is one point at 27 °C and 1.2 V, and the code is then held over supply and temperature. R_T of gibres_ptat is 22 fixed LSB of n+ diffusion, and bits 0 to 2 add 1, 2 and 4 LSB of res_high_po. Bit 3 switches in a second string of 8 LSB with its own segments on bits 0 to 2, so it multiplies R_T by 30/22 whatever the lower bits. The code sets the tuned resistance from about 0.73 to 1.32 times its value at code 8, a range of 1.80:1, and a step is at most 1/22 of R_T (4.5 %) at any code, 4.3 % of the monitor at codes 0 and 8 at tt. A linear 4-bit trim over the same range has steps of 5.9 % at code 0, which left up to 2.7 % after the trim (doc/failures.rst, section 10). With 16 mismatch samples at the corners whose passives are crossed against the process, the range covers 30 of the 32 samples. At ff with high passives two samples need less R_T than code 0 gives and read 11.82 MΩ and 10.83 MΩ there (doc/crossings.rst). Those draws need about 2.06:1, which a 4-bit trim with steps under 5 % cannot span: a near-geometric trim over 2.05:1 missed trim_reach at ff_hot (2.74 %) with 30 samples and ran out of codes in one sample at ss with low passives (doc/failures.rst, section 10). The spread comes mostly from the mismatch of the tuning op-amps' V_os. The procedure is:
+The trim is one point at 27 °C and 1.2 V, and the code is then held over supply and temperature. R_T of gibres_ptat is 22 fixed LSB of n+ diffusion, and bits 0 to 2 add 1, 2 and 4 LSB of res_high_po. Bit 3 switches in a second string of 8 LSB with its own segments on bits 0 to 2, so it multiplies R_T by 30/22 whatever the lower bits. The code sets the tuned resistance from about 0.73 to 1.32 times its value at code 8, a range of 1.80:1, and a step is at most 1/22 of R_T (4.5 %) at any code, 4.3 % of the monitor at codes 0 and 8 at tt. A linear 4-bit trim over the same range has steps of 5.9 % at code 0, which left up to 2.7 % after the trim (doc/failures.rst, section 10). Mismatch spreads the untrimmed resistance by 4.3 % to 5.3 % (σ over 30 samples at the four corners), most of it from the master current and the tuning op-amps' offsets (doc/failures.rst, section 12). With 16 mismatch samples at the corners whose passives are crossed against the process, at the sign-off seed and at seed 7, and 30 samples of seed 7 at the four sign-off corners, every one of 184 samples finds its code with the monitor within 1.94 % of 10 MΩ (``make crossings``, doc/crossings.rst). The procedure is:
 
 1. Hold inp and inn at vcm within 0.25 mV, and measure the output common mode (outp + outn)/2 with mon_p and mon_n at vcm.
 2. Apply m ± 1.25 mV to mon_p and mon_n, where m = vcm + ((outp + outn)/2 - vcm)/2 is the mean of the input and output common modes, the level at which the slaves sit.
@@ -374,7 +402,7 @@ The inputs must sit at vcm during the search, because the master follows the com
 6 Integration notes
 -------------------
 
-The host supplies vcm at 0.80 V, independent of vdd. vcm biases the vg replica, the well clamp and the precharge, and it is the level at which the monitor and the production trim sit. It supplies the replica's bias current irep (5 nA), and every bench drives it through 10 kΩ. The input common mode must lie at vcm within ±5 mV, the range over which the in-situ R1 is held (res_input_cm). The CMFB then places the output common mode at the input's, and every filter node and the master follow it.
+The host supplies vcm at 0.80 V, independent of vdd. vcm biases the vg replica, the well clamp and the precharge, and it is the level at which the monitor and the production trim sit. It supplies the replica's bias current irep (5 nA), and every bench drives it through 10 kΩ. The input common mode must lie at vcm within ±5 mV for the in-situ R1 to hold its limits (res_input_cm). The -3 dB corner stays within 5 % from vcm - 50 mV to vcm + 50 mV at tt, ss_cold and sf_cold, and from vcm - 25 mV to vcm + 50 mV at ff_hot, where the well, which moves about 4.5 times the common mode, nears the array's junctions at 70 °C (section 3). The CMFB then places the output common mode at the input's, and every filter node and the master follow it.
 
 The benches drive inp and inn through 10 kΩ a side and load outp and outn with 2 pF a side. Each input feeds R1 and the input common-mode sense only, so a source impedance of 10 kΩ adds about 0.1 % to R1. The output stage sinks 250 nA a side. No resistive load was simulated, so only a capacitive load of about 2 pF a side is characterised.
 
@@ -382,7 +410,7 @@ After the supply rises, the PTAT start-up circuit brings up the bias. The precha
 
 The trim pins must sit at the supply levels, because the trim inverters run from vdd. A code set with pins that float is undefined.
 
-With pd high every bias branch is off. The PTAT's start-up stack is opened, the bias mirrors and all three op-amps carry no current, and the filter op-amp's output drivers are cut from vdd by a header each. The outputs are held at vcm, and the precharge holds vcmi, both master ends and the array's well at vcm and ties vcmt and vcms to the outputs, so the slaves keep every filter node at vcm and no junction of the array or the pairs is forward-biased. vcm, the trim pins and the inputs stay applied. When pd falls the chip wakes up through the same precharge as after a supply ramp, and a supply ramp with pd high keeps the chip off. The power-down figures are listed below, from ``signoff run signoff/gibres.toml --release`` on c7386db, with the array and the pair extracted and the other blocks on the schematic. The supply current is taken from a transient 9 ms after pd rises, and the extraction holds capacitance only, so n-well leakage to the substrate is in no figure. The outputs sit within 15 mV of vcm in power-down (14 mV above it at ss_cold), because the senses' leakage loads the output holds through the sense resets.
+With pd high every bias branch is off. The PTAT's start-up stack is opened, the bias mirrors and all three op-amps carry no current, and the filter op-amp's output drivers are cut from vdd by a header each. The outputs are held at vcm, and the precharge holds vcmi, both master ends and the array's well at vcm and ties vcmt and vcms to the outputs, so the slaves keep every filter node at vcm and no junction of the array or the pairs is forward-biased. vcm, the trim pins and the inputs stay applied. When pd falls the chip wakes up through the same precharge as after a supply ramp, and a supply ramp with pd high keeps the chip off. The power-down figures are listed below, from ``signoff run signoff/gibres.toml --release`` on 67265a1, with the array and the pair extracted and the other blocks on the schematic. The supply current is taken from a transient 9 ms after pd rises, and the extraction holds capacitance only, so n-well leakage to the substrate is in no figure. The outputs sit within 18 mV of vcm in power-down (18 mV below it at ss_cold), because the senses' leakage loads the output holds through the sense resets.
 
 .. list-table::
    :header-rows: 1
@@ -396,34 +424,34 @@ With pd high every bias branch is off. The PTAT's start-up stack is opened, the 
      - sf_cold
    * - Supply current, pd high for 9 ms
      - at most 10 nA
-     - 0.18 nA
-     - 0.13 nA
-     - 2.60 nA
+     - 0.19 nA
+     - 0.14 nA
+     - 2.67 nA
      - 0.14 nA
    * - Supply current after a supply ramp with pd high
      - at most 10 nA
-     - 0.11 nA
-     - 0.033 nA
-     - 2.51 nA
-     - 0.042 nA
+     - 0.12 nA
+     - 0.038 nA
+     - 2.58 nA
+     - 0.051 nA
    * - Current into each of inp and inn, held at vcm through 10 kΩ
      - at most 1 nA
-     - 9.9 pA
-     - 11.6 pA
-     - 9.7 pA
-     - 10.8 pA
+     - 10.0 pA
+     - 7.6 pA
+     - 8.7 pA
+     - 6.0 pA
    * - Output level in power-down
      - vcm
      - 0.800 V
-     - 0.814 V
+     - 0.782 V
      - 0.800 V
-     - 0.809 V
+     - 0.787 V
    * - Monitor within 1 % of its final value after pd falls
      - at most 5 ms
-     - 1.85 ms
-     - 1.29 ms
-     - 1.63 ms
-     - 1.57 ms
+     - 1.86 ms
+     - 1.38 ms
+     - 1.64 ms
+     - 3.47 ms
 
 The input current in power-down rose from under 2 pA on 74c86bf to about 10 pA with the gate bootstrap cells, whose pull-down of vg is held off in power-down (doc/failures.rst, section 11). Its path was not traced further, because it stays two decades inside the limit.
 
@@ -491,7 +519,7 @@ The model bench (``python3 -m gibres.model``, bench model in signoff/gibres.toml
    * - a0, fu
      - gibres_fdamp alone, loaded with 2 pF and C_F, biased by gibres_ptat and gibres_bias, with its DC feedback through resistors as R1 and R2 give it
 
-The bench then runs the model and the whole transistor circuit in the same fixture (10 kΩ sources, 2 pF loads) and prints both -3 dB corners and model.fc_error_pct. It compares the model's resistance with the in-situ R1 of the transistors after the trim at 0 °C and 70 °C, 1.1 V and 1.3 V, and at codes 0 and 15 at 27 °C, and prints each difference as model.r_error_pct. The parameters at the corner of each run are listed below, from ``signoff run signoff/gibres.toml --release`` on c7386db.
+The bench then runs the model and the whole transistor circuit in the same fixture (10 kΩ sources, 2 pF loads) and prints both -3 dB corners and model.fc_error_pct. It compares the model's resistance with the in-situ R1 of the transistors after the trim at 0 °C and 70 °C, 1.1 V and 1.3 V, and at codes 0 and 15 at 27 °C, and prints each difference as model.r_error_pct. The parameters at the corner of each run are listed below, from ``signoff run signoff/gibres.toml --release`` on 67265a1.
 
 .. list-table::
    :header-rows: 1
@@ -510,7 +538,7 @@ The bench then runs the model and the whole transistor circuit in the same fixtu
    * - V_AB at the code
      - 30.90 mV
      - 29.57 mV
-     - 33.71 mV
+     - 33.72 mV
      - 28.85 mV
    * - I_master at the code
      - 13.23 nA
@@ -526,12 +554,12 @@ The bench then runs the model and the whole transistor circuit in the same fixtu
      - 1.067
      - 1.052
      - 1.079
-     - 1.054
+     - 1.052
    * - R_slave, model
-     - 9.984 MΩ
-     - 10.137 MΩ
-     - 9.928 MΩ
-     - 10.027 MΩ
+     - 9.983 MΩ
+     - 10.138 MΩ
+     - 9.925 MΩ
+     - 10.010 MΩ
    * - k_cm, k_g
      - 32.9 /V, 25.6 /V
      - 33.8 /V, 26.2 /V
@@ -553,29 +581,29 @@ The bench then runs the model and the whole transistor circuit in the same fixtu
      - 6.33 pF, 14.26 pF
      - 7.16 pF, 16.13 pF
    * - a0, fu
-     - 75.0 dB, 91.5 kHz
-     - 71.5 dB, 81.7 kHz
-     - 74.4 dB, 102.8 kHz
-     - 59.8 dB, 84.7 kHz
+     - 75.8 dB, 91.0 kHz
+     - 72.2 dB, 81.3 kHz
+     - 74.3 dB, 102.0 kHz
+     - 59.9 dB, 84.3 kHz
    * - -3 dB corner, transistors and model
-     - 993.8 Hz, 992.1 Hz
-     - 875.5 Hz, 870.3 Hz
-     - 1133.1 Hz, 1129.0 Hz
-     - 993.2 Hz, 984.5 Hz
+     - 993.9 Hz, 992.1 Hz
+     - 875.9 Hz, 870.2 Hz
+     - 1134.6 Hz, 1129.3 Hz
+     - 999.8 Hz, 986.2 Hz
    * - model.fc_error_pct (at most 5 %)
      - 0.18 %
-     - 0.59 %
-     - 0.36 %
-     - 0.88 %
+     - 0.65 %
+     - 0.47 %
+     - 1.36 %
    * - model.r_error_pct, worst of six (at most 5 %)
-     - 1.64 %
-     - 1.59 %
-     - 1.77 %
-     - 1.20 %
+     - 1.52 %
+     - 1.47 %
+     - 1.69 %
+     - 1.76 %
 
 The model reads 0.1 % to 1.8 % under the in-situ R1, its worst at code 15. In the chip vcmt sits about 0.2 mV above vcm, which the blocks alone cannot see, and ssf is taken at the trimmed code. cpx and cpv read zero, because the kit's cap_mim_m3_1 has no terminal to the substrate. The bench knows the law at 0 °C, 27 °C and 70 °C and at 1.1 V, 1.2 V and 1.3 V only, and fails at any other corner. The model takes no noise, start-up or tuning loop, and the leakage offset of the gates is not in it, so it serves for the response and the distortion of a tuned chip only.
 
-``make records`` runs the model for the records too long for CI and writes them, failures too, into doc/records.rst: the THD against amplitude at every corner, a 1 s output spectrum at tt, the trim law over codes 0 to 15 and the temperature drift from 0 °C to 70 °C, each with the transistors beside it (run on c7386db, the release run's commit).
+``make records`` runs the model for the records too long for CI and writes them, failures too, into doc/records.rst: the THD against amplitude at every corner, a 1 s output spectrum at tt, the trim law over codes 0 to 15 and the temperature drift from 0 °C to 70 °C, each with the transistors beside it (run on 69d598c, whose circuit is the release run's).
 
 9 Changes from the published design
 -----------------------------------
@@ -620,19 +648,19 @@ The sign-off is ``signoff run`` on the two configurations in signoff/, which CI 
 
    * - Run
      - Result
-   * - ``signoff run signoff/gibres.toml --release`` on c7386db
-     - SIGNOFF PASS. Every locked row, every project row and both THD stretch rows are met at the four corners with the array and pair extracted, and the three planted circuit faults are caught. The figures of sections 3, 6 and 8 come from this run. The clean-clone CI run named in the README, on 008ffcb with the same circuit and benches, ended SIGNOFF PASS with the same figures.
-   * - ``signoff sim signoff/gibres.toml thd --corner tt,ss_cold,ff_hot,sf_cold --at amplitude=0.06,0.07,0.08,0.09,0.1`` on c7386db
+   * - ``signoff run signoff/gibres.toml --release`` on 67265a1
+     - SIGNOFF PASS. Every locked row, every project row and the THD stretch rows are met at the four corners with the array and pair extracted, fc_input_cm (stretch) misses at ff_hot below vcm, and the three planted circuit faults are caught. The figures of sections 3, 6 and 8 come from this run.
+   * - ``signoff sim signoff/gibres.toml thd --corner tt,ss_cold,ff_hot,sf_cold --samples 0 --at amplitude=0.06,0.07,0.08,0.09,0.1`` on 67265a1
      - THD from 60 mV to 100 mV at every corner, for the amplitude of 1 % THD and the dynamic range of section 3. It is not a sign-off: the rows it prints judge these amplitudes against the limits of 20 mV and 50 mV, which do not apply there, so they read as missed.
-   * - ``signoff sim signoff/gibres.toml trim --corner tt,ss_cold,ff_hot,sf_cold --samples 30`` on the trim attempts 7 and 8
-     - The in-situ R1 after the trim on 120 mismatch draws, recorded in doc/failures.rst, section 11.
-   * - ``signoff run signoff/core.toml`` (in CI)
+   * - ``signoff sim`` of the benches oa_offset, master_current, array_spread, cm_offset, trim and thd with mismatch samples, on ff2b107 and on each attempt of doc/failures.rst, section 12
+     - The split of the untrimmed spread, the attempts on the in-situ resistance and on THD with mismatch, and the spread of R1 and R2 before and after the trim moved to the slaves' level.
+   * - ``signoff run signoff/core.toml`` on 67265a1 (and in CI)
      - SIGNOFF PASS: DRC, LVS and the block rows of the drawn array and pair, and the planted layout fault.
-   * - ``make records`` on c7386db
+   * - ``make records`` on 69d598c (the circuit of 67265a1)
      - doc/records.rst: the model's cards, THD against amplitude, the long spectrum, the trim law and the temperature drift with the transistors beside them.
-   * - ``make crossings`` on eb109dc (the circuit of 74c86bf, before the gate bootstrap)
-     - doc/crossings.rst: each block's shortest bench and the power-down bench at six crossed corners, and the trim bench with 16 mismatch samples at the two crossed passive corners, with no transient fallback. Every case met its rows except the trim at ff with high passives, where 2 of 16 samples need less R_T than code 0 gives (11.82 MΩ and 10.83 MΩ at code 0). That stays open in signoff/pending (doc/failures.rst, section 10). The crossings were not rerun on the circuit with the gate bootstrap and the trim at the slaves' level.
+   * - ``make crossings`` on 67265a1
+     - doc/crossings.rst: each block's shortest bench and the power-down bench at six crossed corners with no transient fallback, the trim bench with 16 mismatch samples at the two crossed passive corners at the sign-off seed and at seed 7, and the trim rows with 30 samples of seed 7 at the four corners. Every sample finds its code and meets res_trimmed_mc. The misses, all listed in signoff/pending, are the start-up at ss with low passives (5.49 ms), mean + 3σ of the in-situ resistance there (11.18 MΩ and 11.00 MΩ), and the stretch rows fc_input_cm below vcm at the 70 °C corners and res_trimmed_5pct at fs, 70 °C, 1.1 V.
 
-The three planted circuit faults are patches under tests/faults/ that the sign-off applies to a copy. In the release run on c7386db, biquad_cf_unit leaves out one C_F unit of one side (5.7 pF against 7.2 pF), which moves the -3 dB corner at tt to 1097.9 Hz, so fc_typical fails. oa2_miller_cap leaves OA2 with one Miller capacitor, so the B loop's margin falls to 17.1° at ff_hot and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down, and the supply current after a ramp with pd high reads 19.9 nA at ff_hot, so pd_ramp_current fails.
+The three planted circuit faults are patches under tests/faults/ that the sign-off applies to a copy. In the release run on 67265a1, biquad_cf_unit leaves out one C_F unit of one side (5.7 pF against 7.2 pF), which moves the -3 dB corner at tt to 1098.1 Hz, so fc_typical fails. oa2_miller_cap leaves OA2 with one Miller capacitor, so the B loop's margin falls to 17.1° at ff_hot and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down, and the supply current after a ramp with pd high reads 20.0 nA at ff_hot, so pd_ramp_current fails.
 
 Only gibres_array and gibres_bdpair are drawn. The other blocks and the routing between blocks are schematic with estimated wire loads, so the chip's area and the parasitics of its routing are not known. The model holds no noise, start-up or tuning loop. Every design failure met on the way is kept with its cause and fix in doc/failures.rst, and the design review in doc/design_review.rst.

@@ -235,8 +235,8 @@ The built specification was reviewed, and then the plan for the work beyond it. 
    * - R28
      - res_trimmed_mc missed by 1 of 240 values, which fails the release.
      - minor
-     - The miss was decomposed, and the CMFB's loads and diodes doubled in width (doc/failures.rst, section 10). After the gate bootstrap reshuffled the draws (4 of 240 outside), the trim drives the monitor at the slaves' mean level with 2.5 mV across it (doc/failures.rst, section 11).
-     - res_trimmed_mc at every corner with 30 samples, met on c7386db's draws (9.38 MΩ to 10.98 MΩ), with one value 0.2 % inside the limit, so the row is not robust to new draws.
+     - The miss was decomposed, and the CMFB's loads and diodes doubled in width (doc/failures.rst, section 10). After the gate bootstrap reshuffled the draws (4 of 240 outside), the trim drives the monitor at the slaves' mean level with 2.5 mV across it (doc/failures.rst, section 11). The split of R1 and R2 with the output common mode is cut at the CMFB (R39).
+     - res_trimmed_mc at every corner with 30 samples, and the statistical rows of R39 beside it.
    * - R29
      - Only the array and the pair are drawn.
      - minor
@@ -245,8 +245,8 @@ The built specification was reviewed, and then the plan for the work beyond it. 
    * - R30
      - The trim failed on some wafers at the crossed passive corners.
      - serious
-     - The DC fallback does not recur in any crossed case. The range covers the four corners with 30 samples each, but not 2 of 16 samples at ff with high passives. The spread comes mostly from the tuning op-amps' V_os mismatch, and a near-geometric 4-bit trim over 2.05:1 (attempt 3) missed trim_reach at ff_hot and still ran out of codes at ss_cold_low (doc/failures.rst, section 10).
-     - ``make crossings`` on eb109dc, which runs the trim bench with 16 samples at ss_cold_low and ff_hot_high. Open in signoff/pending (crossings-ff_hot_high) after three recorded attempts at the range.
+     - The range stays 1.80:1 after three recorded attempts at it (doc/failures.rst, section 10), and the spread that it must cover is cut at its cause instead (R38).
+     - ``make crossings``: the trim bench with 16 samples at ss_cold_low and ff_hot_high at the sign-off seed and at seed 7 (doc/crossings.rst).
    * - R31
      - Power-down did not re-arm the precharge.
      - serious
@@ -282,3 +282,93 @@ The built specification was reviewed, and then the plan for the work beyond it. 
      - minor
      - Not yet made, part of the drawing work.
      - LVS of the drawn gibres_biquad, in that work.
+
+6 Findings on the power-down build and the plans for the common mode and the macro
+----------------------------------------------------------------------------------
+
+The power-down build was reviewed on mismatch draws that the sign-off run does not use, and then the plans for the array's common-mode sensitivity and for the macro. Each finding is listed below with the run or row that covers it. The linearity work took the gate bootstrap (capacitors from the ends' mean, a high-resistance bias to vg) instead of level shifters on each midpoint, so findings R42, R43, R45 and R46, which concern the shifters, are answered by that choice. R47 to R51 concern the drawing work and the macro and are covered there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - R38
+     - The trim ran out of codes on other draws.
+     - serious
+     - The untrimmed spread was split by block (benches oa_offset, master_current and array_spread at tt, reported rows spread_vab, spread_imaster, spread_iptat, spread_monitor and spread_slaves). The op-amps' V_AB was the largest share, and in it the two single-device pull-downs of stage 1. Each pull-down is now a stack of four long units, σ(V_AB) falls from 1.27 mV to 0.71 mV, and with the CMFB's offset cut (R39) the untrimmed R1 spreads 4.3 % to 5.3 % against 6.2 % to 8.6 % (doc/failures.rst, section 12). The trim stays four bits.
+     - trim_reach at the four corners with 30 samples, and ``make crossings`` on 67265a1 with 16 samples at ss_cold_low and ff_hot_high at the sign-off seed and at seed 7 and 30 samples of seed 7 at the four corners: every one of 184 samples finds its code within 1.94 % (doc/crossings.rst).
+   * - R39
+     - The in-situ resistance left its limit on other draws.
+     - serious
+     - The trim drives the monitor at the slaves' mean level (datasheet, section 5). R1 and R2 still split with the output common mode, about 1.7 % and 2.1 % a mV, so the CMFB's loads and diodes are degenerated, its mirror units have four times the area, and the CM senses attenuate to keep the loop's margin: the output common-mode offset of gibres_fdamp alone falls from 1.03 mV to 0.56 mV σ (bench cm_offset, reported row spread_cm_offset).
+     - Project rows res_trimmed_3sigma and res_trimmed_3sigma_r2 (mean ± 3σ of R1 and of R2 within 9 MΩ to 11 MΩ over 30 samples at every corner), res_trimmed_mc, and the trim rows with 30 samples of seed 7 at the four corners in ``make crossings``.
+   * - R40
+     - The datasheet's input common-mode range was ±5 mV.
+     - minor
+     - The filter_ac bench also reads fc with both inputs 50 mV below and above vcm, the code held from the trim at vcm, and the pin table states the range that the row holds.
+     - Stretch row fc_input_cm at every corner.
+   * - R41
+     - Mismatch took most of the THD margin.
+     - serious
+     - The second harmonic came from the CM senses: their branches were resistive at 200 Hz, so their mismatch turned the differential swing into a common-mode one, which the array mixed into the second harmonic. Each branch of gibres_cmsense is a stack of four units with 16 times the area (doc/failures.rst, section 12).
+     - Project row thd_mc (mean + 3σ of THD at 20 mV and 200 Hz over 16 samples at every corner, at most -40 dB).
+   * - R42
+     - At 0 °C the gates have no room below them for a shifter.
+     - serious
+     - No shifter is used. Each gate rests at vg and follows its ends' mean only through its coupling capacitors. A run at sf_cold with the input at vcm - 5 mV and 50 mV peak was not made.
+     - thd_50mv at every corner.
+   * - R43
+     - The master's midpoint is not its common mode.
+     - serious
+     - The master's gate follows mb through capacitors and rests at vg, so no gate senses a midpoint at DC.
+     - model_r and res_trimmed at every corner.
+   * - R44
+     - Gates on their own common mode barely narrow the trim spread.
+     - serious
+     - The trim spread is treated on its own (R38).
+     - R38's rows and runs.
+   * - R45
+     - A low-offset shifter would load each midpoint with 1.5 pF to 2.9 pF.
+     - serious
+     - No shifter is used. Each gate cell puts about a quarter of its 2 pF of coupling across its resistor, which the biquad's capacitors (4.6 % smaller) and the model's gate network (cga, cgb, cgg, rgate) take up.
+     - fc_typical and model_fc at every corner.
+   * - R46
+     - The midpoint rectifies.
+     - serious
+     - The gates sense the mean of the two ends through equal capacitors, not the midpoint.
+     - The THD rows and the model's THD record.
+   * - R47
+     - Once a block is drawn, a planted circuit fault in its SPICE moves nothing.
+     - serious
+     - Not yet needed: the blocks that carry the faults (gibres_biquad, gibres_ptat, gibres_tune) are still simulated from their schematics. Each fault changes the layout script and the SPICE alike once its block is drawn.
+     - The faults check of gibres.toml after each block is drawn, in the drawing work.
+   * - R48
+     - gibres_core cannot be listed as the configurations stand.
+     - serious
+     - For the macro: gibres_core's cell entry will name ip/gibres_tune.spice too, and a parent enters a configuration only with its layout.
+     - lvs and pex of gibres_core and gibres in core.toml, in the macro work.
+   * - R49
+     - The trim and model benches would not see the drawn core.
+     - minor
+     - For the macro: both benches will list gibres_core and include only the levels above the netlist.
+     - model_fc with the macro extracted, in the macro work.
+   * - R50
+     - The antenna plan named the wrong nets.
+     - minor
+     - For the macro: trim pins beside the PTAT, layer hops or diodes, and Magic's antenna check as the own check, pending under core:drc.
+     - That check, in the macro work.
+   * - R51
+     - The area estimate left out the biquad's dummy ring.
+     - minor
+     - The budget is 0.20 mm² to 0.22 mm², recomputed once the biquad is drawn. The CMFB's new capacitors (about 16 pF of cap_mim_m3_1) and resistors add about 0.01 mm².
+     - The datasheet's area table, in the drawing work.
+   * - R52
+     - The flat extraction redraws every mismatch sample.
+     - minor
+     - The yield rows that R39 and R41 name are built before any block is switched to its extraction.
+     - res_trimmed_3sigma and thd_mc at every corner.

@@ -576,3 +576,105 @@ The distortion is the array's own, almost all of it the third harmonic, and the 
      - Kept. The row is met on these draws but not robust to others: the spread of R1 about the monitor (sigma about 3 % of R1 over the trimmed monitor, with 30 samples at ss_cold, ff_hot and sf_cold in attempt 7) is device mismatch between the monitor and the slaves, the CMFB's offset and the trim step, and a row on its statistics is the remedy that R39 names.
 
 The model follows the tuning law with every parameter from the blocks alone (section 8 of the datasheet). Two of its failures are kept here. The first filter op-amp bench closed a unity DC feedback around gibres_fdamp and settled with its inputs and outputs at vss at ff_hot; the bench now feeds back through resistors as R1 and R2 do, with the input common mode set from vcm. The model reads 0.5 % to 1.8 % under the in-situ R1, because vcmt sits about 0.2 mV above vcm in the chip, which blocks alone cannot see, and because the small-signal factor is taken at the trimmed code (about 0.5 % low at code 15).
+
+12 The trim, the tuned resistance and the THD on every draw
+------------------------------------------------------------
+
+The untrimmed resistance was split by block first, with three benches that each hold one part of the tuning alone at tt: oa_offset (OA1 and OA2 as wired in gibres_tune, on an ideal 50 nA reference, with a servo in place of the array), master_current (gibres_ptat at code 8 into gibres_bias, outputs held at their levels) and array_spread (gibres_array with the master on ideal sources at the blocks' nominal I_master, V_AB and vg). The table below gives their spread with the sign-off run's 30 samples on ff2b107 (``signoff sim signoff/gibres.toml BENCH --corner tt --samples 30``), and each part's share of the spread of ln R. The monitor follows V_AB to about the power 1.4 (section 10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Spread at tt
+     - Share of ln R
+   * - V_os1 and V_os2 of the tuning op-amps
+     - 0.99 mV and 0.86 mV, V_AB 1.27 mV about 30.76 mV (4.1 %)
+     - 5.8 %
+   * - Master current, PTAT and bias mirror
+     - I_PTAT 2.7 %, I_master 3.3 %
+     - 3.3 %
+   * - Monitor against the master, array alone
+     - 1.5 %
+     - 1.5 %
+   * - Root sum of the parts
+     -
+     - 6.8 %
+   * - Untrimmed in-situ R1 of the chip (c7386db, trim bench)
+     - 6.7 %
+     -
+
+The op-amps' offset is the largest share. Inside it, oa_offset was rerun with 60 samples, changing one group at a time (the draws of the other devices stay the same when only W changes). Four times the area of the stage-1 mirror moved σ(V_AB) from 1.18 mV to 1.09 mV, four times the area of the stage-2 device or of the tail and bias nothing, and four times the pair area (on the schematic, since the pair is drawn) to 1.01 mV. Without the two stage-1 pull-downs it read 0.85 mV: each is a single 0.42 µm x 16 µm device that sinks about 0.6 nA beside the 10 nA of each pair side, so its current mismatch of several percent reaches the bulk-driven input as about 0.4 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The trim ran out of codes at the crossed passive corners (R38): σ(V_AB) 1.27 mV at tt.
+     - The stage-1 pull-downs of gibres_bdamp, which hold the loop's recovery when the pair's source junctions take the tail, mismatch at 6.7 µm² each.
+     - Each pull-down is a stack of four 2 µm x 19 µm units (152 µm²), which sinks 0.65 nA at every corner against 0.63 nA to 0.97 nA before. σ(V_AB) reads 0.71 mV (2.3 %) with the sign-off samples, and the untrimmed in-situ R1 spreads 5.5 % to 6.6 % at the four corners against 6.2 % to 8.6 % (4.3 % to 5.3 % once the CMFB's offset was cut below, because R1 moves with the output common mode). Kept. The master current is now the largest share, and four times the area of the PTAT's pMOS mirror would cut I_PTAT's spread from 2.7 % to 1.6 %; that change was not made.
+   * - After the pull-down stacks, res_trimmed_mc missed once (11.07 MΩ at sf_cold sample 6) and the new row res_trimmed_3sigma missed at ss_cold (R1 mean + 3σ 11.22 MΩ, R2 11.09 MΩ) and at sf_cold (11.02 MΩ and 11.06 MΩ).
+     - R1 and R2 split about the monitor: ln(R1/R2) spreads 4.6 % to 5.1 % while their geometric mean spreads 1.1 % to 1.4 % about the monitor. The split follows the output common mode, which sits 1.26 mV σ from vcm in situ (30 samples at tt, the trim bench's new figure out_cm_mv), with R1 rising 1.7 %/mV and R2 falling 2.1 %/mV against the monitor at the slaves' mean level. gibres_fdamp alone (bench cm_offset, ideal bias and sense) gives 1.03 mV σ, of which the first-stage loads against the cmo and cmd units give about 0.8 mV, the nMOS mirror units about 0.5 mV and the CM pair about 0.45 mV.
+     - Attempts 9 to 11 below.
+   * - res_trimmed_3sigma, attempt 9: four times the width of the loads and of the cmo and cmd units.
+     - σ of the output common mode 0.73 mV in gibres_fdamp alone, but their gates on cmi took the CM loop's margin to 34.5° at tt (twice the width: 43.2° at tt and 38.2° at ff_hot, σ 0.85 mV).
+     - Reverted.
+   * - res_trimmed_3sigma, attempt 10: each group of loads, and the cmo and cmd units, take a source resistor that drops about 50 mV (1 MΩ of res_high_po per side, 0.5 MΩ for each diode group), and a capacitive divider of about 0.29 at vcms and vcmi keeps the CM loop under 20 kHz.
+     - σ 0.69 mV in gibres_fdamp alone and CM margin 47.7° at ff_hot. With 30 samples at the four corners ln(R1/R2) spreads 3.4 % to 3.8 %, res_trimmed_mc is met (9.36 MΩ to 10.83 MΩ), res_trimmed_3sigma still misses at ss_cold (R1 11.07 MΩ), and trim_reach reads 2.24 % worst.
+     - Kept, and attempt 11.
+   * - res_trimmed_3sigma, attempt 11: the nMOS mirror units of gibres_fdamp at four times the area (W 32 µm for 8 µm, their self-cascode devices 64 µm for 16 µm, so the ratio of the two is kept).
+     - σ 0.56 mV in gibres_fdamp alone, CM margin 47.6° at ff_hot. Four times the CM pair's area as well gave 0.50 mV but 45.2° at ff_hot, so the pair was left as it was. The same mirror units without wider self-cascode devices turned the CM loop positive at low frequency (the tail's current rising with the common mode).
+     - Kept. The four corners' figures after the trim are in the table below.
+
+``make crossings`` on 67265a1 ran the trim bench with 16 samples at ss_cold_low and ff_hot_high, at the sign-off seed and at seed 7, and with 30 samples of seed 7 at the four sign-off corners (doc/crossings.rst). Every one of the 184 samples finds its code, with the monitor at most 1.94 % from 10 MΩ, and res_trimmed_mc holds on every one. The item that the trim range left open (crossings-ff_hot_high, section 10) is closed. At ss_cold_low, mean + 3σ of the in-situ resistance reads 11.18 MΩ (R2, sign-off seed) and 11.00 MΩ (R1, seed 7), which signoff/pending lists.
+
+The spread of the in-situ resistance after the trim is given below at the four corners, as σ of R1 and of R2 over the sign-off run's 30 samples (``signoff sim`` of the trim bench). The first column is c7386db's circuit with the trim of 7303943, which drove the monitor at vcm with 10 mV across it, the second the same circuit with the monitor at the slaves' mean level and 2.5 mV (c7386db), and the third the circuit of this section, with the pull-down stacks, attempts 10 and 11 and the sense stacks of 2 µm units of the THD attempt below (``signoff sim`` of the trim bench). The draws of the first two columns are the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Monitor at vcm, R1 / R2
+     - Monitor at the slaves' level, R1 / R2
+     - This circuit, R1 / R2
+   * - tt
+     - 2.07 % / 3.39 %
+     - 2.58 % / 1.87 %
+     - 2.23 % / 2.03 %
+   * - ss_cold
+     - 2.56 % / 3.59 %
+     - 2.67 % / 2.29 %
+     - 2.51 % / 2.22 %
+   * - ff_hot
+     - 2.16 % / 3.43 %
+     - 2.91 % / 1.88 %
+     - 1.88 % / 1.89 %
+   * - sf_cold
+     - 2.73 % / 4.04 %
+     - 2.59 % / 2.70 %
+     - 2.50 % / 2.47 %
+
+With the monitor at vcm, R2 sat on average 1 % to 2 % below R1 and res_trimmed_mc missed 4 of 240 values (9.32 MΩ to 11.20 MΩ). On this circuit mean ± 3σ lies within 9.25 MΩ to 10.93 MΩ at every corner, with the highest at ss_cold (R1, mean 10.17 MΩ), so res_trimmed_3sigma is met. The means sit 0 % to 1.7 % above the trimmed monitor because the tuned resistance rises about 0.9 % from 1.2 V to 1.1 V and about 0.8 % from 27 °C to 0 °C.
+
+THD with mismatch (R41) was run with 16 samples at the four corners (``signoff sim`` of the thd bench) after the pull-down stacks. Mean + 3σ read -39.4 dB (tt), -40.8 dB (ss_cold), -39.3 dB (ff_hot) and -37.4 dB (sf_cold). In the worst draw, sample 13 at sf_cold, THD is -45.6 dB with the second harmonic at -45.8 dB and the third at -58.9 dB, and the output common mode carries the fundamental at -29.4 dB against the differential output. That deck was rerun by hand with one sense replaced at a time by an ideal mean of its two nodes. With the output sense ideal, the common-mode fundamental fell to -40.2 dB and the second harmonic to -52.7 dB, while an ideal tuning-reference sense (vcmt) left the second harmonic at -46.0 dB. A branch of gibres_cmsense conducts about 33 nS at tt, several times the 4.5 nS of its capacitors at 200 Hz, so the mismatch of its 0.5 µm x 16 µm devices turns the differential swing into an output common-mode swing, and the array's common-mode dependence multiplies it with the differential signal into the second harmonic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - thd_mc, attempt 1: each branch of gibres_cmsense is a stack of four 2 µm x 16 µm devices, 16 times the area at about a quarter of the conductance (about 120 MΩ at tt).
+     - With 16 samples at sf_cold, mean + 3σ reads -47.3 dB and the worst sample -50.1 dB, and the nominal THD improves from -59.7 dB to -61.0 dB.
+     - Kept.
+   * - In-situ R1 settled in 4.05 ms at ss_cold in the release run on 67265a1 (2.17 ms on c7386db), and in 5.49 ms at ss with low passives, 0 °C, 1.1 V in ``make crossings`` (1.84 ms on c7386db), where the monitor itself took 5.26 ms.
+     - The attenuating capacitors on vcms and vcmi give each sense a DC gain of 1 through its branches and an AC gain of about 0.29, a doublet whose time constant, the capacitance over the branches' conductance (about 1.6 ms at tt with 8 nS), sets how fast the output common mode reaches its final value after the precharge. R1 moves about 2 % with each mV of it, and the well with it.
+     - Tried: branches of four 8 µm x 16 µm units (about 14 nS at tt, 64 times the area of the first device). The start-up bench read 3.70 ms at ss_cold and 4.86 ms at ss with low passives and thd_mc at sf_cold -46.7 dB (``signoff sim``), but in the release run on e3d5465 the output common mode overshot a 5 mV input step by 10.3 % at ff_hot (cm_step_overshoot, at most 10 %). Reverted to the 2 µm units. The start-up at ss with low passives stays a crossing miss, listed in signoff/pending, and a faster sense would again carry the differential swing into the common mode at 200 Hz.
+
+With the sense stacks, attempts 10 and 11 and 16 samples at the four corners (``signoff sim`` of the thd bench), mean + 3σ reads -48.4 dB (tt), -51.0 dB (ss_cold), -48.3 dB (ff_hot) and -47.3 dB (sf_cold), so thd_mc is met. The worst draw is sample 12 at every corner: THD -50.1 dB to -52.9 dB, the second harmonic -50.4 dB to -53.9 dB and the third -60.2 dB to -68.0 dB. The second harmonic still comes from the mismatch of the p and n halves through the senses, whose capacitors now carry most of the signal at 200 Hz but not all of it, and through the tuning reference's sense, whose branches are resistive at 200 Hz by design.

@@ -37,49 +37,55 @@ The CMFB holds the output common mode at vcmi, the sensed input common mode, so 
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the full characteristics, typical curves, trim procedure, integration notes, the drawn core, the Verilog-A model and the changes from the published design.
 
-The figures below come from `signoff run signoff/gibres.toml --release` on commit c7386db, at the four corners of the specification, with pd at vss except in the power-down rows. gibres_array and gibres_bdpair are extracted from their layouts (capacitance only), and every other block is simulated on the schematic. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor, with the inputs held at vcm and the monitor at the slaves' mean level, and then held. The corners are tt (1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). Only the two model rows come from the Verilog-A model, compared there with the transistors. Every locked row and every project row is met, both THD stretch rows are met, and the three planted circuit faults are caught. The run ended SIGNOFF PASS.
+The figures below come from `signoff run signoff/gibres.toml --release` on commit 67265a1, at the four corners of the specification, with pd at vss except in the power-down rows. gibres_array and gibres_bdpair are extracted from their layouts (capacitance only), and every other block is simulated on the schematic. Before each full-chip bench the trim code is searched at 27 °C and 1.2 V of the corner's process on the monitor resistor, with the inputs held at vcm and the monitor at the slaves' mean level, and then held. The corners are tt (1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C). Only the two model rows come from the Verilog-A model, compared there with the transistors. Every locked row and every project row is met, the THD stretch rows are met, the input common-mode stretch row misses at ff_hot, and the three planted circuit faults are caught. The run ended SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|
 | -3 dB corner, typical | 950 Hz to 1050 Hz | 994.0 Hz |  |  |  | met |
-| -3 dB corner, every corner | 750 Hz to 1250 Hz | 994.0 Hz | 875.6 Hz | 1133.4 Hz | 993.3 Hz | met |
-| Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C (extracted array) | 9 MΩ to 11 MΩ | 10.00 to 10.28 MΩ | 9.90 to 10.19 MΩ | 10.03 to 10.28 MΩ | 9.83 to 10.02 MΩ | met |
-| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | 10.28 MΩ | 10.19 MΩ | 10.28 MΩ | 9.83 MΩ | met (stretch) |
-| Slave resistance at code 8 (reported) | none | 10.34 to 10.64 MΩ | 10.64 to 10.99 MΩ | 10.03 to 10.28 MΩ | 10.16 to 10.36 MΩ | reported |
-| Well headroom from the nearer rail | at least 100 mV | 303.1 mV | 304.2 mV | 301.7 mV | 309.0 mV | met |
+| -3 dB corner, every corner | 750 Hz to 1250 Hz | 994.0 Hz | 876.1 Hz | 1134.8 Hz | 999.8 Hz | met |
+| Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C (extracted array) | 9 MΩ to 11 MΩ | 10.01 to 10.23 MΩ | 9.91 to 10.13 MΩ | 10.03 to 10.26 MΩ | 9.79 to 10.02 MΩ | met |
+| Slave resistance after trim, stretch | 9.5 MΩ to 10.5 MΩ | 10.23 MΩ | 10.13 MΩ | 10.26 MΩ | 9.79 MΩ | met (stretch) |
+| Slave resistance at code 8 (reported) | none | 10.35 to 10.60 MΩ | 10.65 to 10.92 MΩ | 10.03 to 10.26 MΩ | 10.13 to 10.36 MΩ | reported |
+| Well headroom from the nearer rail | at least 100 mV | 302.9 mV | 303.9 mV | 301.1 mV | 309.0 mV | met |
 | Slave-to-slave mismatch, sigma of 30 samples (extracted array) | at most 3 % | 1.65 % |  |  |  | met |
-| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -61.7 dB | -58.2 dB | -67.6 dB | -59.7 dB | met |
-| THD, 20 mV peak differential at 200 Hz, stretch (thd_margin) | at most -55 dB | -61.7 dB | -58.2 dB | -67.6 dB | -59.7 dB | met (stretch) |
-| THD, 50 mV peak differential at 200 Hz, stretch (thd_50mv) | at most -40 dB | -43.1 dB | -42.2 dB | -49.6 dB | -45.8 dB | met (stretch) |
-| Differential output noise, 1 Hz to 1 kHz | at most 80 µV | 41.4 µV |  |  |  | met |
-| Supply current | at most 2 µA | 1.380 µA |  |  |  | met |
-| Tuning-loop phase margin, worst of the well and B loops | at least 45° | 55.2° | 59.8° | 51.0° | 56.1° | met |
-| In-situ R1 settled to 1 % after a 100 µs ramp of supply and inputs | at most 5 ms | 1.81 ms | 2.17 ms | 1.08 ms | 2.78 ms | met |
-| PTAT current settled to 1 % after a 100 µs or 10 ms ramp, worst | at most 5 ms | 0.002 ms | 0.022 ms | 0.000 ms | 0.023 ms | met |
-| Filter differential loop phase margin | at least 45° | 53.9° | 55.5° | 54.0° | 52.0° | met |
-| Filter common-mode loop phase margin | at least 45° | 53.3° | 57.9° | 48.3° | 54.9° | met |
-| Model -3 dB corner against the transistors (model) | at most 5 % | 0.18 % | 0.59 % | 0.36 % | 0.88 % | met |
-| Model slave resistance against the in-situ R1, worst of six points (model) | at most 5 % | 1.64 % | 1.59 % | 1.77 % | 1.20 % | met |
-| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 1.86 % | 1.89 % | 1.81 % | 1.74 % | met |
-| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 9.57 to 10.58 MΩ | 9.71 to 10.98 MΩ | 9.38 to 10.58 MΩ | 9.58 to 10.75 MΩ | met |
-| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 10.05 to 10.10 MΩ | 10.17 to 10.21 MΩ | 10.01 to 10.06 MΩ | 9.94 to 10.02 MΩ | met |
-| Change of in-situ R1 with the input sense fed apart | -0.5 % to 0.5 % | -0.001 % | 0.000 % | 0.002 % | 0.000 % | met |
-| Output common-mode shift after a 5 mV input common-mode step | 4.5 mV to 5.5 mV | 4.999 mV | 4.999 mV | 4.999 mV | 5.002 mV | met |
-| Output common-mode overshoot after that step | at most 10 % | 0.00 % | 0.00 % | 0.00 % | 0.01 % | met |
-| Supply current with pd high, 9 ms after pd rises | at most 10 nA | 0.18 nA | 0.13 nA | 2.60 nA | 0.14 nA | met |
-| Current into each input with pd high, inputs at vcm through 10 kΩ | at most 1000 pA | 9.9 pA | 11.6 pA | 9.7 pA | 10.8 pA | met |
-| Resistance within 1 % of final after pd falls | at most 5 ms | 1.85 ms | 1.29 ms | 1.63 ms | 1.57 ms | met |
-| Supply current after a supply ramp with pd high | at most 10 nA | 0.112 nA | 0.033 nA | 2.507 nA | 0.042 nA | met |
+| THD, 20 mV peak differential at 200 Hz | at most -40 dB | -61.7 dB | -59.8 dB | -66.5 dB | -61.0 dB | met |
+| THD, 20 mV peak differential at 200 Hz, stretch (thd_margin) | at most -55 dB | -61.7 dB | -59.8 dB | -66.5 dB | -61.0 dB | met (stretch) |
+| THD, 50 mV peak differential at 200 Hz, stretch (thd_50mv) | at most -40 dB | -45.7 dB | -46.3 dB | -50.0 dB | -49.2 dB | met (stretch) |
+| THD, 20 mV at 200 Hz, mean + 3σ of 16 mismatch samples (thd_mc) | at most -40 dB | -48.4 dB | -51.0 dB | -48.3 dB | -47.3 dB | met |
+| Differential output noise, 1 Hz to 1 kHz | at most 80 µV | 41.2 µV |  |  |  | met |
+| Supply current | at most 2 µA | 1.381 µA |  |  |  | met |
+| Tuning-loop phase margin, worst of the well and B loops | at least 45° | 55.2° | 59.7° | 51.1° | 56.4° | met |
+| In-situ R1 settled to 1 % after a 100 µs ramp of supply and inputs | at most 5 ms | 1.83 ms | 4.05 ms | 1.09 ms | 2.18 ms | met |
+| PTAT current settled to 1 % after a 100 µs or 10 ms ramp, worst | at most 5 ms | 0.004 ms | 0.024 ms | 0.000 ms | 0.025 ms | met |
+| Filter differential loop phase margin | at least 45° | 53.0° | 54.7° | 52.7° | 51.4° | met |
+| Filter common-mode loop phase margin | at least 45° | 59.4° | 61.4° | 55.8° | 60.4° | met |
+| Model -3 dB corner against the transistors (model) | at most 5 % | 0.18 % | 0.65 % | 0.47 % | 1.36 % | met |
+| Model slave resistance against the in-situ R1, worst of six points (model) | at most 5 % | 1.52 % | 1.47 % | 1.69 % | 1.76 % | met |
+| Monitor error after trim, every one of 30 mismatch samples | at most 2.5 % | 1.99 % | 2.00 % | 1.61 % | 1.91 % | met |
+| In-situ R1 and R2 after trim, every one of 30 mismatch samples | 9 MΩ to 11 MΩ | 9.67 to 10.63 MΩ | 9.66 to 10.81 MΩ | 9.63 to 10.43 MΩ | 9.46 to 10.62 MΩ | met |
+| In-situ R1 after trim, mean ± 3σ of 30 mismatch samples (res_trimmed_3sigma) | 9 MΩ to 11 MΩ | 9.37 to 10.71 MΩ | 9.40 to 10.93 MΩ | 9.48 to 10.62 MΩ | 9.25 to 10.75 MΩ | met |
+| In-situ R2 after trim, mean ± 3σ of 30 mismatch samples (res_trimmed_3sigma_r2) | 9 MΩ to 11 MΩ | 9.39 to 10.61 MΩ | 9.49 to 10.85 MΩ | 9.32 to 10.44 MΩ | 9.30 to 10.80 MΩ | met |
+| In-situ R1 after trim at input common mode vcm ± 5 mV | 9 MΩ to 11 MΩ | 10.04 to 10.09 MΩ | 10.10 to 10.17 MΩ | 10.05 to 10.10 MΩ | 9.85 to 9.95 MΩ | met |
+| Change of in-situ R1 with the input sense fed apart | -0.5 % to 0.5 % | 0.000 % | 0.000 % | 0.001 % | -0.001 % | met |
+| fc change with both inputs at vcm - 50 mV / vcm + 50 mV, code from the trim at vcm (fc_input_cm) | -5 % to 5 % | +1.86 % / -2.24 % | +3.55 % / -2.56 % | -21.3 % / -1.98 % | +3.97 % / -4.88 % | missed at ff_hot (stretch) |
+| Output common-mode shift after a 5 mV input common-mode step | 4.5 mV to 5.5 mV | 4.997 mV | 4.857 mV | 4.999 mV | 4.783 mV | met |
+| Output common-mode overshoot after that step | at most 10 % | 0.03 % | 0.32 % | 3.32 % | 1.92 % | met |
+| Supply current with pd high, 9 ms after pd rises | at most 10 nA | 0.19 nA | 0.14 nA | 2.67 nA | 0.14 nA | met |
+| Current into each input with pd high, inputs at vcm through 10 kΩ | at most 1000 pA | 10.0 pA | 7.6 pA | 8.7 pA | 6.0 pA | met |
+| Resistance within 1 % of final after pd falls | at most 5 ms | 1.86 ms | 1.38 ms | 1.64 ms | 3.47 ms | met |
+| Supply current after a supply ramp with pd high | at most 10 nA | 0.123 nA | 0.038 nA | 2.575 nA | 0.051 nA | met |
 
-The two THD stretch rows, the model's resistance row and the last ten rows are the project's own. No deck of the run reached its operating point through ngspice's transient fallback, which the trim bench also refuses. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, less the input sense's current, which the bench measures with ammeters at its own port pair. The start-up row reads that in-situ R1 with a 5 mV differential drive, and the monitor settles in 1.82 ms, 2.20 ms, 1.06 ms and 2.18 ms beside it. The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends. Both start-up benches fail unless the final value lies within 5 % of a live operating point solved separately at the same corner and code. The mismatch row of R1 and R2 is met on these draws, but its highest value (10.979 MΩ at ss_cold sample 10) lies 0.2 % inside the limit, and every added device reshuffles the draws, so the row is not robust (doc/failures.rst, sections 10 and 11).
+The THD stretch rows, thd_mc, the model's resistance row and the rows from the monitor error down are the project's own. No deck of the run reached its operating point through ngspice's transient fallback, which the trim bench also refuses. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, less the input sense's current, which the bench measures with ammeters at its own port pair. The start-up row reads that in-situ R1 with a 5 mV differential drive, and the monitor settles in 1.85 ms, 1.82 ms, 1.08 ms and 3.12 ms beside it. At ss_cold the in-situ R1 takes 4.05 ms against the monitor's 1.82 ms, because the output common mode, which moves R1 by about 2 % a mV, settles through the slower CM senses (doc/failures.rst, section 12). The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends. Both start-up benches fail unless the final value lies within 5 % of a live operating point solved separately at the same corner and code.
 
-THD against amplitude from the transistors at 200 Hz (the thd bench, `signoff sim signoff/gibres.toml thd --at amplitude=...` on c7386db) crosses 1 % (-40 dB) at 58.6 mV peak differential at tt, 56.7 mV at ss_cold, 77.7 mV at ff_hot and 71.1 mV at sf_cold, interpolated in log amplitude between the two nearest of 50 mV (the release run) and 60 mV to 100 mV in 10 mV steps. Against the 41.4 µV of output noise at tt, the dynamic range from the noise to the rms amplitude of 1 % THD is 60.0 dB at tt. Noise was simulated at tt only, so the other corners have no dynamic-range figure. The datasheet lists every point. The model's THD from 2 mV to 100 mV at every corner is in doc/records.rst.
+The mismatch rows run with the sign-off run's fixed seeds. res_trimmed_3sigma and thd_mc judge the mean and sigma of the samples instead of each draw, so a new draw does not tip them the way it tipped res_trimmed_mc before (doc/failures.rst, sections 11 and 12). The reported rows of the split benches at tt read σ(V_os1 + V_os2) 0.71 mV (spread_vab), I_master 3.4 % and I_PTAT 2.7 % of their means (spread_imaster, spread_iptat), the monitor against the master 1.5 % (spread_monitor, extracted array), R1 against the monitor 1.59 % (spread_slaves) and the output common-mode offset of gibres_fdamp alone 0.56 mV (spread_cm_offset). fc_input_cm misses at ff_hot below vcm: the well moves about 4.5 times any common-mode shift, and at vcm - 50 mV it sits about 0.6 V, where the array's junctions conduct at 70 °C. The filter_ac deck of that corner, rerun by hand at other levels, reads -2.4 % at vcm - 25 mV and -10.6 % at vcm - 40 mV.
 
-The run also plants three circuit faults, each a patch under tests/faults/ applied to a copy, and all three were caught. biquad_cf_unit leaves out one C_F unit of one side (5.7 pF against 7.2 pF): the -3 dB corner at tt rises to 1097.9 Hz and fc_typical fails. The model, which reads C_F from the block, moves with it. oa2_miller_cap leaves OA2 with one Miller capacitor: the B loop's phase margin falls to 17.1° at ff_hot, and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down: the supply current after a ramp with pd high reads 19.9 nA at ff_hot, and pd_ramp_current fails.
+THD against amplitude from the transistors at 200 Hz (the thd bench, `signoff sim signoff/gibres.toml thd --samples 0 --at amplitude=...` on 67265a1) crosses 1 % (-40 dB) at 68.5 mV peak differential at tt, 73.2 mV at ss_cold, 83.3 mV at ff_hot and 90.5 mV at sf_cold, interpolated in log amplitude between the two nearest of 50 mV (the release run) and 60 mV to 100 mV in 10 mV steps. Against the 41.2 µV of output noise at tt, the dynamic range from the noise to the rms amplitude of 1 % THD is 61.4 dB at tt. Noise was simulated at tt only, so the other corners have no dynamic-range figure. The datasheet lists every point. The model's THD from 2 mV to 100 mV at every corner is in doc/records.rst.
 
-`signoff run signoff/core.toml` judges the drawn core: zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match for both cells, the mismatch bench on the extracted array alone, a pair bench on the extracted gibres_bdpair alone (designed offset within 13.8 mV to 18.7 mV at every corner), and a planted layout fault that LVS must catch. Its last line was SIGNOFF PASS on c7386db.
+The run also plants three circuit faults, each a patch under tests/faults/ applied to a copy, and all three were caught. biquad_cf_unit leaves out one C_F unit of one side (5.7 pF against 7.2 pF): the -3 dB corner at tt rises to 1098.1 Hz and fc_typical fails. The model, which reads C_F from the block, moves with it. oa2_miller_cap leaves OA2 with one Miller capacitor: the B loop's phase margin falls to 17.1° at ff_hot, and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down: the supply current after a ramp with pd high reads 20.0 nA at ff_hot, and pd_ramp_current fails.
 
-The run above is the release run, `signoff run signoff/gibres.toml --release` on c7386db, and it ended **SIGNOFF PASS**. A clean-clone run of `bash .ci/run` on 008ffcb, whose circuit and benches are c7386db's (empty HOME, CI=true), ended after about 19 minutes on 8 cores: 127 tests passed, and both signoff/core.toml and signoff/gibres.toml ended SIGNOFF PASS with the same figures. signoff/pending holds one item outside the sign-off, the trim at the crossed corner ff_hot_high (section 8).
+`signoff run signoff/core.toml` judges the drawn core: zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match for both cells, the mismatch bench on the extracted array alone, a pair bench on the extracted gibres_bdpair alone (designed offset within 13.8 mV to 18.7 mV at every corner), and a planted layout fault that LVS must catch. Its last line was SIGNOFF PASS on 67265a1.
+
+The run above is the release run, `signoff run signoff/gibres.toml --release` on 67265a1, and it ended **SIGNOFF PASS**. 1e6f207 and later commits hold the same circuit, after a faster CM sense (e3d5465) was tried and reverted. signoff/pending holds four items outside the sign-off's gating rows: two misses of `make crossings` at ss with low passives and two stretch rows (section 8).
 
 ## 3 Pins
 
@@ -95,7 +101,7 @@ The top-level subcircuit is `gibres` in ip/gibres.spice. Its pins are listed bel
 | mon_p, mon_n | analog | ends of the monitor resistor for production trim, tied to vcm in use |
 | pd | input | static power-down at vdd/vss levels, high powers the filter down, low runs it |
 
-The production trim searches the code at 27 °C and 1.2 V on the monitor at vcm ± 5 mV and keeps the code nearest 10 MΩ. The inputs must sit at vcm within 0.25 mV during the search, because the master follows the input common mode while the monitor sits at vcm. The trim snippet of the benches (bench/lib/trim_search.spice) stops the run when they do not, or when the monitor at the kept code lies outside 2 MΩ to 50 MΩ.
+The production trim searches the code at 27 °C and 1.2 V on the monitor, driven at m ± 1.25 mV, where m is the mean of vcm and the output common mode, the level at which the slaves sit, and keeps the code nearest 10 MΩ (datasheet, section 5). The inputs must sit at vcm within 0.25 mV during the search, because the master follows the common mode of the filter nodes. The trim snippet of the benches (bench/lib/trim_search.spice) stops the run when they do not, or when the monitor at the kept code lies outside 2 MΩ to 50 MΩ.
 
 `gibres_core` in ip/gibres_core.spice holds the same circuit with every feedback loop open at a port pair, which `gibres` joins. The stability benches insert their probes between the two ports of a pair, and the trim bench reaches the input sense through its own pair.
 
@@ -118,11 +124,11 @@ Each block is one subcircuit in its own file under ip/. The drawn cells hold no 
 | gibres_ptat.spice | self-biased PTAT, K = 8, R_T of 0.95 MΩ to 1.72 MΩ over the codes with steps of at most 4.5 % (fixed part in n+ diffusion for its temperature coefficient, trim units in res_high_po, bit 3 a ×30/22 string), start-up |
 | gibres_bias.spice | cascode mirrors for ir (12.5 nA), irep (5 nA), ioa1 and ioa2 (20 nA), ifd (100 nA) |
 | gibres_bdpair.spice | unbalanced bulk-driven pMOS pair, 10:9 tiles of 80 µm x 9 µm, each in its own well (drawn) |
-| gibres_bdamp.spice | two-stage Miller op-amp around an external bdpair, output sink limited near 200 nA |
+| gibres_bdamp.spice | two-stage Miller op-amp around an external bdpair, output sink limited near 200 nA, stage-1 pull-downs as stacks of four long units for the input offset |
 | gibres_tune.spice | OA1 and OA2 with opposite offsets (about 15.5 mV each), stage-1 resets for the precharge, vg replica, well clamp |
 | gibres_array.spice | master, six slave resistors, monitor and dummies, 26 devices of 40 µm x 1.5 µm, one n-well, a gate pin per resistor (drawn) |
-| gibres_fdamp.spice | fully differential Miller op-amp with nulling resistors and a continuous-time CMFB |
-| gibres_cmsense.spice | high-resistance common-mode sense, used at the outputs (vcms) and at the inputs (vcmi) |
+| gibres_fdamp.spice | fully differential Miller op-amp with nulling resistors and a continuous-time CMFB, its loads and diodes degenerated by 1 MΩ and 0.5 MΩ of res_high_po and its nMOS mirror in 640 µm² units for a low output common-mode offset |
+| gibres_cmsense.spice | high-resistance common-mode sense, used at the outputs (vcms) and at the inputs (vcmi), each branch a stack of four 2 µm x 16 µm devices (about 120 MΩ at tt) so that its capacitors carry the signal at 200 Hz |
 | gibres_refsense.spice | low-resistance output common-mode sense for the tuning loop (vcmt) |
 | gibres_precharge.spice | holds vcmi, both master ends and the well at vcm, and ties vcmt and vcms to the outputs, until 0.55 ms after the PTAT current flows (sf, 0 °C) and throughout power-down, and holds the outputs at vcm in power-down; pulls vg to vss until the PTAT current flows (pge), and releases the gate bootstraps about four times later than the rest (pgm) |
 | gibres_gateboot.spice | gate bootstrap of one array resistor: two 1 pF capacitors couple the gate to the mean of the resistor's ends, a subthreshold device of about 1 GΩ holds it at vg, and a switch ties it to vg until pgm falls; nine cells (six slaves, two for the master's gate from end B, the monitor) |
@@ -153,10 +159,10 @@ make check    # the tests and the whole sign-off of every configuration in signo
 |---|---|
 | `make plots` | the datasheet's curves in doc/plots/ from the records of the last `signoff run signoff/gibres.toml`, and the layout figures |
 | `make records` | doc/records.rst and doc/plots/long_spectrum.png: the model's cards, its THD against amplitude from 2 mV to 100 mV at every corner, a 1 s output spectrum at tt, the trim law over codes 0 to 15 and the temperature drift from 0 °C to 70 °C, each with the transistors beside it |
-| `make crossings` | doc/crossings.rst: each block's shortest bench at the crossed corners |
+| `make crossings` | doc/crossings.rst: each block's shortest bench at the crossed corners, and the trim with mismatch samples at the crossed passive corners and at a second seed |
 
 ## 8 What was not run
 
-`make crossings` was last run on eb109dc, whose circuit equals 74c86bf's, before the gate bootstrap and the trim at the slaves' level (doc/crossings.rst), and was not rerun on this circuit. There each block's shortest bench ran at six crossed corners, the power-down bench at each, and the trim bench with 16 mismatch samples at the two crossed passive corners. No deck fell back to ngspice's transient operating point. Every crossed case met its rows except the trim at ff with high passives, where 2 of 16 samples need less R_T than code 0 gives (the monitor reads 11.82 MΩ and 10.83 MΩ there). These draws need a trim range of about 2.06:1, the kept 4-bit trim spans 1.80:1, and a near-geometric 4-bit trim over 2.05:1, simulated as the third attempt, missed the 2.5 % trim_reach row at ff_hot (2.74 %) and still ran out of codes at ss with low passives. The spread comes mostly from the mismatch of the tuning op-amps' V_os, so this stays open in signoff/pending after three recorded attempts (doc/failures.rst, section 10).
+`make crossings` was run on 67265a1, whose circuit is that of the release run (doc/crossings.rst): each block's shortest bench at six crossed corners, the power-down bench at each, the trim bench with 16 mismatch samples at the two crossed passive corners at the sign-off seed and at seed 7, and the trim rows with 30 samples of seed 7 at the four sign-off corners. No deck fell back to ngspice's transient operating point. Every one of the 184 trimmed samples finds its code within 1.94 % and meets res_trimmed_mc, so the trim range no longer leaves a crossing open. signoff/pending lists what the crossings miss: the in-situ R1 settles in 5.49 ms at ss with low passives, 0 °C, 1.1 V (5 ms limit), mean + 3σ of the in-situ resistance reads 11.18 MΩ and 11.00 MΩ there, the fc_input_cm stretch row misses below vcm at the 70 °C corners, and the res_trimmed_5pct stretch row reads 10.69 MΩ at fs, 70 °C, 1.1 V. A faster CM sense (8 µm units, e3d5465) met the start-up there but overshot the input common-mode step by 10.3 % at ff_hot in its release run, so it was reverted (doc/failures.rst, section 12).
 
-`make plots` and `make records` were rerun on c7386db. The THD stretch rows run without mismatch, so THD over mismatch draws is not judged. The amplitude of 1 % THD comes from a sweep outside the sign-off, and the noise and so the dynamic range only at tt. Only the array and the pair are drawn. The other blocks, among them the new gibres_gateboot cells, and the routing between blocks are not. At power-on vcm sources up to 18 µA for about 0.2 ms at ff_hot while vg is held at vss. No row judges the host reference's load, and the pin table states it. The model has no noise, start-up or tuning loop, so noise, start-up and stability figures come from the transistors only, and its tuning law is known at 0 °C, 27 °C and 70 °C and 1.1 V, 1.2 V and 1.3 V only. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
+`make plots` was run on the release run's folder, and `make records` on 69d598c, whose circuit is 67265a1's. Noise, and so the dynamic range, is simulated at tt only, and THD with mismatch at 20 mV only. The amplitude of 1 % THD comes from a sweep outside the sign-off. Four times the area of the PTAT's pMOS mirror would cut the master current's spread, now the largest share of the untrimmed spread, but was not made. The sf_cold run at vcm - 5 mV and 50 mV peak that R42 names was not made. Only the array and the pair are drawn. The other blocks, among them the gibres_gateboot cells and the CMFB's new resistors and capacitors, and the routing between blocks are not. At power-on vcm sources up to 18 µA for about 0.2 ms at ff_hot while vg is held at vss. No row judges the host reference's load, and the pin table states it. The model has no noise, start-up or tuning loop, so noise, start-up and stability figures come from the transistors only, and its tuning law is known at 0 °C, 27 °C and 70 °C and 1.1 V, 1.2 V and 1.3 V only. The design review findings and their coverage are in doc/design_review.rst, and the design failures in doc/failures.rst.
