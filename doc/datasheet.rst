@@ -649,7 +649,7 @@ The sign-off is ``signoff run`` on the two configurations in signoff/, which CI 
    * - Run
      - Result
    * - ``signoff run signoff/gibres.toml --release`` on 67265a1
-     - SIGNOFF PASS. Every locked row, every project row and the THD stretch rows are met at the four corners with the array and pair extracted, fc_input_cm (stretch) misses at ff_hot below vcm, and the three planted circuit faults are caught. The figures of sections 3, 6 and 8 come from this run.
+     - SIGNOFF PASS. Every locked row, every project row and the THD stretch rows are met at the four corners with the array and pair extracted, fc_input_cm (stretch) misses at ff_hot below vcm, and the three planted circuit faults are caught. The figures of sections 3, 6 and 8 come from this run. A clean-clone CI run on b4596a0, with the same circuit and benches, ended SIGNOFF PASS with the same figures.
    * - ``signoff sim signoff/gibres.toml thd --corner tt,ss_cold,ff_hot,sf_cold --samples 0 --at amplitude=0.06,0.07,0.08,0.09,0.1`` on 67265a1
      - THD from 60 mV to 100 mV at every corner, for the amplitude of 1 % THD and the dynamic range of section 3. It is not a sign-off: the rows it prints judge these amplitudes against the limits of 20 mV and 50 mV, which do not apply there, so they read as missed.
    * - ``signoff sim`` of the benches oa_offset, master_current, array_spread, cm_offset, trim and thd with mismatch samples, on ff2b107 and on each attempt of doc/failures.rst, section 12

@@ -365,7 +365,7 @@ The power-down build was reviewed on mismatch draws that the sign-off run does n
    * - R51
      - The area estimate left out the biquad's dummy ring.
      - minor
-     - The budget is 0.20 mm² to 0.22 mm², recomputed once the biquad is drawn. The CMFB's new capacitors (about 16 pF of cap_mim_m3_1) and resistors add about 0.01 mm².
+     - The budget is 0.20 mm² to 0.22 mm², recomputed once the biquad is drawn. The CMFB's new capacitors (about 16 pF of cap_mim_m3_1), its larger mirror units and its resistors add about 0.025 mm² of devices.
      - The datasheet's area table, in the drawing work.
    * - R52
      - The flat extraction redraws every mismatch sample.

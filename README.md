@@ -85,7 +85,7 @@ The run also plants three circuit faults, each a patch under tests/faults/ appli
 
 `signoff run signoff/core.toml` judges the drawn core: zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match for both cells, the mismatch bench on the extracted array alone, a pair bench on the extracted gibres_bdpair alone (designed offset within 13.8 mV to 18.7 mV at every corner), and a planted layout fault that LVS must catch. Its last line was SIGNOFF PASS on 67265a1.
 
-The run above is the release run, `signoff run signoff/gibres.toml --release` on 67265a1, and it ended **SIGNOFF PASS**. 1e6f207 and later commits hold the same circuit, after a faster CM sense (e3d5465) was tried and reverted. signoff/pending holds four items outside the sign-off's gating rows: two misses of `make crossings` at ss with low passives and two stretch rows (section 8).
+The run above is the release run, `signoff run signoff/gibres.toml --release` on 67265a1, and it ended **SIGNOFF PASS**. 1e6f207 and later commits hold the same circuit, after a faster CM sense (e3d5465) was tried and reverted. A clean-clone run of `bash .ci/run` on b4596a0 (empty HOME, CI=true) ended after 1007 s on 8 cores: 133 tests passed, and both signoff/core.toml and signoff/gibres.toml ended SIGNOFF PASS with the release run's figures. signoff/pending holds four items outside the sign-off's gating rows: two misses of `make crossings` at ss with low passives and two stretch rows (section 8).
 
 ## 3 Pins
 
@@ -94,7 +94,7 @@ The top-level subcircuit is `gibres` in ip/gibres.spice. Its pins are listed bel
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.1 V to 1.3 V |
-| inp, inn | input | differential input, common mode at vcm ± 5 mV, source impedance up to 10 kΩ |
+| inp, inn | input | differential input, source impedance up to 10 kΩ; common mode at vcm ± 5 mV for the tuned resistance, and vcm ± 50 mV for fc within 5 % except at ff_hot, where it holds from vcm - 25 mV to vcm + 50 mV |
 | outp, outn | output | differential output, DC gain +1, common mode equal to the input's, load 2 pF each side |
 | vcm | input | 0.80 V reference from the host, independent of vdd, for the vg replica, the well clamp, the precharge and the production trim |
 | trim3..trim0 | input | static trim code at vdd/vss levels, R_T rises with the code, code 8 nominal |
