@@ -129,7 +129,9 @@ def misses(out, limits):
     found = []
     with values.open() as handle:
         for entry in csv.DictReader(handle):
-            low, high, stretch = limits.get(entry["row"], (None, None, True))
+            if entry["row"] not in limits:
+                raise ValueError(f"{values}: row {entry['row']} is in no configuration")
+            low, high, stretch = limits[entry["row"]]
             if "sample" not in entry["where"] or stretch:
                 continue
             value = float(entry["value"])

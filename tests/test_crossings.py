@@ -46,3 +46,6 @@ def test_missing_or_garbled_values_fail(tmp_path):
     write_values(tmp_path / "a", ['res_trimmed_mc,ss_cold_low sample 6,eleven,Mohm,schematic'])
     with pytest.raises(ValueError):
         crossings.misses(tmp_path / "a", LIMITS)
+    write_values(tmp_path / "b", ['nosuchrow,ss_cold_low sample 6,10.0,Mohm,schematic'])
+    with pytest.raises(ValueError, match="no configuration"):
+        crossings.misses(tmp_path / "b", LIMITS)
