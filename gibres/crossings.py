@@ -113,7 +113,7 @@ def jobs():
 
 
 def row_limits():
-    """Each row's min and max, from the limits, the configuration and the crossings."""
+    """Each row's min, max and stretch flag, from the limits file and the configuration."""
     limits = {}
     for name in ("signoff/gibres.limits.toml", "signoff/gibres.toml"):
         for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
