@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 CONFIG     := signoff/gibres.toml
 RUN_FOLDER := build/signoff/gibres
-BENCHES    := filter_ac trim mismatch thd noise idd tuning_loop startup ptat_start filter_loop cm_step powerdown pd_ramp \
+BENCHES    := filter_ac trim mismatch thd noise idd tuning_loop startup startup_vcm ptat_start filter_loop cm_step powerdown pd_ramp \
               oa_offset master_current array_spread cm_offset
 CELLS      := gibres_array gibres_bdpair
 PYTHON     := python3

@@ -136,8 +136,11 @@ def harmonic_db(freq, magnitude, fundamental, order):
 
 # ---- settling --------------------------------------------------------------
 
-def settle_time(time, value, start, band=0.01):
-    """Time after start at which value enters its band around the final value for good."""
+def settle_time(time, value, start, band=0.01, final=None):
+    """Time after start at which value enters its band around final for good.
+
+    final defaults to the record's last value.
+    """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.size < 2 or time.size != value.size:
@@ -146,15 +149,16 @@ def settle_time(time, value, start, band=0.01):
         raise MeasureError("time is not increasing")
     if not time[0] <= start < time[-1]:
         raise MeasureError(f"start {start:g} s lies outside the record")
-    final = value[-1]
-    if final == 0:
+    if final is None:
+        final = value[-1]
+    if not math.isfinite(final) or final == 0:
         raise MeasureError("final value is zero")
     outside = np.nonzero(np.abs(value - final) > band * abs(final))[0]
     if outside.size == 0:
         return 0.0
     last = outside[-1]
 
-    # A record still moving over its last tenth has no final value yet.
+    # A record still moving over its last tenth has not settled for good.
     if last >= time.size - max(2, math.ceil(0.1 * time.size)):
         raise MeasureError("value is outside its band at the end of the record")
     return max(0.0, time[last + 1] - start)

@@ -52,7 +52,7 @@ class Records:
                         if path.is_dir() and not SAMPLE.search(path.name))
         return points[0] if points else base
 
-    def tables(self, bench, name, columns, needed=None):
+    def tables(self, bench, name, columns, needed=None, min_rows=2):
         """Tables of every corner found. A needed corner without one is noted as missing."""
         needed = self.corners if needed is None else needed
         if not (self.folder / "spec" / bench).is_dir():
@@ -64,7 +64,7 @@ class Records:
             if corner not in needed and not path.exists():
                 continue
             try:
-                found[corner] = read_table(path, columns)
+                found[corner] = read_table(path, columns, min_rows=min_rows)
             except MeasureError as error:
                 self.missing.append(str(error))
         return found
@@ -180,15 +180,17 @@ def noise_density(records, out, footnote):
 
 
 def startup(records, out, footnote):
-    tables = records.tables("startup", "startup_monitor.txt", ["time", "value"])
+    tables = records.tables("startup", "startup_r1.txt", ["time", "value"])
+    lives = records.tables("startup", "startup_r1_live.txt", ["live"], needed=tables, min_rows=1)
     if not tables:
         return
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, table in tables.items():
         time, value = table["time"].real, table["value"].real
         try:
-            settled = f"settles in {settle_time(time, value, STARTUP_RAMP) * 1e3:.2f} ms"
-        except MeasureError:
+            live = lives[corner]["live"].real[0]
+            settled = f"settles in {settle_time(time, value, STARTUP_RAMP, final=live) * 1e3:.2f} ms"
+        except (KeyError, IndexError, MeasureError):
             settled = "does not settle"
         axes.plot(time * 1e3, value / 1e6, color=COLOURS[corner], label=f"{corner}, {settled}")
     axes.axhline(TARGET / 1e6, color="black", linewidth=0.8, linestyle="--", label="10 Mohm target")
@@ -196,7 +198,7 @@ def startup(records, out, footnote):
     axes.set_xlim(0, max(table["time"].real[-1] for table in tables.values()) * 1e3)
     axes.set_ylim(0, 30)
     axes.set_xlabel("Time from the start of the supply ramp (ms)")
-    axes.set_ylabel("Monitor resistance (Mohm)")
+    axes.set_ylabel("In-situ R1 (Mohm)")
     axes.set_title("Start-up of the tuned resistance")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)

@@ -46,15 +46,33 @@ def distortion_figures(file_name, fundamental):
             f"hd3_db = {harmonic_db(freq, magnitude, fundamental, 3):.3f}"]
 
 
-def settle_figures(name, file_name, start, live_file, live_range):
+def settle_figure(file_name, start, live_file, live_range):
+    """Settling time in ms of one record against its live point."""
     table = read_table(run_folder() / file_name, ["time", "value"])
     live = float(read_table(run_folder() / live_file, ["live"], min_rows=1)["live"].real[0])
     low, high = live_range
     if not low <= live <= high:
         raise MeasureError(f"live operating point {live:g} lies outside {low:g} to {high:g}, so the circuit is not running")
     check_live(table["value"].real[-1], live)
-    settle = settle_time(table["time"].real, table["value"].real, start)
-    return [f"{name} = {settle * 1e3:.4f}"]
+    return settle_time(table["time"].real, table["value"].real, start, final=live) * 1e3
+
+
+# startup records: the in-situ R1, each slave copy, the monitor
+STARTUP_SLAVES = {"r1": "r1", "r1p": "s1p", "r2p": "s2p", "r3p": "s3p",
+                  "r1n": "s1n", "r2n": "s2n", "r3n": "s3n"}
+STARTUP_LIVE_RANGE = (2e6, 50e6)
+
+
+def startup_figures(start):
+    """Each slave's and the monitor's settling, and settle_ms, the slowest slave."""
+    figures = {}
+    for name, record in STARTUP_SLAVES.items():
+        figures[f"settle_{name}_ms"] = settle_figure(f"startup_{record}.txt", start,
+                                                     f"startup_{record}_live.txt", STARTUP_LIVE_RANGE)
+    figures["settle_ms"] = max(figures.values())
+    figures["monitor_settle_ms"] = settle_figure("startup_monitor.txt", start,
+                                                 "startup_monitor_live.txt", STARTUP_LIVE_RANGE)
+    return [f"{name} = {value:.4f}" for name, value in figures.items()]
 
 
 def settle_groups(words):
@@ -64,6 +82,8 @@ def settle_groups(words):
     groups = []
     for index in range(0, len(words), 6):
         name, file_name, start, live, low, high = words[index:index + 6]
+        if name in (group[0] for group in groups):
+            raise MeasureError(f"settle group {name!r} is named twice")
         try:
             groups.append((name, file_name, float(start), live, float(low), float(high)))
         except ValueError:
@@ -82,6 +102,8 @@ def main(argv=None):
     settle = commands.add_parser("settle", help="settling time after a start, one group of six a record")
     settle.add_argument("groups", nargs="+", metavar="NAME FILE START LIVE LOW HIGH",
                         help="LOW and HIGH bound the live value of a running circuit")
+    startup = commands.add_parser("startup", help="settling of every slave and the monitor after a start")
+    startup.add_argument("start", type=float)
     arguments = parser.parse_args(argv)
 
     try:
@@ -89,10 +111,12 @@ def main(argv=None):
             lines = loop_figures(arguments.pairs)
         elif arguments.command == "thd":
             lines = distortion_figures(arguments.file, arguments.fundamental)
+        elif arguments.command == "startup":
+            lines = startup_figures(arguments.start)
         else:
             lines = []
             for name, file_name, start, live, low, high in settle_groups(arguments.groups):
-                lines += settle_figures(name, file_name, start, live, (low, high))
+                lines.append(f"{name} = {settle_figure(file_name, start, live, (low, high)):.4f}")
     except MeasureError as error:
         print(f"post: {error}", file=sys.stderr)
         return 1

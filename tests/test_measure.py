@@ -260,6 +260,21 @@ def test_settle_takes_last_excursion_in_either_order():
     assert settle_time(time, value, 1e-3) == 0.0
 
 
+def test_settle_against_a_given_final_value():
+    # 10 (1 + 0.05 exp(-t/tau)) enters 1 % of 10.04 at tau ln(0.05/0.01404),
+    # of 9.96 at tau ln(0.05/0.00596), and of its own end at tau ln 5
+    time = np.linspace(0, 20e-3, 20001)
+    tau = 1e-3
+    value = 10 * (1 + 0.05 * np.exp(-time / tau))
+    assert settle_time(time, value, 0.0) == pytest.approx(tau * math.log(5), rel=0.01)
+    assert settle_time(time, value, 0.0, final=10.04) == pytest.approx(tau * math.log(0.05 / 0.01404), rel=0.01)
+    assert settle_time(time, value, 0.0, final=9.96) == pytest.approx(tau * math.log(0.05 / 0.00596), rel=0.01)
+    with pytest.raises(MeasureError, match="end of the record"):
+        settle_time(time, value, 0.0, final=10.2)
+    with pytest.raises(MeasureError, match="zero"):
+        settle_time(time, value, 0.0, final=float("nan"))
+
+
 def test_settle_rejects_undecided_records():
     time = np.linspace(0, 1, 11)
     with pytest.raises(MeasureError, match="zero"):
@@ -343,6 +358,36 @@ def test_post_settle_prints_one_time_a_record(tmp_path, monkeypatch, capsys):
     assert float(printed["fast_ms"]) == pytest.approx(0.2 * math.log(100), abs=0.02)
 
 
+def startup_records(path, slow_slave, tau_ms):
+    # every slave settles in tau, slow_slave in 2 tau, the monitor in 3 tau
+    for record in ("r1", "s1p", "s2p", "s3p", "s1n", "s2n", "s3n"):
+        factor = 2 if record == slow_slave else 1
+        settle_record(path / f"startup_{record}.txt", factor * tau_ms * 1e-3, 10e6)
+    settle_record(path / "startup_monitor.txt", 3 * tau_ms * 1e-3, 10e6)
+
+
+@pytest.mark.parametrize("slow_slave, name", [("r1", "settle_r1_ms"), ("s3n", "settle_r3n_ms")])
+def test_post_startup_takes_the_slowest_slave(tmp_path, monkeypatch, capsys, slow_slave, name):
+    startup_records(tmp_path, slow_slave, 0.2)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup", "0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed[name]) == pytest.approx(0.4 * math.log(100), abs=0.02)
+    assert float(printed["settle_r2p_ms"]) == pytest.approx(0.2 * math.log(100), abs=0.02)
+    assert float(printed["settle_ms"]) == pytest.approx(0.4 * math.log(100), abs=0.02)
+    assert float(printed["monitor_settle_ms"]) == pytest.approx(0.6 * math.log(100), abs=0.02)
+
+
+def test_post_startup_fails_on_a_missing_slave(tmp_path, monkeypatch):
+    startup_records(tmp_path, "r1", 0.2)
+    (tmp_path / "startup_s2n.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup", "0"]) == 1
+    startup_records(tmp_path, "r1", 0.2)
+    (tmp_path / "startup_monitor_live.txt").write_text(" live\n garbled\n")
+    assert post.main(["startup", "0"]) == 1
+
+
 def test_post_settle_rejects_broken_groups(tmp_path, monkeypatch):
     settle_record(tmp_path / "slow.txt", 0.3e-3, 10e6)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -350,3 +395,5 @@ def test_post_settle_rejects_broken_groups(tmp_path, monkeypatch):
     assert post.main(["settle", "slow_ms", "slow.txt", "zero", "slow_live.txt", "2e6", "50e6"]) == 1
     assert post.main(["settle", "slow_ms", "slow.txt", "0", "slow_live.txt", "20e6", "50e6"]) == 1
     assert post.main(["settle", "slow_ms", "absent.txt", "0", "slow_live.txt", "2e6", "50e6"]) == 1
+    assert post.main(["settle", "slow_ms", "slow.txt", "0", "slow_live.txt", "2e6", "50e6",
+                      "slow_ms", "slow.txt", "0", "slow_live.txt", "2e6", "50e6"]) == 1

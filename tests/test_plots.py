@@ -46,8 +46,9 @@ def make_run(folder, corner="tt"):
                 {"frequency": freq[:61], "onoise_spectrum": 1.3e-6 * (1 + 1 / freq[:61])})
 
     time = np.linspace(0, 8e-3, 801)
-    write_table(spec / "startup" / corner / "startup_monitor.txt",
+    write_table(spec / "startup" / corner / "startup_r1.txt",
                 {"time": time, "value": 10e6 + 1e9 * np.exp(-time / 0.3e-3)})
+    write_table(spec / "startup" / corner / "startup_r1_live.txt", {"live": [10e6]})
 
     # Run 1 alone carries the loop gain: T = -v1/(1 + v1) with the rest at 0.
     loop = 1e3 / ((1 + 1j * freq) * (1 + 1j * freq / 1e4))
@@ -78,10 +79,10 @@ def test_every_plot_from_one_corner(tmp_path):
 
 def test_missing_file_fails_after_the_rest(tmp_path, capsys):
     make_run(tmp_path / "run")
-    (tmp_path / "run" / "spec" / "startup" / "tt" / "startup_monitor.txt").unlink()
+    (tmp_path / "run" / "spec" / "startup" / "tt" / "startup_r1.txt").unlink()
     out = tmp_path / "plots"
     assert plots.main([str(tmp_path / "run"), "--corner", "tt", "--run", "test run", "--out", str(out)]) == 1
-    assert "startup_monitor.txt" in capsys.readouterr().err
+    assert "startup_r1.txt" in capsys.readouterr().err
     assert sorted(path.name for path in out.iterdir()) == sorted(set(PNGS) - {"startup.png"})
 
 
