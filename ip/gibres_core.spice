@@ -63,11 +63,12 @@ xsenseo oap oan vcms vss                                 gibres_cmsense
 xsensei sip sin vcmi vss                                 gibres_cmsense
 xsenset oap oan vcmt vss                                 gibres_refsense
 
-* vcmi, both master ends and the well are held at vcm, and vcmt and vcms at
-* the outputs, until the bias is up and throughout power-down; the outputs
-* are held at vcm throughout power-down. pgb, high during the precharge,
+* vcmi, both master ends, the amplifier inputs and the well are held at vcm,
+* and vcmt and vcms at the outputs, until the bias is up and throughout
+* power-down; the outputs are held at vcm throughout power-down. pgb, high during the precharge,
 * resets the tuning op-amps' stage 1 for the same time.
-xpre    vdd vss iref vcm vcmi vcmt vcms ma mb oap oan well pd pgb vg pgm gibres_precharge
+xpre    vdd vss iref vcm vcmi vcmt vcms ma mb oap oan well vip vin pd pgb vg pgm
++       gibres_precharge
 
 * vcmi is made slower than vcms, so the output common mode approaches an input
 * common-mode step from below. Above the senses' corners both reach the CM

@@ -3,17 +3,19 @@
 * ----------------------------------------------------------------------------
 
 .subckt gibres_precharge vdd vss iref vcm vcmi vcmt vcms ma mb outp outn well
-+ pd pgb vg pgm
++ vip vin pd pgb vg pgm
 
 * ---- bias detector ---------------------------------------------------------
-* pgb follows the supply ramp through xcpor and falls once the PTAT current
-* flows in xdet, reaching the inverter's threshold 0.55 ms later at sf, 0 C.
-* By then the filter op-amp is biased and each tuning op-amp's stage 1 has
-* charged its large mirror, so every loop leaves the precharge near its
-* working point. gibres_tune resets the tuning op-amps' stage 1 on pgb.
+* pgb follows the supply ramp through xcpor1 and xcpor2 and falls once the
+* PTAT current flows in xdet, reaching the inverter's threshold about 1.1 ms
+* later at sf, 0 C. By then the filter op-amp is biased, its outputs have
+* reached vcmi through the CMFB, and each tuning op-amp's stage 1 has charged
+* its large mirror, so every loop leaves the precharge near its working
+* point. gibres_tune resets the tuning op-amps' stage 1 on pgb.
 xdet   pgb  iref  vss  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ one 5 nA bias unit, outruns xpu
 xpu    pgb  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1     ps=1     $ off, pA leakage keeps pgb defined while the bias is off
-xcpor  pgb  vdd   sky130_fd_pr__cap_mim_m3_1  w=42  l=42  $ 3.5 pF, start-up settles in 2.31 ms at sf_cold against 4.32 ms with 1.8 pF
+xcpor1 pgb  vdd   sky130_fd_pr__cap_mim_m3_1  w=42  l=42  $ with xcpor2 7 pF, so the outputs have settled when vcms is let go
+xcpor2 pgb  vdd   sky130_fd_pr__cap_mim_m3_1  w=42  l=42  $ same as xcpor1
 
 * pd re-arms the detector, so power-down holds every node as a supply ramp
 * does and wake-up ends the precharge on the PTAT current, as power-on does.
@@ -38,6 +40,15 @@ xholn  hold pg    vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.12
 xsw    vcmi pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ about 100 kohm on, off by 0.3 V of VGS once pg is at vdd
 xswa   ma   pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=8     ad=0.29    as=0.29    pd=1.58  ps=1.58  $ master end A, L=8 for low off current at 70 C
 xswb   mb   pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=8     ad=0.29    as=0.29    pd=1.58  ps=1.58  $ master end B, L=8 for low off current at 70 C
+
+* ---- amplifier input holds -------------------------------------------------
+* Left to R3 and the biquad capacitors, vip and vin sit tens of mV from vcm
+* when the precharge ends. Through the input pair's tail that step moves the
+* output common mode, which the attenuated CM sense corrects only over
+* several ms, so the master ends and every slave's ends would still move
+* after the gates are released on pgm.
+xswip  vip  pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ as xsw, Vds near 0 when off, so no leakage offset across R3
+xswin  vin  pg    vcm  vcm  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29    as=0.29    pd=1.58  ps=1.58  $ same as xswip
 
 * ---- sense resets ----------------------------------------------------------
 * vcmt and vcms are tied to both outputs, so each sits at the output common
@@ -84,14 +95,20 @@ xpde   pge  pd    vss  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.12
 xswg   vg   pge   vss  vss  sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16    as=1.16    pd=4.58  ps=4.58  $ sinks the coupled charge, off while vg works
 
 * ---- master gate hold --------------------------------------------------------
-* pgm falls about four times later than pgb, once the tuning loops have
-* settled, and releases the master's gate bootstrap.
-xdetm1 pgm  iref  dm1  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ four bias units in series, about 1.25 nA
+* pgm falls about four times later than pgb and releases every gate
+* bootstrap. A released gate keeps any later swing of its ends for a few ms,
+* so the release waits for the slow tails of the output common mode and of
+* vcmt after the precharge.
+xdetm1 pgm  iref  dm1  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ eight bias units in series, about 0.6 nA
 xdetm2 dm1  iref  dm2  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ same as xdetm1
 xdetm3 dm2  iref  dm3  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ same as xdetm1
-xdetm4 dm3  iref  vss  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ same as xdetm1
+xdetm4 dm3  iref  dm4  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ same as xdetm1
+xdetm5 dm4  iref  dm5  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ same as xdetm1
+xdetm6 dm5  iref  dm6  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ same as xdetm1
+xdetm7 dm6  iref  dm7  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ same as xdetm1
+xdetm8 dm7  iref  vss  vss  sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58    as=0.58    pd=2.58  ps=2.58  $ same as xdetm1
 xpum   pgm  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=19.9  ad=0.1218  as=0.1218  pd=1     ps=1     $ off, as xpu
-xcpm   pgm  vdd   sky130_fd_pr__cap_mim_m3_1  w=42  l=42  $ 3.5 pF, as xcpor
+xcpm   pgm  vdd   sky130_fd_pr__cap_mim_m3_1  w=42  l=42  $ 3.5 pF
 xarmm  pgm  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1     ps=1     $ as xarm
 
 .ends gibres_precharge
