@@ -32,8 +32,8 @@ The block diagram below shows the signal path (bottom) and the tuning path (top)
                |                               [ gibres_fdamp: FD Miller op-amp, CT CMFB ] --> outp, outn
                |                                      ^ vcmi     ^ vcms        |
                +--> [ gibres_cmsense, input ] --vcmi--+          +-- [ gibres_cmsense, output ]
-                     [ gibres_precharge ] holds vcmi, ma, mb         [ gibres_refsense ] --vcmt--> gibres_tune
-                     and the well at vcm, vcmt and vcms at the outputs, until the bias is up
+                     [ gibres_precharge ] holds vcmi, ma, mb,        [ gibres_refsense ] --vcmt--> gibres_tune
+                     vip, vin and the well at vcm, vcmt and vcms at the outputs, until the bias is up
 
 Per side, R1 runs from the input to the node x, R2 from x to the opposite output and R3 from x to the op-amp input. C_F (7.16 pF a side, read from gibres_biquad alone by the model bench at tt) feeds back from each output to the opposite op-amp input, and C_X (16.1 pF) floats between the two x nodes. Each slave device's gate is coupled to the mean of its two ends by a gibres_gateboot cell (two 1 pF capacitors, a 1 GΩ subthreshold bias to vg and a reset), so the channel's conductance does not follow its own common mode at signal frequencies; the master's gate follows master end B in the same way. The CMFB holds the output common mode at vcmi, the sensed input common mode, so every filter node and the master sit at the input common mode. The tuning loop takes its reference vcmt from a third, low-resistance sense at the outputs, which also carries the wells of one half of each bulk-driven pair.
 
@@ -60,7 +60,7 @@ The top-level subcircuit is ``gibres`` in ip/gibres.spice. Its pins are listed b
      - differential output, DC gain +1, common mode equal to the input's, 2 pF load a side
    * - vcm
      - input
-     - 0.80 V reference from the host, independent of vdd, through up to 10 kΩ. It carries under 30 nA in use, but sources up to 18 µA for about 0.2 ms at power-on (ff_hot, supply ramp bench), while the vg replica starts from vss; the host's reference must hold through that
+     - 0.80 V reference from the host, independent of vdd, through up to 10 kΩ. It carries under 30 nA in use, but sources up to 18 µA as the supply starts to rise and takes back up to 9 µA from about 0.1 ms to 0.26 ms, while the vg replica starts from vss and the precharge settles the filter nodes (ff_hot, startup bench); the host's reference must hold through that
    * - trim3..trim0
      - input
      - static trim code at vdd and vss levels, R_T rises with the code, code 8 nominal
@@ -74,7 +74,7 @@ The top-level subcircuit is ``gibres`` in ip/gibres.spice. Its pins are listed b
 3 Electrical characteristics
 ----------------------------
 
-The figures below come from ``signoff run signoff/gibres.toml --release`` on commit 67265a1 at the four corners of the specification: tt (tt, 1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C), with pd at vss. In that run gibres_array and gibres_bdpair are simulated from their extracted layouts (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. Each full-chip bench first searches the trim code as in section 5 and then holds it. The amplitude of 1 % THD and the dynamic range come from ``signoff sim signoff/gibres.toml thd --corner tt,ss_cold,ff_hot,sf_cold --at amplitude=0.06,0.07,0.08,0.09,0.1`` on the same commit, listed below the table. The source column says which view a figure comes from.
+The figures below come from ``signoff run signoff/gibres.toml --release`` on commit 2548e89 at the four corners of the specification: tt (tt, 1.2 V, 27 °C), ss_cold (ss, res and cap high, 1.1 V, 0 °C), ff_hot (ff, res and cap low, 1.3 V, 70 °C) and sf_cold (sf, typical passives, 1.1 V, 0 °C), with pd at vss. In that run gibres_array and gibres_bdpair are simulated from their extracted layouts (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. Each full-chip bench first searches the trim code as in section 5 and then holds it. The amplitude of 1 % THD and the dynamic range come from ``signoff sim signoff/gibres.toml thd --corner tt,ss_cold,ff_hot,sf_cold --samples 0 --at amplitude=0.06,0.07,0.08,0.09,0.1`` on the same commit, listed below the table. The source column says which view a figure comes from.
 
 .. list-table::
    :header-rows: 1
@@ -89,10 +89,10 @@ The figures below come from ``signoff run signoff/gibres.toml --release`` on com
      - Source
    * - -3 dB corner
      - 950 Hz to 1050 Hz at tt, 750 Hz to 1250 Hz
-     - 994.0 Hz
-     - 876.1 Hz
-     - 1134.8 Hz
-     - 999.8 Hz
+     - 993.4 Hz
+     - 874.8 Hz
+     - 1131.5 Hz
+     - 997.0 Hz
      - extracted core
    * - Trim code found
      - none
@@ -103,24 +103,24 @@ The figures below come from ``signoff run signoff/gibres.toml --release`` on com
      - extracted core
    * - Slave resistance after trim, at 1.1 V and 1.3 V, 0 °C and 70 °C
      - 9 MΩ to 11 MΩ, stretch 9.5 MΩ to 10.5 MΩ
-     - 10.01 to 10.23 MΩ
-     - 9.91 to 10.13 MΩ
-     - 10.03 to 10.26 MΩ
-     - 9.79 to 10.02 MΩ
+     - 10.04 to 10.25 MΩ
+     - 9.94 to 10.15 MΩ
+     - 10.04 to 10.29 MΩ
+     - 9.82 to 10.08 MΩ
      - extracted core
    * - Slave resistance at code 8, same points
      - none
-     - 10.35 to 10.60 MΩ
-     - 10.65 to 10.92 MΩ
-     - 10.03 to 10.26 MΩ
-     - 10.13 to 10.36 MΩ
+     - 10.39 to 10.61 MΩ
+     - 10.69 to 10.94 MΩ
+     - 10.04 to 10.29 MΩ
+     - 10.15 to 10.42 MΩ
      - extracted core
    * - Well headroom from the nearer rail, same points
      - at least 100 mV
-     - 302.9 mV
-     - 303.9 mV
-     - 301.1 mV
-     - 309.0 mV
+     - 302.4 mV
+     - 303.4 mV
+     - 300.7 mV
+     - 308.2 mV
      - extracted core
    * - Slave-to-slave mismatch, sigma of 30 samples
      - at most 3 %
@@ -131,31 +131,31 @@ The figures below come from ``signoff run signoff/gibres.toml --release`` on com
      - extracted array
    * - THD, 20 mV peak differential at 200 Hz
      - at most -40 dB, stretch -55 dB
-     - -61.7 dB
-     - -59.8 dB
-     - -66.5 dB
-     - -61.0 dB
+     - -62.7 dB
+     - -60.2 dB
+     - -66.9 dB
+     - -61.2 dB
      - extracted core
    * - THD, 50 mV peak differential at 200 Hz
      - stretch, at most -40 dB
-     - -45.7 dB
-     - -46.3 dB
-     - -50.0 dB
-     - -49.2 dB
+     - -46.0 dB
+     - -46.1 dB
+     - -49.9 dB
+     - -49.3 dB
      - extracted core
    * - THD, 20 mV at 200 Hz, mean + 3σ of 16 mismatch samples
      - at most -40 dB
-     - -48.4 dB
-     - -51.0 dB
-     - -48.3 dB
-     - -47.3 dB
+     - -48.0 dB
+     - -50.7 dB
+     - -48.0 dB
+     - -47.0 dB
      - extracted core
    * - Peak differential amplitude of 1 % THD at 200 Hz
      - none
-     - 68.5 mV
-     - 73.2 mV
-     - 83.3 mV
-     - 90.5 mV
+     - 69.2 mV
+     - 71.5 mV
+     - 82.4 mV
+     - 90.6 mV
      - extracted core
    * - Differential output noise, 1 Hz to 1 kHz
      - at most 80 µV
@@ -166,121 +166,142 @@ The figures below come from ``signoff run signoff/gibres.toml --release`` on com
      - extracted core
    * - Dynamic range, noise to the rms amplitude of 1 % THD
      - none
-     - 61.4 dB
+     - 61.5 dB
      - 
      - 
      - 
      - extracted core
    * - Supply current
      - at most 2 µA
-     - 1.381 µA
+     - 1.380 µA
      - 
      - 
      - 
      - extracted core
    * - Tuning-loop phase margin, worse of the well and B loops
      - at least 45°
-     - 55.2°
+     - 55.1°
      - 59.7°
      - 51.1°
-     - 56.4°
+     - 56.3°
      - extracted core
-   * - In-situ R1 within 1 % of final after a 100 µs supply ramp
+   * - Slowest slave (R1, R2, R3 of both sides) within 1 % of its live point after a 100 µs ramp of supply and inputs
      - at most 5 ms
-     - 1.83 ms
-     - 4.05 ms
-     - 1.09 ms
-     - 2.18 ms
+     - 2.33 ms
+     - 2.78 ms
+     - 1.63 ms
+     - 3.48 ms
      - extracted core
-   * - Monitor within 1 % of final after the same ramp
+   * - The same at 1.1 V and 1.3 V, 0 °C and 70 °C
+     - at most 5 ms
+     - 1.66 to 2.61 ms
+     - 1.84 to 3.01 ms
+     - 1.63 to 2.25 ms
+     - 
+     - extracted core
+   * - The same with vcm rising with the supply
+     - at most 5 ms
+     - 2.32 ms
+     - 2.77 ms
+     - 1.64 ms
+     - 3.48 ms
+     - extracted core
+   * - The same with vcm rising, at 1.1 V and 1.3 V, 0 °C and 70 °C
+     - at most 5 ms
+     - 1.65 to 2.65 ms
+     - 1.84 to 3.01 ms
+     - 1.64 to 2.25 ms
+     - 
+     - extracted core
+   * - Monitor within 1 % of its live point after the first of those ramps
      - none
-     - 1.85 ms
-     - 1.82 ms
-     - 1.08 ms
-     - 3.12 ms
+     - 2.35 ms
+     - 2.79 ms
+     - 1.59 ms
+     - 3.46 ms
      - extracted core
    * - PTAT current within 1 % of final after a 100 µs or 10 ms ramp
      - at most 5 ms
-     - 0.004 ms
-     - 0.024 ms
+     - 0.003 ms
+     - 0.023 ms
      - 0.000 ms
-     - 0.025 ms
+     - 0.028 ms
      - extracted core
    * - Filter amplifier differential loop phase margin
      - at least 45°
-     - 53.0°
+     - 53.1°
      - 54.7°
-     - 52.7°
-     - 51.4°
+     - 53.3°
+     - 51.3°
      - extracted core
    * - Filter amplifier common-mode loop phase margin
      - at least 45°
-     - 59.4°
+     - 59.5°
      - 61.4°
-     - 55.8°
+     - 55.9°
      - 60.4°
      - extracted core
    * - Model -3 dB corner against the transistors
      - at most 5 %
-     - 0.18 %
-     - 0.65 %
-     - 0.47 %
-     - 1.36 %
+     - 0.12 %
+     - 0.51 %
+     - 0.17 %
+     - 1.08 %
      - model
    * - Model slave resistance against the in-situ R1, worst of six points
      - at most 5 %
-     - 1.52 %
-     - 1.47 %
-     - 1.69 %
-     - 1.76 %
+     - 1.59 %
+     - 1.55 %
+     - 1.75 %
+     - 1.49 %
      - model
    * - Monitor error after the trim, every one of 30 mismatch samples
      - at most 2.5 %
-     - 1.99 %
-     - 2.00 %
-     - 1.61 %
-     - 1.91 %
+     - 1.94 %
+     - 1.94 %
+     - 1.57 %
+     - 2.02 %
      - extracted core
    * - In-situ R1 and R2 after the trim, every one of 30 mismatch samples
      - 9 MΩ to 11 MΩ
-     - 9.67 to 10.63 MΩ
-     - 9.66 to 10.81 MΩ
-     - 9.63 to 10.43 MΩ
-     - 9.46 to 10.62 MΩ
+     - 9.68 to 10.63 MΩ
+     - 9.67 to 10.82 MΩ
+     - 9.66 to 10.46 MΩ
+     - 9.49 to 10.65 MΩ
      - extracted core
    * - In-situ R1 after the trim, mean ± 3σ of 30 mismatch samples
      - 9 MΩ to 11 MΩ
-     - 9.37 to 10.71 MΩ
-     - 9.40 to 10.93 MΩ
-     - 9.48 to 10.62 MΩ
-     - 9.25 to 10.75 MΩ
+     - 9.38 to 10.72 MΩ
+     - 9.42 to 10.95 MΩ
+     - 9.51 to 10.65 MΩ
+     - 9.32 to 10.73 MΩ
      - extracted core
    * - In-situ R2 after the trim, mean ± 3σ of 30 mismatch samples
      - 9 MΩ to 11 MΩ
-     - 9.39 to 10.61 MΩ
-     - 9.49 to 10.85 MΩ
-     - 9.32 to 10.44 MΩ
-     - 9.30 to 10.80 MΩ
+     - 9.40 to 10.62 MΩ
+     - 9.51 to 10.87 MΩ
+     - 9.35 to 10.47 MΩ
+     - 9.32 to 10.82 MΩ
      - extracted core
    * - In-situ R1 after the trim, input common mode at vcm ± 5 mV
      - 9 MΩ to 11 MΩ
      - 10.04 to 10.09 MΩ
-     - 10.10 to 10.17 MΩ
-     - 10.05 to 10.10 MΩ
-     - 9.85 to 9.95 MΩ
+     - 10.11 to 10.18 MΩ
+     - 10.08 to 10.12 MΩ
+     - 9.88 to 9.98 MΩ
      - extracted core
    * - Change of fc with both inputs at vcm - 50 mV / vcm + 50 mV, code from the trim at vcm
      - stretch -5 % to 5 %
-     - +1.86 % / -2.24 %
-     - +3.55 % / -2.56 %
-     - -21.3 % / -1.98 %
-     - +3.97 % / -4.88 %
+     - +1.83 % / -2.22 %
+     - +3.47 % / -2.50 %
+     - -21.3 % / -1.91 %
+     - +3.81 % / -4.80 %
      - extracted core
    * - Change of in-situ R1 with the input sense fed apart
      - -0.5 % to 0.5 %
      - 0.000 %
      - 0.000 %
-     - 0.001 %
+     - 0.000 %
      - -0.001 %
      - extracted core
    * - Output common-mode shift after a 5 mV input common-mode step
@@ -294,11 +315,11 @@ The figures below come from ``signoff run signoff/gibres.toml --release`` on com
      - at most 10 %
      - 0.03 %
      - 0.32 %
-     - 3.32 %
-     - 1.92 %
+     - 3.56 %
+     - 1.93 %
      - extracted core
 
-"Extracted core" means the whole chip as transistors with the array and the pair extracted. The THD stretch rows, the mismatch rows of THD and of the trim, the model's resistance row and the rows from the monitor error down are the project's own, and the power-down rows are in section 6. Every figure with a limit meets it except the stretch row on fc against the input common mode, which misses at ff_hot below vcm, and the run ended SIGNOFF PASS. The mismatch rows use the sign-off run's 30 samples (16 for THD). The rows on mean ± 3σ judge the spread of the draws rather than each one, so new draws do not tip them the way one draw 0.2 % inside its limit did before (doc/failures.rst, sections 11 and 12). The slave resistance is the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)), with a 5 mV DC differential input, less the current of the input sense. At ss_cold it settles in 4.05 ms against the monitor's 1.82 ms, because it moves about 2 % with each mV of output common mode, which settles through the CM senses. The well moves about 4.5 times any input common-mode shift, so at ff_hot with the inputs at vcm - 50 mV it sits near 0.6 V and the array's junctions conduct at 70 °C. The filter_ac deck of that corner, rerun by hand, reads -2.4 % at vcm - 25 mV and -10.6 % at vcm - 40 mV. The start-up benches fail unless the final value lies within 5 % of a live operating point solved at the same corner and code, and no deck of the run reached its operating point through ngspice's transient fallback. The PTAT figure is 0 ms where the current is within 1 % before the ramp ends.
+"Extracted core" means the whole chip as transistors with the array and the pair extracted. The THD stretch rows, the mismatch rows of THD and of the trim, the model's resistance row and the rows from the monitor error down are the project's own, and the power-down rows are in section 6. Every figure with a limit meets it except the stretch row on fc against the input common mode, which misses at ff_hot below vcm, and the run ended SIGNOFF PASS. The mismatch rows use the sign-off run's 30 samples (16 for THD). The rows on mean ± 3σ judge the spread of the draws rather than each one, so new draws do not tip them the way one draw 0.2 % inside its limit did before (doc/failures.rst, sections 11 and 12). The slave resistance is the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)), with a 5 mV DC differential input, less the current of the input sense. It moves about 2 % with each mV between the output common mode and vcmt, the master's reference. The well moves about 4.5 times any input common-mode shift, so at ff_hot with the inputs at vcm - 50 mV it sits near 0.6 V and the array's junctions conduct at 70 °C. The filter_ac deck of that corner, rerun by hand on 67265a1, read -2.4 % at vcm - 25 mV and -10.6 % at vcm - 40 mV. The start-up rows take the slowest of the in-situ R1 and the six slaves, each slave read by a copy of a slave device at its own gate, well and mean level, and measure each from the start of the supply ramp until it stays within 1 % of its live point, the operating point that the same deck solves at full supply and code. A record still outside that band in its last tenth, or one that ends more than 5 % from its live point, gives no figure and fails. No deck of the run reached its operating point through ngspice's transient fallback. The PTAT figure is 0 ms where the current is within 1 % before the ramp ends.
 
 THD against the peak differential amplitude at 200 Hz, from the transistors (extracted core), is listed below. The 20 mV and 50 mV points are the release run's, the others the amplitude sweep named above. The amplitude of 1 % THD is interpolated in log amplitude between the two points on either side of -40 dB. The dynamic range is 20 log10((A / √2) / 41.2 µV) at tt, where A is that amplitude, and is given at tt only, because the noise was simulated there only. It rises about 40 dB a decade from 20 mV to 60 mV and less steeply above.
 
@@ -315,32 +336,32 @@ THD against the peak differential amplitude at 200 Hz, from the transistors (ext
      - 90 mV
      - 100 mV
    * - tt
-     - -61.7 dB
-     - -45.7 dB
-     - -42.4 dB
-     - -39.6 dB
-     - -37.3 dB
-     - -35.4 dB
-     - -33.9 dB
+     - -62.7 dB
+     - -46.0 dB
+     - -42.6 dB
+     - -39.8 dB
+     - -37.5 dB
+     - -35.5 dB
+     - -34.0 dB
    * - ss_cold
-     - -59.8 dB
-     - -46.3 dB
-     - -43.3 dB
-     - -40.7 dB
-     - -38.5 dB
-     - -36.6 dB
-     - -35.0 dB
+     - -60.2 dB
+     - -46.1 dB
+     - -43.0 dB
+     - -40.4 dB
+     - -38.1 dB
+     - -36.2 dB
+     - -34.6 dB
    * - ff_hot
-     - -66.5 dB
-     - -50.0 dB
-     - -46.3 dB
-     - -43.2 dB
-     - -40.7 dB
-     - -38.6 dB
-     - -36.9 dB
+     - -66.9 dB
+     - -49.9 dB
+     - -46.1 dB
+     - -43.0 dB
+     - -40.5 dB
+     - -38.4 dB
+     - -36.7 dB
    * - sf_cold
-     - -61.0 dB
-     - -49.2 dB
+     - -61.2 dB
+     - -49.3 dB
      - -46.6 dB
      - -44.2 dB
      - -42.0 dB
@@ -350,7 +371,7 @@ THD against the peak differential amplitude at 200 Hz, from the transistors (ext
 4 Typical curves
 ----------------
 
-The curves below are drawn by ``make plots`` (gibres/plots.py) from the records of the release run on 67265a1 named in section 3, except the long spectrum, which ``make records`` draws from the model (doc/records.rst). Each plot names its run in a footnote.
+The curves below are drawn by ``make plots`` (gibres/plots.py) from the records of the release run on 2548e89 named in section 3, except the long spectrum, which ``make records`` draws from the model (doc/records.rst). Each plot names its run in a footnote.
 
 .. figure:: plots/frequency_response.png
    :width: 100%
@@ -375,7 +396,7 @@ The curves below are drawn by ``make plots`` (gibres/plots.py) from the records 
 .. figure:: plots/startup.png
    :width: 100%
 
-   Monitor resistance after a 100 µs ramp of the supply and inputs at every corner (extracted core).
+   In-situ R1 after a 100 µs ramp of the supply and inputs at every corner, with its settling time to 1 % of the live point (extracted core).
 
 .. figure:: plots/tuning_loops.png
    :width: 100%
@@ -406,11 +427,11 @@ The host supplies vcm at 0.80 V, independent of vdd. vcm biases the vg replica, 
 
 The benches drive inp and inn through 10 kΩ a side and load outp and outn with 2 pF a side. Each input feeds R1 and the input common-mode sense only, so a source impedance of 10 kΩ adds about 0.1 % to R1. The output stage sinks 250 nA a side. No resistive load was simulated, so only a capacitive load of about 2 pF a side is characterised.
 
-After the supply rises, the PTAT start-up circuit brings up the bias. The precharge holds vcmi, both master ends and the well at vcm and ties vcmt and vcms to the outputs, while the op-amps' bias comes up and each tuning op-amp's stage 1 is reset. It ends a fixed charge after the PTAT current flows, 0.55 ms at sf, 0 °C, and the tuning loop then settles the well. Meanwhile every array gate is tied to vg by its gibres_gateboot cell, and vg is held at vss until the PTAT current flows (pge), so that the charge the rising filter nodes couple into the gates is sunk. The replica then lifts vg. The gates are released on pgm, about four times later than the precharge ends, once the tuning loops have settled, because a released gate keeps any later swing of its ends for a few ms. While vg is pulled to vss, vcm sources up to 18 µA for about 0.2 ms (ff_hot, supply ramp bench), which the host's reference must carry. The slave resistance is within 1 % of its final value at most 5 ms after a 100 µs ramp of the supply at every corner (figures in section 3). The inputs rise with the supply in that test, as the front end before the filter does.
+After the supply rises, the PTAT start-up circuit brings up the bias. The precharge holds vcmi, both master ends, the amplifier inputs and the well at vcm and ties vcmt and vcms to the outputs, while the op-amps' bias comes up, the CMFB brings the outputs to vcmi and each tuning op-amp's stage 1 is reset. It ends a fixed charge after the PTAT current flows, about 1.1 ms at sf, 0 °C, and the tuning loop then settles the well. Meanwhile every array gate is tied to vg by its gibres_gateboot cell, and vg is held at vss until the PTAT current flows (pge), so that the charge the rising filter nodes couple into the gates is sunk. The replica then lifts vg. The gates are released on pgm, about four times later than the precharge ends (near 4 ms at sf_cold), after the output common mode and vcmt have settled from the precharge, because a released gate keeps any later swing of its ends for a few ms. Meanwhile vcm sources up to 18 µA and takes back up to 9 µA within the first 0.3 ms (ff_hot, startup bench), which the host's reference must carry. Each slave resistor, R1, R2 and R3 of both sides, is within 1 % of its live operating point at most 3.5 ms after a 100 µs ramp of the supply at every corner and at the supply and temperature ends of tt, ss_cold and ff_hot, with vcm at 0.80 V before the ramp or rising with the supply (section 3). The inputs rise with the supply in those tests, as the front end before the filter does.
 
 The trim pins must sit at the supply levels, because the trim inverters run from vdd. A code set with pins that float is undefined.
 
-With pd high every bias branch is off. The PTAT's start-up stack is opened, the bias mirrors and all three op-amps carry no current, and the filter op-amp's output drivers are cut from vdd by a header each. The outputs are held at vcm, and the precharge holds vcmi, both master ends and the array's well at vcm and ties vcmt and vcms to the outputs, so the slaves keep every filter node at vcm and no junction of the array or the pairs is forward-biased. vcm, the trim pins and the inputs stay applied. When pd falls the chip wakes up through the same precharge as after a supply ramp, and a supply ramp with pd high keeps the chip off. The power-down figures are listed below, from ``signoff run signoff/gibres.toml --release`` on 67265a1, with the array and the pair extracted and the other blocks on the schematic. The supply current is taken from a transient 9 ms after pd rises, and the extraction holds capacitance only, so n-well leakage to the substrate is in no figure. The outputs sit within 18 mV of vcm in power-down (18 mV below it at ss_cold), because the senses' leakage loads the output holds through the sense resets.
+With pd high every bias branch is off. The PTAT's start-up stack is opened, the bias mirrors and all three op-amps carry no current, and the filter op-amp's output drivers are cut from vdd by a header each. The outputs are held at vcm, and the precharge holds vcmi, both master ends, the amplifier inputs and the array's well at vcm and ties vcmt and vcms to the outputs, so the slaves keep every filter node at vcm and no junction of the array or the pairs is forward-biased. vcm, the trim pins and the inputs stay applied. When pd falls the chip wakes up through the same precharge as after a supply ramp, and a supply ramp with pd high keeps the chip off. The power-down figures are listed below, from ``signoff run signoff/gibres.toml --release`` on 2548e89, with the array and the pair extracted and the other blocks on the schematic. The supply current is taken from a transient 9 ms after pd rises, and the extraction holds capacitance only, so n-well leakage to the substrate is in no figure. The outputs sit within 23 mV of vcm in power-down (23 mV below it at ss_cold), because the senses' leakage loads the output holds through the sense resets.
 
 .. list-table::
    :header-rows: 1
@@ -430,30 +451,30 @@ With pd high every bias branch is off. The PTAT's start-up stack is opened, the 
      - 0.14 nA
    * - Supply current after a supply ramp with pd high
      - at most 10 nA
-     - 0.12 nA
-     - 0.038 nA
-     - 2.58 nA
-     - 0.051 nA
+     - 0.118 nA
+     - 0.037 nA
+     - 2.575 nA
+     - 0.050 nA
    * - Current into each of inp and inn, held at vcm through 10 kΩ
      - at most 1 nA
-     - 10.0 pA
-     - 7.6 pA
-     - 8.7 pA
+     - 6.1 pA
      - 6.0 pA
+     - 6.0 pA
+     - 2.4 pA
    * - Output level in power-down
      - vcm
      - 0.800 V
-     - 0.782 V
+     - 0.777 V
      - 0.800 V
-     - 0.787 V
-   * - Monitor within 1 % of its final value after pd falls
+     - 0.784 V
+   * - Monitor within 1 % of its live point after pd falls
      - at most 5 ms
-     - 1.86 ms
-     - 1.38 ms
-     - 1.64 ms
-     - 3.47 ms
+     - 1.87 ms
+     - 2.76 ms
+     - 1.71 ms
+     - 3.66 ms
 
-The input current in power-down rose from under 2 pA on 74c86bf to about 10 pA with the gate bootstrap cells, whose pull-down of vg is held off in power-down (doc/failures.rst, section 11). Its path was not traced further, because it stays two decades inside the limit.
+The input current in power-down rose from under 2 pA on 74c86bf to about 10 pA with the gate bootstrap cells, whose pull-down of vg is held off in power-down (doc/failures.rst, section 11), and fell to 2.4 pA to 6.1 pA once the amplifier inputs were held at vcm. Its path was not traced further, because it stays two decades inside the limit.
 
 7 Drawn core
 ------------
@@ -519,7 +540,7 @@ The model bench (``python3 -m gibres.model``, bench model in signoff/gibres.toml
    * - a0, fu
      - gibres_fdamp alone, loaded with 2 pF and C_F, biased by gibres_ptat and gibres_bias, with its DC feedback through resistors as R1 and R2 give it
 
-The bench then runs the model and the whole transistor circuit in the same fixture (10 kΩ sources, 2 pF loads) and prints both -3 dB corners and model.fc_error_pct. It compares the model's resistance with the in-situ R1 of the transistors after the trim at 0 °C and 70 °C, 1.1 V and 1.3 V, and at codes 0 and 15 at 27 °C, and prints each difference as model.r_error_pct. The parameters at the corner of each run are listed below, from ``signoff run signoff/gibres.toml --release`` on 67265a1.
+The bench then runs the model and the whole transistor circuit in the same fixture (10 kΩ sources, 2 pF loads) and prints both -3 dB corners and model.fc_error_pct. It compares the model's resistance with the in-situ R1 of the transistors after the trim at 0 °C and 70 °C, 1.1 V and 1.3 V, and at codes 0 and 15 at 27 °C, and prints each difference as model.r_error_pct. The parameters at the corner of each run are listed below, from ``signoff run signoff/gibres.toml --release`` on 2548e89.
 
 .. list-table::
    :header-rows: 1
@@ -586,22 +607,22 @@ The bench then runs the model and the whole transistor circuit in the same fixtu
      - 74.3 dB, 102.0 kHz
      - 59.9 dB, 84.3 kHz
    * - -3 dB corner, transistors and model
-     - 993.9 Hz, 992.1 Hz
-     - 875.9 Hz, 870.2 Hz
-     - 1134.6 Hz, 1129.3 Hz
-     - 999.8 Hz, 986.2 Hz
+     - 993.3 Hz, 992.1 Hz
+     - 874.7 Hz, 870.2 Hz
+     - 1131.2 Hz, 1129.3 Hz
+     - 997.0 Hz, 986.2 Hz
    * - model.fc_error_pct (at most 5 %)
-     - 0.18 %
-     - 0.65 %
-     - 0.47 %
-     - 1.36 %
+     - 0.12 %
+     - 0.51 %
+     - 0.17 %
+     - 1.08 %
    * - model.r_error_pct, worst of six (at most 5 %)
-     - 1.52 %
-     - 1.47 %
-     - 1.69 %
-     - 1.76 %
+     - 1.59 %
+     - 1.55 %
+     - 1.75 %
+     - 1.49 %
 
-The model reads 0.1 % to 1.8 % under the in-situ R1, its worst at code 15. In the chip vcmt sits about 0.2 mV above vcm, which the blocks alone cannot see, and ssf is taken at the trimmed code. cpx and cpv read zero, because the kit's cap_mim_m3_1 has no terminal to the substrate. The bench knows the law at 0 °C, 27 °C and 70 °C and at 1.1 V, 1.2 V and 1.3 V only, and fails at any other corner. The model takes no noise, start-up or tuning loop, and the leakage offset of the gates is not in it, so it serves for the response and the distortion of a tuned chip only.
+The model reads from 1.7 % under to 1.5 % over the in-situ R1, its worst at code 15 and at sf_cold, 0 °C, 1.3 V. In the chip vcmt sits a fraction of a mV off the outputs with the pair wells' current through the reference sense, which the blocks alone cannot see, and ssf is taken at the trimmed code. cpx and cpv read zero, because the kit's cap_mim_m3_1 has no terminal to the substrate. The bench knows the law at 0 °C, 27 °C and 70 °C and at 1.1 V, 1.2 V and 1.3 V only, and fails at any other corner. The model takes no noise, start-up or tuning loop, and the leakage offset of the gates is not in it, so it serves for the response and the distortion of a tuned chip only.
 
 ``make records`` runs the model for the records too long for CI and writes them, failures too, into doc/records.rst: the THD against amplitude at every corner, a 1 s output spectrum at tt, the trim law over codes 0 to 15 and the temperature drift from 0 °C to 70 °C, each with the transistors beside it (run on 69d598c, whose circuit is the release run's).
 
@@ -648,19 +669,19 @@ The sign-off is ``signoff run`` on the two configurations in signoff/, which CI 
 
    * - Run
      - Result
-   * - ``signoff run signoff/gibres.toml --release`` on 67265a1
-     - SIGNOFF PASS. Every locked row, every project row and the THD stretch rows are met at the four corners with the array and pair extracted, fc_input_cm (stretch) misses at ff_hot below vcm, and the three planted circuit faults are caught. The figures of sections 3, 6 and 8 come from this run. A clean-clone CI run on b4596a0, with the same circuit and benches, ended SIGNOFF PASS with the same figures.
-   * - ``signoff sim signoff/gibres.toml thd --corner tt,ss_cold,ff_hot,sf_cold --samples 0 --at amplitude=0.06,0.07,0.08,0.09,0.1`` on 67265a1
+   * - ``signoff run signoff/gibres.toml --release`` on 2548e89
+     - SIGNOFF PASS. Every locked row, every project row and the THD stretch rows are met at the four corners with the array and pair extracted, fc_input_cm (stretch) misses at ff_hot below vcm, and the three planted circuit faults are caught. The figures of sections 3, 6 and 8 come from this run.
+   * - ``signoff sim signoff/gibres.toml thd --corner tt,ss_cold,ff_hot,sf_cold --samples 0 --at amplitude=0.06,0.07,0.08,0.09,0.1`` on 2548e89
      - THD from 60 mV to 100 mV at every corner, for the amplitude of 1 % THD and the dynamic range of section 3. It is not a sign-off: the rows it prints judge these amplitudes against the limits of 20 mV and 50 mV, which do not apply there, so they read as missed.
    * - ``signoff sim`` of the benches oa_offset, master_current, array_spread, cm_offset, trim and thd with mismatch samples, on ff2b107 and on each attempt of doc/failures.rst, section 12
      - The split of the untrimmed spread, the attempts on the in-situ resistance and on THD with mismatch, and the spread of R1 and R2 before and after the trim moved to the slaves' level.
-   * - ``signoff run signoff/core.toml`` on 67265a1 (and in CI)
+   * - ``signoff run signoff/core.toml`` on 2548e89 (and in CI)
      - SIGNOFF PASS: DRC, LVS and the block rows of the drawn array and pair, and the planted layout fault.
-   * - ``make records`` on 69d598c (the circuit of 67265a1)
+   * - ``make records`` on 2548e89
      - doc/records.rst: the model's cards, THD against amplitude, the long spectrum, the trim law and the temperature drift with the transistors beside them.
-   * - ``make crossings`` on 67265a1
-     - doc/crossings.rst: each block's shortest bench and the power-down bench at six crossed corners with no transient fallback, the trim bench with 16 mismatch samples at the two crossed passive corners at the sign-off seed and at seed 7, and the trim rows with 30 samples of seed 7 at the four corners. Every sample finds its code and meets res_trimmed_mc. The misses, all listed in signoff/pending, are the start-up at ss with low passives (5.49 ms), mean + 3σ of the in-situ resistance there (11.18 MΩ and 11.00 MΩ), and the stretch rows fc_input_cm below vcm at the 70 °C corners and res_trimmed_5pct at fs, 70 °C, 1.1 V.
+   * - ``make crossings`` on 2548e89
+     - doc/crossings.rst: each block's shortest bench and the power-down bench at six crossed corners with no transient fallback, the trim bench with 16 mismatch samples at the two crossed passive corners at the sign-off seed and at seed 7, and the trim rows with 30 samples of seed 7 at the four corners. Every sample finds its code and meets res_trimmed_mc, and the start-up rows are met at every crossed corner. The misses, all listed in signoff/pending, are mean + 3σ of the in-situ resistance at ss with low passives (11.199 MΩ, 11.005 MΩ and 11.019 MΩ), and the stretch rows fc_input_cm below vcm at the 70 °C corners and res_trimmed_5pct at fs, 70 °C, 1.1 V.
 
-The three planted circuit faults are patches under tests/faults/ that the sign-off applies to a copy. In the release run on 67265a1, biquad_cf_unit leaves out one C_F unit of one side (5.7 pF against 7.2 pF), which moves the -3 dB corner at tt to 1098.1 Hz, so fc_typical fails. oa2_miller_cap leaves OA2 with one Miller capacitor, so the B loop's margin falls to 17.1° at ff_hot and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down, and the supply current after a ramp with pd high reads 20.0 nA at ff_hot, so pd_ramp_current fails.
+The three planted circuit faults are patches under tests/faults/ that the sign-off applies to a copy. In the release run on 2548e89, biquad_cf_unit leaves out one C_F unit of one side (5.7 pF against 7.2 pF), which moves the -3 dB corner at tt to 1097.4 Hz, so fc_typical fails. oa2_miller_cap leaves OA2 with one Miller capacitor, so the B loop's margin falls to 17.0° at ff_hot and tuning_pm fails. pd_startup_stack leaves the PTAT's start-up stack on in power-down, and the supply current after a ramp with pd high reads 20.0 nA at ff_hot, so pd_ramp_current fails.
 
 Only gibres_array and gibres_bdpair are drawn. The other blocks and the routing between blocks are schematic with estimated wire loads, so the chip's area and the parasitics of its routing are not known. The model holds no noise, start-up or tuning loop. Every design failure met on the way is kept with its cause and fix in doc/failures.rst, and the design review in doc/design_review.rst.

@@ -372,3 +372,21 @@ The power-down build was reviewed on mismatch draws that the sign-off run does n
      - minor
      - The yield rows that R39 and R41 name are built before any block is switched to its extraction.
      - res_trimmed_3sigma and thd_mc at every corner.
+
+7 Finding on the start-up at the supply and temperature ends
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - S1
+     - Slaves still moved after the gate release: 13.4 ms at tt, 1.1 V, 0 °C with vcm rising.
+     - serious
+     - Amplifier inputs held, longer precharge, later release, faster vcmt sense.
+     - settle, settle_ends, settle_vcm, settle_vcm_ends: at most 3.48 ms.

@@ -678,3 +678,30 @@ THD with mismatch (R41) was run with 16 samples at the four corners (``signoff s
      - Tried: branches of four 8 µm x 16 µm units (about 14 nS at tt, 64 times the area of the first device). The start-up bench read 3.70 ms at ss_cold and 4.86 ms at ss with low passives and thd_mc at sf_cold -46.7 dB (``signoff sim``), but in the release run on e3d5465 the output common mode overshot a 5 mV input step by 10.3 % at ff_hot (cm_step_overshoot, at most 10 %). Reverted to the 2 µm units. The start-up at ss with low passives stays a crossing miss, listed in signoff/pending, and a faster sense would again carry the differential swing into the common mode at 200 Hz.
 
 With the sense stacks, attempts 10 and 11 and 16 samples at the four corners (``signoff sim`` of the thd bench), mean + 3σ reads -48.4 dB (tt), -51.0 dB (ss_cold), -48.3 dB (ff_hot) and -47.3 dB (sf_cold), so thd_mc is met. The worst draw is sample 12 at every corner: THD -50.1 dB to -52.9 dB, the second harmonic -50.4 dB to -53.9 dB and the third -60.2 dB to -68.0 dB. The second harmonic still comes from the mismatch of the p and n halves through the senses, whose capacitors now carry most of the signal at 200 Hz but not all of it, and through the tuning reference's sense, whose branches are resistive at 200 Hz by design.
+
+13 Start-up at the supply and temperature ends
+----------------------------------------------
+
+The start-up bench took the last sample of its 8 ms record as the final value and read only R1 and the monitor, at the four corners. Read against the live operating point of the same deck, with each of the six slaves read by a copy at its own gate, well and mean level, the slave resistance still moved for several ms after the gate bootstraps were released, most of all at 1.1 V and 0 °C and with vcm rising with the supply (bench/startup_vcm.sp). The gates themselves were released at vg. What moved afterwards were their ends and the master's reference vcmt, and a released gate keeps such a swing for a few ms. The table below gives each step, with the start-up benches run by ``signoff sim`` or rerun by hand from a release run's folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At tt, 1.1 V, 0 °C, R1 read +1.60 % at 5 ms and the monitor +1.03 % at 7 ms, and with vcm rising with the supply the slowest slave took 13.4 ms (on 0f5c317).
+     - vip and vin were not precharged and sat 8 mV to 60 mV from vcm when the precharge ended. Through the input pair's tail that step moved the output common mode by 2 mV to 17 mV, which the attenuated CM sense corrects over several ms, and the master ends followed it through vcmt.
+     - gibres_precharge holds vip and vin at vcm (xswip, xswin): 1.73 ms and 1.25 ms at tt, 1.1 V, 0 °C.
+   * - With those holds the release run read 5.40 ms (startup), 12.6 ms (vcm rising) and 7.77 ms (wake-up) at sf_cold.
+     - The outputs were still slewing towards vcmi when the precharge let vcms go, so the CM sense kept a wrong charge, and vcmt, tied to the outputs until then, settled 0.46 mV under them through 2 µm reference-sense devices over several ms.
+     - The precharge detector has 7 pF (about 1.1 ms at sf, 0 °C), pgm discharges through eight bias units and releases the gates about four times later (near 4 ms at sf_cold), and the reference-sense devices are 4 µm wide.
+   * - Tried with the holds, worst of the three sf_cold decks and vcm rising at tt, 1.1 V, 0 °C.
+     - x nodes held as well: no figure at sf_cold (R1 1 % under its live point at 8 ms), 11.70 ms with vcm rising. 8 µm sense alone: 7.83 ms. Later release alone: 12.45 ms. Both: 11.58 ms. Longer precharge alone: 6.95 ms at tt, 1.1 V, 0 °C with vcm rising.
+     - Longer precharge and later release with 2 µm, 4 µm and 8 µm sense devices: 4.15 ms, 3.65 ms and 3.12 ms.
+   * - With 8 µm sense devices a release run read every start-up row at most 2.99 ms, but in ``make crossings`` mean + 3σ of R1 at ff, 70 °C, 1.3 V with high passives (16 samples, seed 7) read 11.03 MΩ against 10.97 MΩ on 67265a1.
+     - The leakage offset of vcmt under the outputs, largest at 70 °C, had lowered the trimmed resistance there. The 8 µm devices cut it and raised the resistance by 0.2 % to 1.2 % over the release points.
+     - 4 µm devices: the same trim run reads 10.997 MΩ.
+
+In the release run on 2548e89, with 4 µm devices, every start-up row reads at most 3.48 ms (sf_cold) and the wake-up at most 3.66 ms (sf_cold). The faster reference sense brings vcmt nearer the outputs, which moved other figures against the release run on 67265a1: the trimmed slave resistance rose by 0.1 % to 0.6 % (mean + 3σ of R1 at ss_cold 10.95 MΩ against 10.93 MΩ), THD at tt improved from -61.7 dB to -62.7 dB, thd_mc at sf_cold went from -47.3 dB to -47.0 dB and the output common-mode overshoot at ff_hot from 3.32 % to 3.56 %. Every row holds at each corner where it held before.
