@@ -152,7 +152,7 @@ def settle_time(time, value, start, band=0.01, final=None):
     if final is None:
         final = value[-1]
     if not math.isfinite(final) or final == 0:
-        raise MeasureError("final value is zero")
+        raise MeasureError("final value is zero or not finite")
     outside = np.nonzero(np.abs(value - final) > band * abs(final))[0]
     if outside.size == 0:
         return 0.0
