@@ -60,7 +60,7 @@ The top-level subcircuit is ``gibres`` in ip/gibres.spice. Its pins are listed b
      - differential output, DC gain +1, common mode equal to the input's, 2 pF load a side
    * - vcm
      - input
-     - 0.80 V reference from the host, independent of vdd, through up to 10 kΩ. It carries under 30 nA in use, but sources up to 18 µA as the supply starts to rise and takes back up to 9 µA from about 0.1 ms to 0.26 ms, while the vg replica starts from vss and the precharge settles the filter nodes (ff_hot, startup bench); the host's reference must hold through that
+     - 0.80 V reference from the host, independent of vdd, through up to 10 kΩ. It carries under 30 nA in use, but sources up to 18 µA as the supply starts to rise and takes back up to 9 µA from about 0.1 ms to 0.26 ms, while the vg replica starts from vss and the precharge settles the filter nodes (ff_hot, startup bench); the host's reference must hold through that. vcm must reach 0.80 V before the supply rises or rise with it. A vcm that arrives after the supply fails the 5 ms start-up row.
    * - trim3..trim0
      - input
      - static trim code at vdd and vss levels, R_T rises with the code, code 8 nominal
@@ -427,11 +427,11 @@ The host supplies vcm at 0.80 V, independent of vdd. vcm biases the vg replica, 
 
 The benches drive inp and inn through 10 kΩ a side and load outp and outn with 2 pF a side. Each input feeds R1 and the input common-mode sense only, so a source impedance of 10 kΩ adds about 0.1 % to R1. The output stage sinks 250 nA a side. No resistive load was simulated, so only a capacitive load of about 2 pF a side is characterised.
 
-After the supply rises, the PTAT start-up circuit brings up the bias. The precharge holds vcmi, both master ends, the amplifier inputs and the well at vcm and ties vcmt and vcms to the outputs, while the op-amps' bias comes up, the CMFB brings the outputs to vcmi and each tuning op-amp's stage 1 is reset. It ends a fixed charge after the PTAT current flows, about 1.1 ms at sf, 0 °C, and the tuning loop then settles the well. Meanwhile every array gate is tied to vg by its gibres_gateboot cell, and vg is held at vss until the PTAT current flows (pge), so that the charge the rising filter nodes couple into the gates is sunk. The replica then lifts vg. The gates are released on pgm, about four times later than the precharge ends (near 4 ms at sf_cold), after the output common mode and vcmt have settled from the precharge, because a released gate keeps any later swing of its ends for a few ms. Meanwhile vcm sources up to 18 µA and takes back up to 9 µA within the first 0.3 ms (ff_hot, startup bench), which the host's reference must carry. Each slave resistor, R1, R2 and R3 of both sides, is within 1 % of its live operating point at most 3.5 ms after a 100 µs ramp of the supply at every corner and at the supply and temperature ends of tt, ss_cold and ff_hot, with vcm at 0.80 V before the ramp or rising with the supply (section 3). The inputs rise with the supply in those tests, as the front end before the filter does.
+After the supply rises, the PTAT start-up circuit brings up the bias. The precharge holds vcmi, both master ends, the amplifier inputs and the well at vcm and ties vcmt and vcms to the outputs, while the op-amps' bias comes up, the CMFB brings the outputs to vcmi and each tuning op-amp's stage 1 is reset. It ends a fixed charge after the PTAT current flows, about 1.1 ms at sf, 0 °C, and the tuning loop then settles the well. Meanwhile every array gate is tied to vg by its gibres_gateboot cell, and vg is held at vss until the PTAT current flows (pge), so that the charge the rising filter nodes couple into the gates is sunk. The replica then lifts vg. The gates are released on pgm, about four times later than the precharge ends (near 4 ms at sf_cold), after the output common mode and vcmt have settled from the precharge, because a released gate keeps any later swing of its ends for a few ms. Meanwhile vcm sources up to 18 µA and takes back up to 9 µA within the first 0.3 ms (ff_hot, startup bench), which the host's reference must carry. Each slave resistor, R1, R2 and R3 of both sides, is within 1 % of its live operating point at most 3.5 ms after a 100 µs ramp of the supply at every corner and at the supply and temperature ends of tt, ss_cold and ff_hot, with vcm at 0.80 V before the ramp or rising with the supply (section 3). vcm must reach 0.80 V before the supply rises or rise with it. A vcm that arrives after the supply fails the 5 ms start-up row. The inputs rise with the supply in those tests, as the front end before the filter does.
 
 The trim pins must sit at the supply levels, because the trim inverters run from vdd. A code set with pins that float is undefined.
 
-With pd high every bias branch is off. The PTAT's start-up stack is opened, the bias mirrors and all three op-amps carry no current, and the filter op-amp's output drivers are cut from vdd by a header each. The outputs are held at vcm, and the precharge holds vcmi, both master ends, the amplifier inputs and the array's well at vcm and ties vcmt and vcms to the outputs, so the slaves keep every filter node at vcm and no junction of the array or the pairs is forward-biased. vcm, the trim pins and the inputs stay applied. When pd falls the chip wakes up through the same precharge as after a supply ramp, and a supply ramp with pd high keeps the chip off. The power-down figures are listed below, from ``signoff run signoff/gibres.toml --release`` on 2548e89, with the array and the pair extracted and the other blocks on the schematic. The supply current is taken from a transient 9 ms after pd rises, and the extraction holds capacitance only, so n-well leakage to the substrate is in no figure. The outputs sit within 23 mV of vcm in power-down (23 mV below it at ss_cold), because the senses' leakage loads the output holds through the sense resets.
+With pd high every bias branch is off. The PTAT's start-up stack is opened, the bias mirrors and all three op-amps carry no current, and the filter op-amp's output drivers are cut from vdd by a header each. The outputs are held at vcm, and the precharge holds vcmi, both master ends, the amplifier inputs and the array's well at vcm and ties vcmt and vcms to the outputs, so the slaves keep every filter node at vcm and no junction of the array or the pairs is forward-biased. vcm, the trim pins and the inputs stay applied. When pd falls after 11 ms of power-down the chip wakes up through the same precharge as after a supply ramp, and a supply ramp with pd high keeps the chip off. The power-down figures are listed below, from ``signoff run signoff/gibres.toml --release`` on 2548e89, with the array and the pair extracted and the other blocks on the schematic. The supply current is taken from a transient 9 ms after pd rises, and the extraction holds capacitance only, so n-well leakage to the substrate is in no figure. The outputs sit within 23 mV of vcm in power-down (23 mV below it at ss_cold), because the senses' leakage loads the output holds through the sense resets. After a power-down of a second or longer the wake-up takes longer than 5 ms, because vg drifts up while pd is high.
 
 .. list-table::
    :header-rows: 1
@@ -467,7 +467,7 @@ With pd high every bias branch is off. The PTAT's start-up stack is opened, the 
      - 0.777 V
      - 0.800 V
      - 0.784 V
-   * - Monitor within 1 % of its live point after pd falls
+   * - After 11 ms of power-down, monitor within 1 % of its live point after pd falls
      - at most 5 ms
      - 1.87 ms
      - 2.76 ms

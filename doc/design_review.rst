@@ -373,8 +373,8 @@ The power-down build was reviewed on mismatch draws that the sign-off run does n
      - The yield rows that R39 and R41 name are built before any block is switched to its extraction.
      - res_trimmed_3sigma and thd_mc at every corner.
 
-7 Finding on the start-up at the supply and temperature ends
-------------------------------------------------------------
+7 Findings on start-up and wake-up
+----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -390,3 +390,8 @@ The power-down build was reviewed on mismatch draws that the sign-off run does n
      - serious
      - Amplifier inputs held, longer precharge, later release, faster vcmt sense.
      - settle, settle_ends, settle_vcm, settle_vcm_ends: at most 3.48 ms.
+   * - S2
+     - vcm order and power-down length unnamed. vcm after the supply, or seconds of power-down, miss 5 ms.
+     - minor
+     - Pin rows and datasheet section 6 require vcm before or with the supply. Wake-up rows name 11 ms of power-down.
+     - Documents only.

@@ -75,7 +75,7 @@ The figures below come from `signoff run signoff/gibres.toml --release` on commi
 | Output common-mode overshoot after that step | at most 10 % | 0.03 % | 0.32 % | 3.56 % | 1.93 % | met |
 | Supply current with pd high, 9 ms after pd rises | at most 10 nA | 0.19 nA | 0.14 nA | 2.67 nA | 0.14 nA | met |
 | Current into each input with pd high, inputs at vcm through 10 kΩ | at most 1000 pA | 6.1 pA | 6.0 pA | 6.0 pA | 2.4 pA | met |
-| Monitor within 1 % of its live point after pd falls | at most 5 ms | 1.87 ms | 2.76 ms | 1.71 ms | 3.66 ms | met |
+| After 11 ms of power-down, monitor within 1 % of its live point after pd falls | at most 5 ms | 1.87 ms | 2.76 ms | 1.71 ms | 3.66 ms | met |
 | Supply current after a supply ramp with pd high | at most 10 nA | 0.118 nA | 0.037 nA | 2.575 nA | 0.050 nA | met |
 
 The THD stretch rows, thd_mc, the model's resistance row and the rows from the monitor error down are the project's own. No deck of the run reached its operating point through ngspice's transient fallback, which the trim bench also refuses. The slave resistance figures are the in-situ R1 measured on both sides, ((v(inp) - v(x_p)) - (v(inn) - v(x_n))) / (i(inp) - i(inn)) with a 5 mV DC differential input, less the input sense's current, which the bench measures with ammeters at its own port pair. The start-up rows drive the inputs to vcm ± 2.5 mV through 10 kΩ with the supply, with vcm at 0.80 V before the ramp (startup) or rising with the supply (startup_vcm). Each takes the slowest of seven readings: the in-situ R1, and each of the six slaves read by a copy of a slave device at that slave's own gate, well and mean level. A reading settles once it stays within 1 % of its live point, the operating point that the same deck solves at full supply with the same code, and a record still outside that band in its last tenth gives no figure. The monitor settles in 2.35 ms, 2.79 ms, 1.59 ms and 3.46 ms beside the first. The PTAT start-up figure is 0 ms on the 10 ms ramp because the current is within 1 % of its final value before the ramp ends, and both PTAT and start-up benches fail unless the record ends within 5 % of a live point that lies in a running range.
@@ -99,7 +99,7 @@ The top-level subcircuit is `gibres` in ip/gibres.spice. Its pins are listed bel
 | vdd, vss | supply | 1.1 V to 1.3 V |
 | inp, inn | input | differential input, source impedance up to 10 kΩ; common mode at vcm ± 5 mV for the tuned resistance, and vcm ± 50 mV for fc within 5 % except at ff_hot, where it holds from vcm - 25 mV to vcm + 50 mV |
 | outp, outn | output | differential output, DC gain +1, common mode equal to the input's, load 2 pF each side |
-| vcm | input | 0.80 V reference from the host, independent of vdd, for the vg replica, the well clamp, the precharge and the production trim |
+| vcm | input | 0.80 V reference from the host, independent of vdd, for the vg replica, the well clamp, the precharge and the production trim. vcm must reach 0.80 V before the supply rises or rise with it. A vcm that arrives after the supply fails the 5 ms start-up row. |
 | trim3..trim0 | input | static trim code at vdd/vss levels, R_T rises with the code, code 8 nominal |
 | mon_p, mon_n | analog | ends of the monitor resistor for production trim, tied to vcm in use |
 | pd | input | static power-down at vdd/vss levels, high powers the filter down, low runs it |
@@ -116,7 +116,7 @@ The production trim searches the code at 27 °C and 1.2 V on the monitor, driven
 | cmo, cmi | CMFB amplifier output to the controlled node, common-mode loop |
 | sip, sin | input common-mode sense to inp and inn |
 
-With pd high every bias branch is off, the outputs, the well, vcmi, both master ends and the amplifier inputs are held at vcm, vcmt and vcms at the outputs, and the chip wakes up through the same precharge as after a supply ramp. The datasheet, section 6, gives the power-down figures.
+With pd high every bias branch is off, the outputs, the well, vcmi, both master ends and the amplifier inputs are held at vcm, vcmt and vcms at the outputs, and after 11 ms of power-down the chip wakes up through the same precharge as after a supply ramp. The datasheet, section 6, gives the power-down figures.
 
 ## 4 Blocks
 
