@@ -391,7 +391,7 @@ The power-down build was reviewed on mismatch draws that the sign-off run does n
      - Amplifier inputs held, longer precharge, later release, faster vcmt sense.
      - settle, settle_ends, settle_vcm, settle_vcm_ends: at most 3.48 ms.
    * - S2
-     - vcm order and power-down length unnamed. vcm after the supply, or seconds of power-down, miss 5 ms.
+     - vcm order and power-down length unnamed. vcm after the supply misses 5 ms.
      - minor
      - Pin rows and datasheet section 6 require vcm before or with the supply. Wake-up rows name 11 ms of power-down.
      - Documents only.
